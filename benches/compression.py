@@ -1,0 +1,87 @@
+"""Bench compression (command): input 1 dB compression point at the trimmed code (stretch row).
+
+1. The trim sweep and the trim procedure (as the trim bench); a failed trim exits 1.
+2. One ngspice run: at the trimmed code, a differential sine at the trimmed f0 from the 100-ohm
+   source, swept in available power (alterparam + reset, one transient a power).  Each transient
+   runs SETTLE_PERIODS periods and takes the output's fundamental over the last WINDOW_PERIODS
+   whole periods (trapezoid integration against cos and sin on the simulator's own time points).
+3. Gain of each power over the gain at the lowest power; P1dB is the available input power where
+   it has fallen by 1 dB, interpolated in dB between the two powers around it.
+
+Available power of a 100-ohm differential source of peak EMF V: P = V^2 / (8 * 100 ohm).
+Prints p1db_dbm.  When the gain has not fallen by 1 dB at the highest power swept, it prints that
+power (a lower bound) and says so on standard error.
+"""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tsura_bench import (SimError, TrimError, figure, log, macro_deck, main, read_columns,  # noqa: E402
+                         run_ngspice, run_dir, run_trim, trim_sweep)
+
+POWERS_DBM = [-40 + 2 * i for i in range(23)]     # -40 to +4 dBm in 2 dB steps
+SETTLE_PERIODS = 45                               # about 3 ns at 15 GHz: the ring (tau < 0.5 ns) dies
+WINDOW_PERIODS = 15
+
+
+def emf_peak(p_dbm: float) -> float:
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def deck(code: int, f0: float) -> str:
+    period = 1 / f0
+    t_end = SETTLE_PERIODS * period
+    ports = ["Vsp sp 0 dc 0 sin(0 {amp/2} " + f"{f0:.6g})",
+             "Vsn sn 0 dc 0 sin(0 {-amp/2} " + f"{f0:.6g})"]
+    control = ["option method=trap", "save v(outp) v(outn)"]
+    for i, p in enumerate(POWERS_DBM):
+        control += [f"alterparam amp={emf_peak(p):.6g}", "reset",
+                    f"tran 0.5p {t_end:.6g} 0 {period / 40:.4g}",
+                    "let vo = v(outp)-v(outn)", f"wrdata out_{i}.txt vo"]
+    return macro_deck(f"Tsura compression at code {code}, {f0 / 1e9:.3f} GHz", ports, control,
+                      code=code, extra=[".param amp=0.01"])
+
+
+def fundamental(t, v, f0):
+    t_end = t[-1]
+    t0 = t_end - WINDOW_PERIODS / f0
+    w = 2 * math.pi * f0
+    a = b = 0.0
+    pts = [(ti, vi) for ti, vi in zip(t, v) if ti >= t0]
+    if len(pts) < 10 * WINDOW_PERIODS:
+        raise SimError("too few time points in the window")
+    for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+        h = tb - ta
+        a += 0.5 * h * (va * math.cos(w * ta) + vb * math.cos(w * tb))
+        b += 0.5 * h * (va * math.sin(w * ta) + vb * math.sin(w * tb))
+    span = pts[-1][0] - pts[0][0]
+    return 2 * math.hypot(a, b) / span
+
+
+def body():
+    bands, _ = trim_sweep()
+    try:
+        r = run_trim(bands)
+    except TrimError as e:
+        raise SimError(f"the trim procedure failed: {e}")
+    f0 = bands[r.code].f0
+    run_ngspice(deck(r.code, f0), "compression")
+    gains = []
+    for i, p in enumerate(POWERS_DBM):
+        _, (t, vo) = read_columns(run_dir() / f"out_{i}.txt")
+        g = 20 * math.log10(2 * fundamental(t, vo, f0) / emf_peak(p))
+        gains.append(g)
+        log(f"  {p:6.1f} dBm: |S21| of the fundamental {g:7.3f} dB")
+    ref = gains[0]
+    for i in range(1, len(gains)):
+        if gains[i] <= ref - 1.0:
+            p0, p1, g0, g1 = POWERS_DBM[i - 1], POWERS_DBM[i], gains[i - 1], gains[i]
+            figure("p1db_dbm", p0 + (ref - 1.0 - g0) * (p1 - p0) / (g1 - g0))
+            return
+    log(f"the gain has not fallen by 1 dB at {POWERS_DBM[-1]} dBm: printing that power as a lower bound")
+    figure("p1db_dbm", POWERS_DBM[-1])
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,138 @@
+"""Tests of the production trim procedure (trim/procedure.py) and of its band figures."""
+import math
+import random
+
+import pytest
+
+from trim.procedure import TrimError, band, trim
+
+
+def rising(crossing=12, per_step=0.3):
+    """Gains rising by per_step a code, crossing -1 dB exactly at the given code."""
+    return [(c, -1.0 + per_step * (c - crossing)) for c in range(32)]
+
+
+def test_rising_order():
+    r = trim(rising())
+    assert (r.crossing, r.code) == (12, 11)
+    assert r.step_db == pytest.approx(0.3)
+
+
+def test_falling_order_gives_the_same_code():
+    assert trim(list(reversed(rising()))) == trim(rising())
+
+
+def test_shuffled_order_gives_the_same_code():
+    pairs = rising()
+    random.Random(7).shuffle(pairs)      # fixed seed
+    assert trim(pairs) == trim(rising())
+
+
+def test_crossing_needs_at_least_minus_one_db():
+    pairs = rising()
+    pairs[12] = (12, -1.0001)
+    assert trim(pairs).crossing == 13
+
+
+def test_no_code_reaches_minus_one_db_fails():
+    with pytest.raises(TrimError, match="no code reaches"):
+        trim([(c, -10.0 + 0.1 * c) for c in range(32)])
+
+
+def test_code_zero_already_above_fails():
+    with pytest.raises(TrimError, match="code 0 already"):
+        trim([(c, -0.5 + 0.1 * c) for c in range(32)])
+
+
+def test_missing_measurement_below_crossing_fails():
+    pairs = [p for p in rising() if p[0] != 5]
+    with pytest.raises(TrimError, match="code 5"):
+        trim(pairs)
+
+
+def test_none_measurement_below_crossing_fails():
+    pairs = rising()
+    pairs[5] = (5, None)
+    with pytest.raises(TrimError, match="code 5"):
+        trim(pairs)
+
+
+def test_nan_measurement_is_missing():
+    pairs = rising()
+    pairs[3] = (3, math.nan)
+    with pytest.raises(TrimError, match="code 3"):
+        trim(pairs)
+
+
+def test_missing_measurement_at_crossing_plus_one_fails():
+    pairs = [p for p in rising() if p[0] != 13]
+    with pytest.raises(TrimError, match="crossing \\+ 1"):
+        trim(pairs)
+
+
+def test_missing_measurement_above_crossing_plus_one_is_not_needed():
+    pairs = [p for p in rising() if p[0] < 14]
+    assert trim(pairs).code == 11
+
+
+def test_step_figure_at_the_low_end():
+    # crossing at 1: span clamped to codes 0..2
+    pairs = [(0, -1.5), (1, -0.9), (2, 1.5)] + [(c, 2.0) for c in range(3, 32)]
+    r = trim(pairs)
+    assert (r.code, r.crossing) == (0, 1)
+    assert r.step_db == pytest.approx(2.4)
+
+
+def test_step_figure_at_the_high_end():
+    # crossing at 31: span clamped to codes 29..31; the 2 dB step from 28 to 29 lies outside it
+    pairs = [(c, -5.0) for c in range(29)] + [(29, -3.0), (30, -2.0), (31, -0.5)]
+    r = trim(pairs)
+    assert (r.code, r.crossing) == (30, 31)
+    assert r.step_db == pytest.approx(1.5)
+
+
+def test_step_figure_takes_largest_step_in_span():
+    pairs = rising()
+    pairs[13] = (13, 0.9)        # a 1.9 dB step between 12 and 13
+    assert trim(pairs).step_db == pytest.approx(1.9)
+
+
+def test_duplicate_code_with_other_gain_fails():
+    with pytest.raises(TrimError, match="twice"):
+        trim(rising() + [(4, 0.0)])
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(TrimError, match="outside"):
+        trim(rising() + [(32, 0.0)])
+
+
+def _lorentz(f0=15e9, q=4.0, peak=0.0):
+    freqs = [5e9 + i * 0.125e9 for i in range(241)]
+    mags = [peak - 10 * math.log10(1 + (q * (f / f0 - f0 / f)) ** 2) for f in freqs]
+    return freqs, mags
+
+
+def test_band_of_a_single_resonance():
+    freqs, mags = _lorentz()
+    b = band(freqs, mags)
+    assert b is not None
+    # a single-pole resonance: 3 dB edges at f0 * (sqrt(1 + 1/4q^2) -+ 1/2q); centre above f0
+    x = 1 / (2 * 4.0)
+    fl, fh = 15e9 * (math.sqrt(1 + x * x) - x), 15e9 * (math.sqrt(1 + x * x) + x)
+    assert b.f_low == pytest.approx(fl, rel=2e-3)
+    assert b.f_high == pytest.approx(fh, rel=2e-3)
+    assert b.f0 == pytest.approx((fl + fh) / 2, rel=2e-3)
+    assert b.fbw_pct == pytest.approx(100 * (fh - fl) / ((fl + fh) / 2), rel=1e-2)
+    assert b.rej30_db > 10
+
+
+def test_band_with_an_edge_outside_the_sweep_is_missing():
+    freqs, mags = _lorentz(f0=6e9, q=2.0)
+    assert band(freqs, mags) is None
+
+
+def test_band_with_nan_is_missing():
+    freqs, mags = _lorentz()
+    mags[10] = math.nan
+    assert band(freqs, mags) is None

@@ -1,0 +1,1 @@
+"""Tsura's production trim: band figures from raw S21 and the trim procedure."""
