@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (SimError, TrimError, figure, log, macro_deck, main, read_columns,  # noqa: E402
                          run_ngspice, run_dir, run_trim, trim_sweep)
 
-POWERS_DBM = [-40 + 2 * i for i in range(23)]     # -40 to +4 dBm in 2 dB steps
+POWERS_DBM = [-36 + 2 * i for i in range(19)]     # -36 to 0 dBm in 2 dB steps; -36 dBm is small-signal
 SETTLE_PERIODS = 45                               # about 3 ns at 15 GHz: the ring (tau < 0.5 ns) dies
 WINDOW_PERIODS = 15
 

@@ -46,7 +46,7 @@ IREF_MIN, IREF_MAX = 0.9, 1.1       # row 5, reference_starts
 # One mismatch draw of the reference (the first device of tsura_bias) and one of pair A.
 BIAS_DRAW = "@n.xdut.xbias.xm1.nsg13_lv_nmos[delvto]"
 PAIR_DRAW = "@q.xdut.xcore.xa.xq1.qnpn13g2[area]"
-STARTUP_BIAS_DRAW = "@n.xbias.xm1.nsg13_lv_nmos[delvto]"
+STARTUP_BIAS_DRAW = "@n.xb.xm1.nsg13_lv_nmos[delvto]"
 
 
 def kick_deck(code: int) -> str:
@@ -56,9 +56,9 @@ def kick_deck(code: int) -> str:
     control = [
         "option method=trap",
         "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
+        f"tran 1p {T_END:g} 0 2p",
         f"print {BIAS_DRAW}",
         f"print {PAIR_DRAW}",
-        f"tran 1p {T_END:g} 0 2p",
         "let vd1 = v(xdut.x1p)-v(xdut.x1n)",
         "let vd2 = v(xdut.x2p)-v(xdut.x2n)",
         "wrdata kick.txt vd1 vd2",
@@ -96,9 +96,9 @@ def ramp_run():
     deck = (ROOT / "benches" / "startup.sp").read_text().split("\n")
     body = []
     for line in deck[1:]:                       # the deck's title line is replaced
-        body.append(line)
-        if line.strip().lower() == ".control":
+        if line.strip().lower() == ".endc":     # after its runs: instance values are set by then
             body.append(f"print {STARTUP_BIAS_DRAW}")
+        body.append(line)
     text = "\n".join([
         "* Tsura kick bench: the reference's supply ramp (benches/startup.sp)",
         f".include {env('SIGNOFF_HEADER')}",
