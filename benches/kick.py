@@ -37,8 +37,9 @@ from tsura_bench import (ROOT, SimError, TrimError, env, figure, log, macro_deck
 KICK_AT = 2e-9          # the kick's time; 0.5 ns to KICK_AT is the quiet window
 WINDOWS = ((8e-9, 10e-9), (18e-9, 20e-9))   # early and late, after the kick
 T_END = KICK_AT + 20e-9
-FLOOR = 1e-6            # V: amplitudes below count as decayed (ngspice's vntol)
-QUIET = 10e-6           # V: 1 % of the kick; more before the kick means the run was not at rest
+FLOOR = 1e-9            # V: amplitudes below count as decayed: 1e-6 of the kick, and some 1e4
+                        # above the numerical rest level (0.2 pV before the kick, kick bench, tt)
+QUIET = 1e-7            # V: more before the kick means the run was not at rest
 LATCH = 1e-3            # V: the end must lie within 1 mV of the operating point
 S21_MIN, S21_MAX = -3.0, 1.0        # row 2
 IREF_MIN, IREF_MAX = 0.9, 1.1       # row 5, reference_starts

@@ -34,13 +34,15 @@ AC_POINTS, AC_START, AC_STOP = 301, 5e9, 35e9
 NGSPICE_MINUTES = 20        # one ngspice run may take at most this long (the bench's own cap)
 
 # Lines in an ngspice log that void a run.  A transient fallback for the operating point is a
-# failure (design-review R2: every operating point converges without it).
+# failure (design-review R2: every operating point converges without it).  Dynamic gmin stepping,
+# and the "singular matrix" warnings that Newton meets on its way to it, are aids that either end in
+# a converged operating point or in one of the lines below.
 FATAL = [
     (re.compile(r"^\s*error", re.I | re.M), "ngspice reported an error"),
     (re.compile(r"transient op", re.I), "the operating point fell back to a transient"),
     (re.compile(r"timestep too small", re.I), "timestep too small"),
-    (re.compile(r"no convergence", re.I), "no convergence"),
-    (re.compile(r"singular matrix", re.I), "singular matrix"),
+    (re.compile(r"gmin stepping failed|source stepping failed", re.I), "no operating point"),
+    (re.compile(r"simulation\(s\) aborted", re.I), "an analysis was aborted"),
 ]
 
 

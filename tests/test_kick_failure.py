@@ -1,0 +1,99 @@
+"""The kick bench's failure path on a canned failing sweep (design-review R5).
+
+On a failed trim the kick bench prints pass = 0, kicks code 31 and exits 0: one tolerated failure
+must not void a sample of the 40-sample rows.  The sweep, the kick run and the ramp run are
+replaced by canned data here; no simulator runs.
+"""
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def load_kick():
+    spec = importlib.util.spec_from_file_location("kick_bench", ROOT / "benches" / "kick.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def canned_bands(gain_of):
+    from trim.procedure import Band
+    return {c: Band(peak_db=gain_of(c) + 0.5, f_peak=15e9, f_low=13.2e9, f_high=16.8e9, f0=15e9,
+                    gain_db=gain_of(c), fbw_pct=24.0, rej30_db=38.0) for c in range(32)}
+
+
+def write_ring(path, amp0=0.6e-3, tau=0.3e-9):
+    """A kick that rings down: quiet before 2 ns, then amp0*exp(-t/tau)*sin(w t)."""
+    lines = ["time vd1 vd2"]
+    t = 0.0
+    while t <= 22e-9 + 1e-15:
+        v = 0.0 if t < 2e-9 else amp0 * math.exp(-(t - 2e-9) / tau) * math.sin(2 * math.pi * 15e9 * (t - 2e-9))
+        lines.append(f"{t:.6e} {v:.6e} {v:.6e}")
+        t += 2e-12
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def kick(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    mod = load_kick()
+    draws = f"{mod.BIAS_DRAW} = 1.0e-03\n{mod.PAIR_DRAW} = 1.02\n"
+    decks = []
+
+    def fake_run(deck, name, minutes=0):
+        decks.append(deck)
+        write_ring(tmp_path / "kick.txt")
+        return draws
+
+    monkeypatch.setattr(mod, "run_ngspice", fake_run)
+    monkeypatch.setattr(mod, "ramp_run", lambda: (1.0, [1.0e-03]))
+    mod.decks = decks
+    mod.draws = draws
+    return mod
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.strip().split("\n"))}
+
+
+def test_failed_trim_prints_pass_zero_kicks_code_31_and_exits_zero(kick, monkeypatch, capsys):
+    monkeypatch.setattr(kick, "trim_sweep", lambda probes=(): (canned_bands(lambda c: -5.0 + 0.1 * c), kick.draws * 32))
+    kick.main(kick.body)                     # no SystemExit: the bench exits 0
+    out = figures(capsys.readouterr().out)
+    assert out["pass"] == 0
+    assert "code" not in out and "s21_db" not in out
+    assert out["decay_db"] <= 0
+    assert ".param code=31" in kick.decks[0]
+
+
+def test_code_zero_above_target_is_a_failed_trim(kick, monkeypatch, capsys):
+    monkeypatch.setattr(kick, "trim_sweep", lambda probes=(): (canned_bands(lambda c: -0.5 + 0.1 * c), kick.draws * 32))
+    kick.main(kick.body)
+    assert figures(capsys.readouterr().out)["pass"] == 0
+    assert ".param code=31" in kick.decks[0]
+
+
+def test_passing_trim_kicks_code_plus_two(kick, monkeypatch, capsys):
+    monkeypatch.setattr(kick, "trim_sweep", lambda probes=(): (canned_bands(lambda c: -3.0 + 0.15 * c), kick.draws * 32))
+    kick.main(kick.body)
+    out = figures(capsys.readouterr().out)
+    # -3 + 0.15 c >= -1 first at c = 14: trimmed 13, kicked 15
+    assert out["code"] == 13 and out["pass"] == 1
+    assert ".param code=15" in kick.decks[0]
+
+
+def test_draws_that_differ_between_runs_fail_the_run(kick, monkeypatch, capsys):
+    other = kick.draws.replace("1.02", "0.97")
+    monkeypatch.setattr(kick, "trim_sweep", lambda probes=(): (canned_bands(lambda c: -3.0 + 0.15 * c), other * 32))
+    with pytest.raises(SystemExit) as e:
+        kick.main(kick.body)
+    assert e.value.code == 1
+    assert "pass" not in capsys.readouterr().out
