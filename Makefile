@@ -2,7 +2,7 @@
 # Every simulation goes through the project's sign-off tool, `signoff` (see README).
 CONFIG  := signoff/tsura.toml
 CORNER  ?= tt
-BENCHES := bias_op dac_op ngm_ac startup trim kick power compression
+BENCHES := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression
 PYTHON  ?= python3
 
 .PHONY: all sim trim test pytest signoff lock layout model $(BENCHES)

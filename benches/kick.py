@@ -122,7 +122,23 @@ def same(name, *runs):
     return vals[0]
 
 
-def body():
+def kick_only(code: int):
+    """`--code N`: the kick alone at a fixed code (bench kick31: code-31 stability, design-review R1)."""
+    text = run_ngspice(kick_deck(code), "kick")
+    _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
+    log(f"kick at code {code}")
+    log("resonator 1 (x1p - x1n):")
+    d1 = decay_of(t, vd1)
+    log("resonator 2 (x2p - x2n):")
+    d2 = decay_of(t, vd2)
+    figure("decay_db", max(d1, d2))
+
+
+def body(args=()):
+    if len(args) == 2 and args[0] == "--code":
+        return kick_only(int(args[1]))
+    if args:
+        raise SimError(f"usage: kick.py [--code N], not {list(args)}")
     bands, sweep_log = trim_sweep(probes=[BIAS_DRAW, PAIR_DRAW])
     try:
         r = run_trim(bands)
@@ -158,4 +174,4 @@ def body():
 
 
 if __name__ == "__main__":
-    main(body)
+    main(lambda: body(sys.argv[1:]))

@@ -1,8 +1,10 @@
-"""The kick bench's failure path on a canned failing sweep (design-review R5).
+"""The kick bench (benches/kick.py) on canned data; no simulator runs.
 
-On a failed trim the kick bench prints pass = 0, kicks code 31 and exits 0: one tolerated failure
-must not void a sample of the 40-sample rows.  The sweep, the kick run and the ramp run are
-replaced by canned data here; no simulator runs.
+- Its failure path on a canned failing sweep (design-review R5): on a failed trim it prints
+  pass = 0, kicks code 31 and exits 0, so that one tolerated failure does not void a sample of the
+  40-sample rows.
+- Its decay figure on synthetic waveforms (design-review R3; issue 4, case 1).
+- Its check that one sample's mismatch draws are the same in every run (issue 4, case 2).
 """
 import importlib.util
 import math
@@ -97,3 +99,66 @@ def test_draws_that_differ_between_runs_fail_the_run(kick, monkeypatch, capsys):
         kick.main(kick.body)
     assert e.value.code == 1
     assert "pass" not in capsys.readouterr().out
+
+
+# ---- the decay figure on synthetic waveforms -------------------------------------------------
+
+W = 2 * math.pi * 15e9
+
+
+def waveform(parts, t_end=22e-9, dt=2e-12, offset=1.3e-3):
+    """vd(t) = offset + sum of the parts, each a function of the time after the kick (0 before it)."""
+    t, v = [], []
+    x = 0.0
+    while x <= t_end + 1e-15:
+        tk = x - 2e-9
+        t.append(x)
+        v.append(offset + (sum(p(tk) for p in parts) if tk >= 0 else 0.0))
+        x += dt
+    return t, v
+
+
+def ring(amp, tau):
+    return lambda tk: amp * math.exp(-tk / tau) * math.sin(W * tk)
+
+
+def grow(amp, tau):
+    return lambda tk: amp * math.exp(tk / tau) * math.sin(W * tk + 0.3)
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return load_kick()
+
+
+def test_a_ring_that_dies_decays(bench):
+    t, v = waveform([ring(0.6e-3, 0.3e-9)])
+    assert bench.decay_of(t, v) <= 0
+
+
+def test_a_slow_decay_reads_negative(bench):
+    t, v = waveform([ring(0.6e-3, 0.3e-9), ring(20e-9, 9e-9)])
+    assert bench.decay_of(t, v) == pytest.approx(20 * math.log10(math.exp(-10 / 9)), abs=0.5)
+
+
+def test_issue_4_case_1_a_mode_still_growing_fails(bench):
+    # The case as issue 4 states it: the kick puts 0.6 mV on the resonator, dying through Rf, and
+    # an unstable mode starts at 0.1 mV and grows with a 12 ns time constant.  A ratio of the last
+    # 2 ns over the first 2 ns would read about -3 dB and pass; the bench's windows must fail it.
+    t, v = waveform([ring(0.6e-3, 0.3e-9), grow(0.1e-3, 12e-9)])
+    first = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 2e-9 <= ti <= 4e-9)
+    last = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 20e-9 <= ti <= 22e-9)
+    assert 20 * math.log10(last / first) < 0          # the old figure passes it
+    assert bench.decay_of(t, v) > 0                   # the bench fails it
+
+
+def test_an_oscillation_already_running_fails(bench):
+    t, v = waveform([])
+    v = [x + 50e-3 * math.sin(W * ti) for ti, x in zip(t, v)]
+    assert bench.decay_of(t, v) > 0
+
+
+def test_a_latch_fails(bench):
+    t, v = waveform([lambda tk: 0.13 * (1 - math.exp(-tk / 0.5e-9))])
+    assert bench.decay_of(t, v) > 0

@@ -1,0 +1,37 @@
+# Planted faults: first cut (issue 2)
+
+Four faults stand in `signoff/tsura.toml`, each a patch under `tests/faults/` that signoff applies to
+a copy of the project. Figures below are from the second whole sign-off run of this issue
+(`signoff run signoff/tsura.toml`, schematic of the four leaf cells, commit 3ae32c0).
+
+| Fault | Guards | Outcome |
+|---|---|---|
+| `bias_resistor_open` (reference resistor removed) | R4: the startup bench's guard, 0 when the forced Iref is under half of n·VT·ln K/R | caught: iref_ratio 0 at all five corners |
+| `dc_coupled_emitters` (Ce removed, the emitters joined through Re) | R1: the kick bench's latch check | caught by spec:kick_decays |
+| `no_startup` (start-up device xstart removed) | R4: the start-up itself | not caught; a listed miss (below) |
+| `negative_conductance` (ideal −0.5 mS across x1p/x1n) | R3: the kick bench | caught at ss_cold only; a listed miss (below) |
+
+## no_startup: the kit's reference starts without its start-up device
+
+Cause: in this kit's models the beta multiplier has no stable zero-current state. With nb at 0 V the
+wide xm2 (320 um) leaks 133 nA (tt) to 2.7 uA (ff_hot) into the PMOS mirror, and the loop's current
+gain stays above 1 down to zero, so both ramps (10 ns and 1 ms) end at the running point: iref_ratio 1
+at every corner with the device removed (startup, plain ngspice copies, tt, ss_cold, ff_hot; and the
+fault run at all five corners). Making the zero state stable needs a shunt of about 1.4 % of Iref at
+tt and 15 % at ff_hot (docs/notes/bias-first-cut.md), which would weaken the reference to let the fault
+be seen; that is not done. The start-up still works when the loop is held off: with nb forced to 0 V,
+x rises to 1.16 V and xstart injects 92 uA (plain ngspice, tt). The fault stays in as a listed miss.
+
+## negative_conductance: the trim absorbs it, and at ss_hot the faulty copy cannot be simulated
+
+- At tt, ff_cold and ff_hot the trim sees the extra −0.5 mS as gain and backs off by 5 to 6 codes
+  (tt 15 → 9, ff_cold 13 → 8, ff_hot 12 → 7); the kick at the new code + 2 decays (−7.4, −11.0,
+  −9.7 dB). The planted conductance sits across pair A's resonator, where the trim's own current can
+  take it back.
+- At ss_cold the feeds are 1.06 kΩ each (wcs), 0.47 mS across x1p/x1n at DC, less than the planted
+  0.5 mS: the x1 node latches at 0.89 V and the kick bench prints decay_db +179 dB, a catch.
+- At ss_hot the same latch stops the faulty copy's kick transient at its first time point ("The
+  temperature limiting function received NaN" from the HBT's self-heating, then "timestep too small"),
+  so the bench exits 1, and signoff counts a crash as no catch.
+The fault stays in as a listed miss; the R1 fault `dc_coupled_emitters` exercises the latch check at
+every corner.
