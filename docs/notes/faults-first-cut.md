@@ -7,7 +7,7 @@ a copy of the project. Figures below are from the second whole sign-off run of t
 | Fault | Guards | Outcome |
 |---|---|---|
 | `bias_resistor_open` (reference resistor removed) | R4: the startup bench's guard, 0 when the forced Iref is under half of n·VT·ln K/R | caught: iref_ratio 0 at all five corners |
-| `dc_coupled_emitters` (Ce removed, the emitters joined through Re) | R1: the kick bench's latch check | caught by spec:kick_decays |
+| `dc_coupled_emitters` (Ce removed, the emitters joined through Re) | R1: the kick bench's latch check | caught at all five corners: the AC trim still looks right (codes 13 to 20, −1.04 to −1.13 dB) and the kick latches (decay_db +163 to +166 dB) |
 | `no_startup` (start-up device xstart removed) | R4: the start-up itself | not caught; a listed miss (below) |
 | `negative_conductance` (ideal −0.5 mS across x1p/x1n) | R3: the kick bench | caught at ss_cold only; a listed miss (below) |
 
