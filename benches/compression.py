@@ -17,8 +17,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsura_bench import (SimError, TrimError, figure, log, macro_deck, main, read_columns,  # noqa: E402
-                         run_ngspice, run_dir, run_trim, trim_sweep)
+from tsura_bench import (SimError, figure, log, macro_deck, main, read_columns,  # noqa: E402
+                         run_ngspice, run_dir, trimmed)
 
 POWERS_DBM = [-36 + 2 * i for i in range(19)]     # -36 to 0 dBm in 2 dB steps; -36 dBm is small-signal
 SETTLE_PERIODS = 45                               # about 3 ns at 15 GHz: the ring (tau < 0.5 ns) dies
@@ -60,11 +60,7 @@ def fundamental(t, v, f0):
 
 
 def body():
-    bands, _ = trim_sweep()
-    try:
-        r = run_trim(bands)
-    except TrimError as e:
-        raise SimError(f"the trim procedure failed: {e}")
+    bands, r = trimmed()
     f0 = bands[r.code].f0
     run_ngspice(deck(r.code, f0), "compression")
     gains = []

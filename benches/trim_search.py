@@ -13,15 +13,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsura_bench import SimError, TrimError, figure, log, main, run_trim, trim_sweep  # noqa: E402
+from tsura_bench import figure, log, main, trimmed  # noqa: E402
 
 
 def body():
-    bands, _ = trim_sweep()
-    try:
-        r = run_trim(bands)
-    except TrimError as e:
-        raise SimError(f"the trim procedure failed: {e}")
+    bands, r = trimmed()
     b = bands[r.code]
     log(f"trimmed code {r.code} (crossing {r.crossing})")
     figure("code", r.code)

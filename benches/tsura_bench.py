@@ -216,6 +216,15 @@ def run_trim(bands: Dict[int, Band]) -> TrimResult:
     return trim((c, (b.gain_db if b is not None else None)) for c, b in bands.items())
 
 
+def trimmed() -> Tuple[Dict[int, Band], TrimResult]:
+    """The sweep and the trim, for benches that need a trimmed code: a failed trim voids the run."""
+    bands, _ = trim_sweep()
+    try:
+        return bands, run_trim(bands)
+    except TrimError as e:
+        raise SimError(f"the trim procedure failed: {e}")
+
+
 def main(body) -> None:
     """Run a bench body; a SimError exits 1 with its message (the run is void, never a pass)."""
     try:
