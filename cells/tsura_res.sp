@@ -53,7 +53,7 @@ XRnn vdd nn vss rppd w=0.5u l=40u
 
 * ---- mid-line C3: 40 fF a side = one 20 fF floating cmim a line (3.598 um square); the plan's
 *      value (Section IV). C3 = 30 fF, re-centred (L x 1.358), gives 46.8 dB at 30 GHz, FBW 22.8 %
-*      and the crossing at 73.5 uA (ngm_ac, tt): an option for the lead, not taken here.
+*      and the crossing at 73.5 uA (ngm_ac, tt): an alternative, not taken in the first cut.
 XC3a1 ma1p ma1n cap_cmim w={c3a} l={c3a}
 XC3b1 mb1p mb1n cap_cmim w={c3a} l={c3a}
 XC3a2 ma2p ma2n cap_cmim w={c3a} l={c3a}

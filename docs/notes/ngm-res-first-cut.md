@@ -86,11 +86,11 @@ The kick at ss_cold (81 uA and 130 uA) and ff_cold (93.5 uA and 130 uA) decays b
 - Ce = 99.7 fF, the plan's limit. The low-frequency stability limit, 2 Ce (1 - a/(gm Rf)), is 114 fF
   at the crossing and 142 fF at 130 uA. The node has about 350 fF (Cp, C3, C1, C2 and the pair).
 - `ctail` = 25 fF in both decks is an estimate of the DAC's output capacitance at each tail, made
-  before the DAC's netlist existed. It lowers the current needed to cross: 81.0 uA with 0 fF, 77.7 uA
+  before the DAC's netlist existed; the DAC's cascode drains give about 60 fF a tail (dac_op, tt), and the macro's own trim bench carries the real DAC. It lowers the current needed to cross: 81.0 uA with 0 fF, 77.7 uA
   with 25 fF and 75.2 uA with 50 fF. f0 moves by under 5 MHz (ngm_ac, tt).
 - An option that was not taken: C3 = 30 fF, re-centred (L x 1.358), gives 46.8 dB rejection at 30 GHz,
-  FBW 22.8 % and the crossing at 73.5 uA (ngm_ac, tt). It departs from the plan's 40 fF, so the lead
-  decides.
+  FBW 22.8 % and the crossing at 73.5 uA (ngm_ac, tt). It departs from the plan's 40 fF and is not
+  taken in the first cut: the macro meets its rows with 40 fF.
 
 ## Found on the way (files this block does not own)
 
@@ -99,7 +99,8 @@ The kick at ss_cold (81 uA and 130 uA) and ff_cold (93.5 uA and 130 uA) decays b
   still decays by -32 dB, and the end is 0.03 mV from the operating point (ngm_kick, tt, the element
   added to a copy of the deck). At DC the two Rf (2 x 969 ohm, 0.516 mS across) still outweigh it, so
   the fault only slows a low-frequency mode. With -0.6 mS the pair latches (late/early +37 dB, end
-  832 mV), and the fault fails as intended. The fault needs about -0.6 mS or more.
+  832 mV). The project keeps the plan's -0.5 mS fault as it is, a listed miss
+  (docs/notes/faults-first-cut.md, signoff/pending).
 - At the hot corners (ss_hot, ff_hot) each operating point needs dynamic gmin stepping. The stepping
   completes, and nothing falls back to a transient. A lone diode-connected npn13G2 (Nx = 1, 80 uA, ideal
   1 kohm) does the same at 85 C and not at 60 C, so this is the kit's VBIC model with self-heating when
