@@ -114,29 +114,30 @@ def ramp_run():
 
 def same(name, *runs):
     """Issue 4, case 2: one draw, identical in every run of the sample."""
-    vals = [v for r in runs for v in r]
-    if len(vals) < 2 or len(vals) != sum(1 for r in runs for _ in r) or any(not r for r in runs):
+    if any(not r for r in runs):
         raise SimError(f"the mismatch draw {name} was not printed by every run")
+    vals = [v for r in runs for v in r]
     if max(vals) != min(vals):
         raise SimError(f"the mismatch draw {name} differs between runs of one sample: {vals}")
     return vals[0]
 
 
-def kick_only(code: int):
-    """`--code N`: the kick alone at a fixed code (bench kick31: code-31 stability, design-review R1)."""
+def kick_run(code: int):
+    """The kick transient at one code; returns the worse resonator's decay_db and the run's log."""
     text = run_ngspice(kick_deck(code), "kick")
     _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-    log(f"kick at code {code}")
     log("resonator 1 (x1p - x1n):")
     d1 = decay_of(t, vd1)
     log("resonator 2 (x2p - x2n):")
     d2 = decay_of(t, vd2)
-    figure("decay_db", max(d1, d2))
+    return max(d1, d2), text
 
 
 def body(args=()):
     if len(args) == 2 and args[0] == "--code":
-        return kick_only(int(args[1]))
+        # bench kick31: the kick alone at a fixed code (code-31 stability, design-review R1)
+        figure("decay_db", kick_run(int(args[1]))[0])
+        return
     if args:
         raise SimError(f"usage: kick.py [--code N], not {list(args)}")
     bands, sweep_log = trim_sweep(probes=[BIAS_DRAW, PAIR_DRAW])
@@ -150,13 +151,7 @@ def body(args=()):
         trimmed, gain, kicked = None, None, 31
         log(f"the trim failed ({e}): pass = 0; kicking code 31")
 
-    kick_log = run_ngspice(kick_deck(kicked), "kick")
-    names, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-    log("resonator 1 (x1p - x1n):")
-    d1 = decay_of(t, vd1)
-    log("resonator 2 (x2p - x2n):")
-    d2 = decay_of(t, vd2)
-    decay = max(d1, d2)
+    decay, kick_log = kick_run(kicked)
 
     ratio, ramp_draw = ramp_run()
     bias = same("of the reference", printed(sweep_log, BIAS_DRAW), printed(kick_log, BIAS_DRAW), ramp_draw)

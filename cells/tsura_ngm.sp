@@ -25,8 +25,9 @@ XQ2 xn xp tailn vss npn13G2 Nx=1
 * Re-Ce between the emitters. Re = 2 x 64 ohm (rppd 10 x 2.2 um, split so that the cell stays
 * symmetric): gm*Re/2 = 0.18 at the crossing. It buys linearity for current: input P1dB about
 * -18.4 dBm at the trimmed code, tt, against about -20 dBm with Re = 40 ohm, which crosses near
-* 70 uA instead of 78 uA (transients at f0, docs/notes/ngm-res-first-cut.md). Ce = 99.7 fF (cmim 8.1 um square, the plan's limit of 100 fF): 106 ohm at
-* 15 GHz, the least reactive degeneration the stability limit above allows.
+* 70 uA instead of 78 uA (transients at f0, docs/notes/ngm-res-first-cut.md).
+* Ce = 99.7 fF (cmim 8.1 um square, the plan's limit of 100 fF): 106 ohm at 15 GHz, the least
+* reactive degeneration the stability limit above allows.
 XRe1 tailp ea vss rppd w=10u l=2.2u
 XCe  ea eb cap_cmim w=8.1u l=8.1u
 XRe2 eb tailn vss rppd w=10u l=2.2u

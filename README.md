@@ -49,7 +49,7 @@ drawn.
 
 Trimmed codes in that run: 15 at tt, 18 at ss_cold and ss_hot, 13 at ff_cold, 12 at ff_hot (trim
 bench). The whole run took 7 min 55 s on 8 cores (38.8 CPU-minutes). The kick at code 31 decays at
-every corner (bench kick31, run once a corner: -9.9 dB at ss_cold to -36.6 dB at ss_hot).
+every corner (bench kick31, schematic, run once a corner: -9.9 dB at ss_cold to -36.6 dB at ss_hot).
 
 ## Tools this project needs
 
