@@ -107,6 +107,30 @@ def test_code_out_of_range_fails():
         trim(rising() + [(32, 0.0)])
 
 
+def test_garbled_gain_fails_with_a_message():
+    pairs = rising()
+    pairs[7] = (7, "x")
+    with pytest.raises(TrimError, match="code 7 is not a number"):
+        trim(pairs)
+
+
+def test_garbled_gain_above_the_crossing_fails_too():
+    pairs = rising()
+    pairs[20] = (20, [0.5])
+    with pytest.raises(TrimError, match="not a number"):
+        trim(pairs)
+
+
+def test_garbled_code_fails():
+    with pytest.raises(TrimError, match="outside"):
+        trim(rising() + [("5", -1.0)])
+
+
+def test_a_measurement_that_is_not_a_pair_fails():
+    with pytest.raises(TrimError, match="pair"):
+        trim(rising() + [(5,)])
+
+
 def _lorentz(f0=15e9, q=4.0, peak=0.0):
     freqs = [5e9 + i * 0.125e9 for i in range(241)]
     mags = [peak - 10 * math.log10(1 + (q * (f / f0 - f0 / f)) ** 2) for f in freqs]

@@ -1,13 +1,6 @@
-"""Tsura's production trim procedure (architecture.md, "The trim procedure").
-
-For each code, f0 is the centre of that code's 3 dB band, (fL + fH)/2, with the edges 3 dB below
-the band's peak, and the gain is |S21| at f0.  Going up from code 0, the first code whose gain is at
-least -1 dB is the crossing; the trimmed code is the crossing - 1.  The procedure fails, with a
-message, when no code reaches -1 dB, when code 0 already does, and when any code up to crossing + 1
-has no measurement.  Input may come in any order: the result depends only on code and gain.  The
-step figure is the largest |S21| change over the steps from trimmed - 1 to crossing + 1, clamped to
-codes 0 to 31.
-"""
+#-----------------------------------------------------------------------------------------------
+# procedure.py            production trim procedure and band figures
+#-----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -97,19 +90,28 @@ class TrimResult:
 
 def _gains(measurements: Iterable[Tuple[int, Optional[float]]]) -> Mapping[int, Optional[float]]:
     gains: dict = {}
-    for code, gain in measurements:
-        if code not in CODES:
-            raise TrimError(f"code {code} is outside 0 to 31")
+    for item in measurements:
+        try:
+            code, gain = item
+        except (TypeError, ValueError):
+            raise TrimError(f"a measurement must be a (code, gain) pair, not {item!r}") from None
+        if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+            raise TrimError(f"code {code!r} is outside the whole numbers 0 to 31")
+        if gain is not None and (isinstance(gain, bool) or not isinstance(gain, (int, float))):
+            raise TrimError(f"the gain at code {code} is not a number: {gain!r}")
+        if gain is not None and not math.isfinite(gain):
+            gain = None                                  # NaN or infinite: missing
         if code in gains and gains[code] != gain:
             raise TrimError(f"code {code} was measured twice, with different gains")
-        if gain is not None and not math.isfinite(gain):
-            gain = None
         gains[code] = gain
     return gains
 
 
 def trim(measurements: Iterable[Tuple[int, Optional[float]]]) -> TrimResult:
     """Run the production trim on (code, |S21| at f0 in dB) pairs; a gain of None is a missing one.
+
+    The crossing is the first code, going up from 0, at -1 dB or more; the trimmed code is one below.
+    The step figure is the largest change over the steps from trimmed - 1 to crossing + 1.
 
     Raises TrimError when no code reaches -1 dB, when code 0 already does, or when a measurement up
     to crossing + 1 is missing.
