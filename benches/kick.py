@@ -1,31 +1,6 @@
-"""Bench kick (command): row 5's kick and reference start, and row 6's per-sample pass.
-
-1. The trim sweep (one ngspice run, all 32 codes, as the trim bench) and the trim procedure.
-2. A transient of the whole macro at min(code + 2, 31) from its operating point (trap, tmax 2 ps:
-   trap does not damp numerically, design-review R3): a 1 mV differential step of the port source
-   with a 10 ps edge at KICK_AT.  For each resonator, vd = x1p - x1n and x2p - x2n, taken about
-   vd0, its mean over the quiet window before the kick:
-     - pre:   peak |vd - vd0| before the kick; above QUIET the run was not at rest: fail;
-     - early: peak over 8 to 10 ns after the kick, when the kick's own ring (tau about 0.1 to 0.5 ns)
-              has died; late: peak over 18 to 20 ns after it (issue 4, case 1: a ratio that holds
-              the kick's first response would pass a mode still growing);
-     - decay = 20 log10(max(late, FLOOR) / max(early, FLOOR)): amplitudes under FLOOR count as
-              decayed, so a circuit that has rung out reads 0 dB;
-     - latch: the end must lie within 1 mV of vd0 (a peak of 1 mV or more over the late window
-              fails), so an oscillation already running or a latch cannot pass as "no growth".
-   A failing pre-kick or latch check prints decay_db = 20 log10(worst / FLOOR) > 0.
-   decay_db is the worse resonator's.
-3. The reference's supply ramp: benches/startup.sp run on tsura_bias alone (a separate run: the
-   HBTs' self-heating model stalls in a ramp of the whole macro, design-review R3); tsura_bias is
-   its first instance, as it is the macro's, so it draws the same mismatch.
-Issue 4, case 2: every run prints one mismatch draw of the reference and the sweep and kick print
-one of pair A; the bench fails when a draw differs between runs of the sample.
-
-Prints decay_db (as printed: negative or zero is a decay), s21_db and code (the trimmed code's),
-iref_ratio (the ramp's), and pass: 1 when the trimmed code meets rows 2 and 5 (|S21| at f0 within
--3 to +1 dB, decay_db <= 0, 0.9 <= iref_ratio <= 1.1).  On a failed trim it prints pass = 0, kicks
-code 31 and exits 0 (design-review R5); it exits non-zero only when a simulation fails.
-"""
+#-----------------------------------------------------------------------------------------------
+# kick.py                 kick decay, ring Q and reference start
+#-----------------------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -35,7 +10,8 @@ from tsura_bench import (ROOT, SimError, TrimError, env, figure, log, macro_deck
                          printed, read_columns, run_dir, run_ngspice, run_trim, trim_sweep)
 
 KICK_AT = 2e-9          # the kick's time; 0.5 ns to KICK_AT is the quiet window
-WINDOWS = ((8e-9, 10e-9), (18e-9, 20e-9))   # early and late, after the kick
+EDGE = 10e-12           # the kick's rise time
+WINDOWS = ((8e-9, 10e-9), (18e-9, 20e-9))   # early and late, after the kick: past the 15 GHz ring
 T_END = KICK_AT + 20e-9
 FLOOR = 1e-9            # V: amplitudes below count as decayed: 1e-6 of the kick, and some 1e4
                         # above the numerical rest level (0.2 pV before the kick, kick bench, tt)
@@ -43,15 +19,20 @@ QUIET = 1e-7            # V: more before the kick means the run was not at rest
 LATCH = 1e-3            # V: the end must lie within 1 mV of the operating point
 S21_MIN, S21_MAX = -3.0, 1.0        # row 2
 IREF_MIN, IREF_MAX = 0.9, 1.1       # row 5, reference_starts
+RING_FROM = 0.1e-9      # the ring's envelope fit: from this long after the kick's edge
+RING_SPAN = 3e-9        # for at most this long
+RING_DROP = 1e-2        # and while the envelope stays above this share of its first value
+RING_BAND = (8e9, 25e9) # where the ring's frequency is looked for
+RING_STEP = 0.05e9
 
-# One mismatch draw of the reference (the first device of tsura_bias) and one of pair A.
+# one mismatch draw of the reference and one of pair A
 BIAS_DRAW = "@n.xdut.xbias.xm1.nsg13_lv_nmos[delvto]"
 PAIR_DRAW = "@q.xdut.xcore.xa.xq1.qnpn13g2[area]"
 STARTUP_BIAS_DRAW = "@n.xb.xm1.nsg13_lv_nmos[delvto]"
 
 
 def kick_deck(code: int) -> str:
-    tk, te = KICK_AT, KICK_AT + 10e-12
+    tk, te = KICK_AT, KICK_AT + EDGE
     ports = [f"Vsp sp 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} 0.5m)",
              f"Vsn sn 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} -0.5m)"]
     control = [
@@ -92,8 +73,83 @@ def decay_of(t, v) -> float:
     return 20 * math.log10(max(late, FLOOR) / max(early, FLOOR))
 
 
+def resample(t, v, t0, dt, n):
+    """v on the grid t0 + k dt, k < n, linear between the simulator's points."""
+    out, j = [], 0
+    for k in range(n):
+        x = t0 + k * dt
+        while j < len(t) - 2 and t[j + 1] < x:
+            j += 1
+        h = t[j + 1] - t[j]
+        out.append(v[j] + (v[j + 1] - v[j]) * (x - t[j]) / h if h > 0 else v[j])
+    return out
+
+
+def ring_of(t, v):
+    """The ring just after the kick: (frequency, loaded Q, envelope time constant).
+
+    The frequency is the peak of a Hann-windowed DFT between RING_BAND's ends. Less its moving
+    average over one period (the slow settling under the ring), demodulated at that frequency and
+    averaged over one period, vd gives the ring's envelope; a least-squares line through its
+    logarithm gives the rate s, and Q = pi f / s. A growing ring gives a negative Q and tau.
+    """
+    dt = 1e-12
+    t0 = KICK_AT + EDGE + RING_FROM
+    if t[-1] < t0 + RING_SPAN:
+        raise SimError("the run ends before the ring's window")
+    n = int(RING_SPAN / dt)
+    x = resample(t, v, t0, dt, n)
+    mean = sum(x) / n
+    x = [xi - mean for xi in x]
+    hann = [0.5 - 0.5 * math.cos(2 * math.pi * k / (n - 1)) for k in range(n)]
+
+    def power(f):
+        w = 2 * math.pi * f * dt
+        re = sum(h * xi * math.cos(w * k) for k, (h, xi) in enumerate(zip(hann, x)))
+        im = sum(h * xi * math.sin(w * k) for k, (h, xi) in enumerate(zip(hann, x)))
+        return re * re + im * im
+
+    grid = [RING_BAND[0] + i * RING_STEP for i in range(int((RING_BAND[1] - RING_BAND[0]) / RING_STEP) + 1)]
+    p = [power(f) for f in grid]
+    i = max(range(len(grid)), key=lambda k: p[k])
+    if not 2 <= i <= len(grid) - 3:
+        raise SimError(f"no ring between {RING_BAND[0] / 1e9:g} and {RING_BAND[1] / 1e9:g} GHz after the kick")
+    den = p[i - 1] - 2 * p[i] + p[i + 1]
+    freq = grid[i] + (0.5 * (p[i - 1] - p[i + 1]) / den * RING_STEP if den else 0.0)
+
+    m = round(1 / (freq * dt))                      # one period, in samples
+    dt = 1 / (freq * m)                             # a whole period on the grid
+    x = resample(t, v, t0, dt, n)
+    slow = [sum(x[k:k + m]) / m for k in range(n - m)]            # the settling under the ring
+    x = [x[k + m // 2] - slow[k] for k in range(n - m)]
+    w = 2 * math.pi / m
+    zr = [xi * math.cos(w * k) for k, xi in enumerate(x)]
+    zi = [xi * math.sin(w * k) for k, xi in enumerate(x)]
+    env = []
+    sr, si = sum(zr[:m]), sum(zi[:m])
+    for k in range(len(x) - m):
+        env.append((t0 + (k + m - 1) * dt, 2 * math.hypot(sr, si) / m))
+        sr += zr[k + m] - zr[k]
+        si += zi[k + m] - zi[k]
+    keep = []
+    for te, a in env:
+        if a < RING_DROP * env[0][1] or a < 10 * FLOOR:
+            break
+        keep.append((te, a))
+    if len(keep) < 3 * m:
+        raise SimError("the ring died within three periods: no envelope to fit")
+    nk = len(keep)
+    mx = sum(te for te, _ in keep) / nk
+    my = sum(math.log(a) for _, a in keep) / nk
+    sxx = sum((te - mx) ** 2 for te, _ in keep)
+    rate = -sum((te - mx) * (math.log(a) - my) for te, a in keep) / sxx
+    if rate == 0:
+        raise SimError("the ring's envelope is flat: no time constant")
+    return freq, math.pi * freq / rate, 1 / rate
+
+
 def ramp_run():
-    """benches/startup.sp on tsura_bias alone, with this sample's header; returns (ratio, draw)."""
+    """benches/startup.sp on tsura_bias alone, with this sample's header: (ratio, draw)."""
     deck = (ROOT / "benches" / "startup.sp").read_text().split("\n")
     body = []
     for line in deck[1:]:                       # the deck's title line is replaced
@@ -113,7 +169,7 @@ def ramp_run():
 
 
 def same(name, *runs):
-    """Issue 4, case 2: one draw, identical in every run of the sample."""
+    """One draw, identical in every run of the sample."""
     if any(not r for r in runs):
         raise SimError(f"the mismatch draw {name} was not printed by every run")
     vals = [v for r in runs for v in r]
@@ -123,20 +179,41 @@ def same(name, *runs):
 
 
 def kick_run(code: int):
-    """The kick transient at one code; returns the worse resonator's decay_db and the run's log."""
+    """The kick at one code: the worse resonator's decay_db and ring (Q, tau, f), and the log."""
     text = run_ngspice(kick_deck(code), "kick")
     _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-    log("resonator 1 (x1p - x1n):")
-    d1 = decay_of(t, vd1)
-    log("resonator 2 (x2p - x2n):")
-    d2 = decay_of(t, vd2)
-    return max(d1, d2), text
+    decays, rings = [], []
+    for name, vd in (("resonator 1 (x1p - x1n)", vd1), ("resonator 2 (x2p - x2n)", vd2)):
+        log(name + ":")
+        decays.append(decay_of(t, vd))
+        try:
+            f, q, tau = ring_of(t, vd)
+        except SimError as e:
+            if decays[-1] <= 0:
+                raise
+            log(f"  ring not fitted, and not needed: the kick already fails ({e})")
+            continue
+        log(f"  ring {f / 1e9:.2f} GHz, loaded Q {q:.3g}, envelope time constant {tau * 1e9:.3g} ns")
+        rings.append((q, tau, f))
+    worst = max(rings, key=lambda r: (r[0] < 0, abs(r[0]))) if rings else None
+    return max(decays), worst, text
+
+
+def ring_figures(ring):
+    if ring is None:
+        log("no ring figures: neither resonator's ring was fitted")
+        return
+    q, tau, f = ring
+    figure("ring_q", q)
+    figure("ring_tau_ns", tau * 1e9)
+    figure("ring_ghz", f / 1e9)
 
 
 def body(args=()):
     if len(args) == 2 and args[0] == "--code":
-        # bench kick31: the kick alone at a fixed code (code-31 stability, design-review R1)
-        figure("decay_db", kick_run(int(args[1]))[0])
+        decay, ring, _ = kick_run(int(args[1]))            # the kick alone at a fixed code
+        figure("decay_db", decay)
+        ring_figures(ring)
         return
     if args:
         raise SimError(f"usage: kick.py [--code N], not {list(args)}")
@@ -151,7 +228,7 @@ def body(args=()):
         trimmed, gain, kicked = None, None, 31
         log(f"the trim failed ({e}): pass = 0; kicking code 31")
 
-    decay, kick_log = kick_run(kicked)
+    decay, ring, kick_log = kick_run(kicked)
 
     ratio, ramp_draw = ramp_run()
     bias = same("of the reference", printed(sweep_log, BIAS_DRAW), printed(kick_log, BIAS_DRAW), ramp_draw)
@@ -165,6 +242,7 @@ def body(args=()):
         figure("s21_db", gain)
         figure("code", trimmed)
     figure("iref_ratio", ratio)
+    ring_figures(ring)
     figure("pass", 1 if ok else 0)
 
 

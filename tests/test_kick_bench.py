@@ -1,11 +1,6 @@
-"""The kick bench (benches/kick.py) on canned data; no simulator runs.
-
-- Its failure path on a canned failing sweep (design-review R5): on a failed trim it prints
-  pass = 0, kicks code 31 and exits 0, so that one tolerated failure does not void a sample of the
-  40-sample rows.
-- Its decay figure on synthetic waveforms (design-review R3; issue 4, case 1).
-- Its check that one sample's mismatch draws are the same in every run (issue 4, case 2).
-"""
+#-----------------------------------------------------------------------------------------------
+# test_kick_bench.py      kick bench on canned data, no simulator
+#-----------------------------------------------------------------------------------------------
 import importlib.util
 import math
 import sys
@@ -142,10 +137,10 @@ def test_a_slow_decay_reads_negative(bench):
     assert bench.decay_of(t, v) == pytest.approx(20 * math.log10(math.exp(-10 / 9)), abs=0.5)
 
 
-def test_issue_4_case_1_a_mode_still_growing_fails(bench):
-    # The case as issue 4 states it: the kick puts 0.6 mV on the resonator, dying through Rf, and
-    # an unstable mode starts at 0.1 mV and grows with a 12 ns time constant.  A ratio of the last
-    # 2 ns over the first 2 ns would read about -3 dB and pass; the bench's windows must fail it.
+def test_a_mode_still_growing_fails(bench):
+    # The kick puts 0.6 mV on the resonator, dying through Rf, and an unstable mode starts at
+    # 0.1 mV and grows with a 12 ns time constant.  A ratio of the last 2 ns over the first 2 ns
+    # would read about -3 dB and pass; the bench's windows must fail it.
     t, v = waveform([ring(0.6e-3, 0.3e-9), grow(0.1e-3, 12e-9)])
     first = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 2e-9 <= ti <= 4e-9)
     last = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 20e-9 <= ti <= 22e-9)
@@ -162,3 +157,55 @@ def test_an_oscillation_already_running_fails(bench):
 def test_a_latch_fails(bench):
     t, v = waveform([lambda tk: 0.13 * (1 - math.exp(-tk / 0.5e-9))])
     assert bench.decay_of(t, v) > 0
+
+
+# ---- the ring's loaded Q on synthetic rings ---------------------------------------------------
+
+def q_ring(amp, q, f=15e9):
+    """A ring of loaded Q at f: envelope time constant Q / (pi f)."""
+    tau = q / (math.pi * f)
+    return lambda tk: amp * math.exp(-tk / tau) * math.sin(2 * math.pi * f * tk + 0.4)
+
+
+def settling(amp, tau):
+    return lambda tk: amp * math.exp(-tk / tau)
+
+
+@pytest.mark.parametrize("q", [3.0, 12.0, 40.0])
+def test_ring_q_of_a_known_ring(bench, q):
+    t, v = waveform([q_ring(37e-6 * math.exp(0.3 * math.pi * 15 / q), q)])
+    f, got, tau = bench.ring_of(t, v)
+    assert f == pytest.approx(15e9, rel=0.01)
+    assert got == pytest.approx(q, rel=0.03)
+    assert tau == pytest.approx(q / (math.pi * 15e9), rel=0.03)
+
+
+def test_ring_q_under_a_slow_settling(bench):
+    # the kick bench at tt: a 15 GHz ring of Q 12 over an RC settling of 7.7 ns
+    t, v = waveform([q_ring(60e-6, 12.0), settling(2e-6, 7.7e-9)])
+    assert bench.ring_of(t, v)[1] == pytest.approx(12.0, rel=0.05)
+
+
+def test_ring_q_at_another_frequency(bench):
+    t, v = waveform([q_ring(50e-6, 8.0, f=13.1e9)])
+    f, q, _ = bench.ring_of(t, v)
+    assert f == pytest.approx(13.1e9, rel=0.01)
+    assert q == pytest.approx(8.0, rel=0.03)
+
+
+def test_a_factor_of_two_in_q_is_seen(bench):
+    t, v = waveform([q_ring(50e-6, 12.0)])
+    t2, v2 = waveform([q_ring(50e-6, 24.0)])
+    assert bench.ring_of(t2, v2)[1] / bench.ring_of(t, v)[1] == pytest.approx(2.0, rel=0.05)
+
+
+def test_a_growing_ring_reads_a_negative_q(bench):
+    t, v = waveform([grow(1e-6, 2e-9)])
+    _, q, tau = bench.ring_of(t, v)
+    assert q < 0 and tau < 0
+
+
+def test_no_ring_fails_the_run(bench):
+    t, v = waveform([settling(1e-6, 1e-9)])
+    with pytest.raises(bench.SimError):
+        bench.ring_of(t, v)

@@ -1,0 +1,74 @@
+# Benches
+
+Every bench runs through `signoff` (`signoff sim signoff/tsura.toml BENCH --corner C` while
+designing, `signoff run signoff/tsura.toml` for the sign-off). Each feeds the supply from `{vdd}`,
+drives the ports from a 100-ohm differential source (2 x 50 ohm) and loads them with 2 x 50 ohm,
+and saves only what it measures. The command benches (trim, kick, kick31, compression) include
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of their own, place the macro as the first
+instance, and compute every figure in Python from raw data that ngspice writes with `wrdata`, so
+that nothing from one code or run can stand in for a missing one. A run whose log shows an error, a
+transient fallback for the operating point, a timestep too small or a failed stepping is void.
+
+## Block benches
+
+The block benches check each block on its own at one corner. No row of the specification reads them.
+
+| Bench | Deck | What it does |
+|---|---|---|
+| bias_op | `benches/bias_op.sp` | operating point of tsura_bias loaded by a replica of the DAC's input branch; Iref, the start-up current and the node voltages |
+| dac_op | `benches/dac_op.sp` | tsura_dac from an ideal 10 uA with the tails held at 0.25 V: tail currents at codes 0, 1, 15, 16 and 31, the steps of all 31 codes, compliance at 0.19 V and 0.6 V, the unit's saturation voltage, and the tail capacitance at 15 GHz |
+| ngm_ac | `benches/ngm_ac.sp` | the resonator with both pairs on ideal tails of 20 uA + 3.5 uA a step: the band figures of each step and the -1 dB crossing |
+| ngm_kick | `benches/ngm_kick.sp` | the same circuit kicked at the crossing step + 2 and at 130 uA a tail: late over early amplitude and the end's distance from the operating point |
+
+## The specification's benches
+
+| Bench | Rows | What it does |
+|---|---|---|
+| trim | 1 to 4, trim step | one ngspice run sweeps all 32 codes (alterparam, reset, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band and runs the production trim |
+| kick | 5, 6 | the trim sweep, then a transient of the whole macro from its operating point at min(code + 2, 31), with trap and a 2 ps step; a 1 mV differential step of the port source with a 10 ps edge at 2 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
+| startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
+| power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
+| compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
+| kick31 | none | the kick alone at code 31 (stability at the highest current) |
+
+## The kick's figures
+
+For each resonator, vd = x1p - x1n and x2p - x2n is taken about vd0, its mean over the quiet window
+from 0.5 ns to the kick.
+
+- pre: the peak of |vd - vd0| before the kick. Above 0.1 uV the run was not at rest, and it fails.
+- early and late: the peaks over 8 to 10 ns and 18 to 20 ns after the kick. The kick's own 15 GHz
+  ring has died by then (its envelope time constant is a few tenths of a nanosecond), so a mode
+  that still grows shows as late above early. decay_db = 20 log10(late / early), with amplitudes
+  under 1 nV counted as decayed, so a circuit that has rung out reads 0 dB. The 1 nV floor lies
+  some 1e4 above the run's rest level before the kick (about 0.2 pV, kick, tt).
+- latch: the end and the late window must lie within 1 mV of vd0, so that an oscillation already
+  running or a latch cannot pass as no growth. A failing pre-kick or latch check prints
+  decay_db = 20 log10(worst / 1 nV), which is positive.
+- decay_db is the worse resonator's. In the sign-off, the windows see the slow settling of the N
+  island (Rn times its capacitance, about 7.7 ns) rather than the ring, so decay_db is a no-growth
+  gate, not a margin.
+- ring_q, ring_tau_ns and ring_ghz: the margin. The ring just after the kick (from 0.1 ns after the
+  edge, for up to 3 ns) is found as the peak of a Hann-windowed DFT between 8 and 25 GHz. vd less
+  its one-period moving average, demodulated at that frequency and averaged over one period, gives
+  the ring's envelope, and a least-squares line through its logarithm, while it stays within 40 dB
+  of its start, gives its rate s: the loaded Q is pi f / s and the time constant 1 / s. The higher Q
+  of the two resonators is printed. A growing ring prints a negative Q. These figures are printed
+  and not gated.
+- pass (row 6): 1 when the trimmed code meets rows 2 and 5: |S21| at f0 within -3 to +1 dB,
+  decay_db at most 0 and iref_ratio within 0.9 to 1.1. On a failed trim the bench prints pass = 0,
+  kicks code 31 and exits 0, so that one tolerated failure does not void a sample of the 40-sample
+  rows; it exits non-zero only when a simulation fails.
+
+Every run of a sample prints one mismatch draw of the reference (in the sweep, the kick and the
+ramp) and one of pair A (in the sweep and the kick), and the bench fails when a draw differs between
+runs. signoff keeps a run's mismatch across alterparam and reset; tsura_bias is the first instance
+of the macro and of the startup deck, so it draws the same devices first.
+
+## The startup figures
+
+iref_ratio is the ratio, fast ramp or slow ramp over the forced operating point, that lies farther
+from 1. It is 0 when the forced Iref is under half of n VT ln(K) / R (n = 1.4, K = 8, R = 7.8 kohm,
+VT at the simulation's temperature), since a failed forced operating point falls back to a
+transient that settles at zero current, and 0 when a ramp run stops before its end. istart_ratio is
+the start-up branch's current over Iref (design: under 1 %).
