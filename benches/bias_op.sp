@@ -1,7 +1,6 @@
-* bias_op: operating point of tsura_bias loaded like the DAC's input
-* Load: a replica of the DAC's input branch, through a 0 V probe.  The .nodeset places the loop
-* in its running state; the log must show a direct operating
-* point (no gmin or source stepping, no transient fallback).
+*-----------------------------------------------------------------------------------------------
+* bias_op.sp              tsura_bias operating point, DAC-input load
+*-----------------------------------------------------------------------------------------------
 xb iout vdd 0 tsura_bias
 vdd vdd 0 {vdd}
 vm iout io 0

@@ -1,17 +1,6 @@
-"""Bench compression (command): input 1 dB compression point at the trimmed code (stretch row).
-
-1. The trim sweep and the trim procedure (as the trim bench); a failed trim exits 1.
-2. One ngspice run: at the trimmed code, a differential sine at the trimmed f0 from the 100-ohm
-   source, swept in available power (alterparam + reset, one transient a power).  Each transient
-   runs SETTLE_PERIODS periods and takes the output's fundamental over the last WINDOW_PERIODS
-   whole periods (trapezoid integration against cos and sin on the simulator's own time points).
-3. Gain of each power over the gain at the lowest power; P1dB is the available input power where
-   it has fallen by 1 dB, interpolated in dB between the two powers around it.
-
-Available power of a 100-ohm differential source of peak EMF V: P = V^2 / (8 * 100 ohm).
-Prints p1db_dbm.  When the gain has not fallen by 1 dB at the highest power swept, it prints that
-power (a lower bound) and says so on standard error.
-"""
+#-----------------------------------------------------------------------------------------------
+# compression.py          input 1 dB compression at the trimmed code
+#-----------------------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path

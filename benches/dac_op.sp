@@ -1,8 +1,6 @@
-* dac_op: tsura_dac operating point: tail currents against code and tail voltage
-* Ideal 10 uA from vdd into iin; the four tails held by voltage sources at vtail; codes driven
-* at 0 or vdd. Prints the four tail currents at codes 0, 1, 15, 16, 31 (tail at 0.25 V), one
-* tail's current at code 31 with the tail at 0.19 V and 0.6 V, the steps of all 31 codes,
-* the tail capacitance at 15 GHz and the supply current of the drivers.
+*-----------------------------------------------------------------------------------------------
+* dac_op.sp               tsura_dac tail currents, steps and compliance
+*-----------------------------------------------------------------------------------------------
 .param code=0 vtail=0.25
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}

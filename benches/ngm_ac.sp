@@ -1,22 +1,6 @@
-ngm_ac: Tsura's passband against the pairs' tail current (tsura_res + two tsura_ngm, ideal tails)
-* The resonator network with pair A on x1p/x1n and pair B on x2p/x2n, wired as cells/tsura_core.sp
-* and cells/tsura.sp wire them, but with the four tails as ideal current sources of {itail} each
-* (the DAC stands apart), each with {ctail} to ground: an estimate of the DAC's output capacitance
-* at a tail (drains and overlap of a 128 uA binary-weighted NMOS mirror, before its netlist exists).
-* Ports: a 1 V differential AC EMF through 2 x 50 ohm, loaded by 2 x 50 ohm; S21 = 2 V(outp - outn)/EMF.
-* Figures are computed in the control block below (no post script).
-* For each tail current itail = 20 uA + 3.5 uA * c, c = 0 .. 31 (the planned I0 and ILSB, so c is
-* the DAC code that would give it), one operating point and one AC run 5 to 35 GHz (301 points,
-* 100 MHz apart) compute the project's trim figures:
-*   peak of |S21|; fL, fH 3 dB below the peak (linear interpolation in dB); f0 = (fL + fH) / 2;
-*   gain = |S21| at f0 (interpolated); FBW = (fH - fL) / f0; rejection = peak - |S21(30 GHz)|.
-* A band with no edge inside the grid prints no figure for that c (missing, never stale).
-* Printed: itail_cN_ua, peak_cN_db, f0_cN_ghz, s21_cN_db, fbw_cN_pct, rej30_cN_db for every c; then,
-* at the crossing (the first c whose gain is at least -1 dB): cross_code, cross_itail_ua (the
-* current at -1 dB, interpolated between steps), and cross_f0_ghz, cross_s21_db, cross_fbw_pct,
-* cross_rej30_db, cross_peak_db at the crossing code, and cross_step_db, the largest |S21| change
-* over the steps from crossing - 2 to crossing + 1 (the trim procedure's span).
-
+*-----------------------------------------------------------------------------------------------
+* ngm_ac.sp               passband against the pairs' tail current
+*-----------------------------------------------------------------------------------------------
 .param itail = 65u
 .param ctail = 25f
 

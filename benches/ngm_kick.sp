@@ -1,14 +1,6 @@
-ngm_kick: stability of the Q-enhanced passband (tsura_res + two tsura_ngm, ideal tails)
-* The circuit of benches/ngm_ac.sp. From the operating point (trap, tmax 0.5 ps), a 1 mV differential
-* step of the port source (10 ps edge) at 1 ns, then 20 ns. For vd = x1p - x1n and x2p - x2n:
-*   pre_kN_uv      largest |vd - vd0| from 0.2 to 0.9 ns, vd0 = vd at 0.9 ns (the quiet window)
-*   early, late    largest |vd - vd0| from 1 to 3 ns and over the last 2 ns (19 to 21 ns)
-*   decay_kN_db = 20 log10(late / early), the worse pair; must be negative (no growth)
-*   end_kN_mv      |vd - vd0| at 21 ns, the worse pair; must stay under 1 mV (no latch)
-* Runs at two tail currents (the list in the control block): k1 = 86.5 uA, the crossing code + 2 of
-* ngm_ac at tt (code 19 with 20 uA + 3.5 uA a code), and k2 = 130 uA, above full scale.
-* ctail: the DAC's output capacitance at each tail (an estimate, as in ngm_ac).
-
+*-----------------------------------------------------------------------------------------------
+* ngm_kick.sp             kick of the Q-enhanced passband, ideal tails
+*-----------------------------------------------------------------------------------------------
 .param itail = 86.5u
 .param ctail = 25f
 

@@ -1,7 +1,6 @@
-Tsura power: supply power at code 31 (row 7), idle ports
-* Code 31 is the most tail current, so it bounds the power of every trimmed code.  Transient from
-* the operating point with the ports idle (each port at 0 V through its 50 ohms); the average
-* supply power from 200 ns to 250 ns.  Prints p_mw.
+*-----------------------------------------------------------------------------------------------
+* power.sp                supply power at code 31, idle ports
+*-----------------------------------------------------------------------------------------------
 .include cells/tsura_core.sp
 .include cells/tsura.sp
 * the macro is the first instance (its reference draws mismatch first)

@@ -1,16 +1,6 @@
-* startup: tsura_bias starts from a supply ramp (rows reference_starts, reference_starts_mismatch)
-* The tsura_bias instance is the FIRST instance line, so its mismatch draws equal those of the
-* bias inside the macro (its first instance).  Load: a replica of the DAC's input branch, through
-* the 0 V probe vm.
-*   1. forced operating point: .op with .nodeset in the running state -> iref_op
-*   2. supply 0 -> vdd in 10 ns, uic (every node at 0), 10 us in all -> iref_fast
-*   3. supply 0 -> vdd in 1 ms, uic, 1.1 ms in all -> iref_slow
-* iref_ratio = the ratio (iref_fast or iref_slow over iref_op) farther from 1;
-* 0 when iref_op is under half of n*VT*ln(K)/R (a failed .op that fell back to a transient
-* settles at zero current) or when a ramp run stopped before its end time.
-* Design value: n = 1.4 (effective, 1.43 at tt), K = 8, R = 7.8 kohm (rppd 30 squares, typical);
-* VT from the simulation temperature.
-* istart_ratio = start-up current over iref_op (pull-up stack plus injection into nb), design < 0.01.
+*-----------------------------------------------------------------------------------------------
+* startup.sp              tsura_bias start from supply ramps
+*-----------------------------------------------------------------------------------------------
 xb iout vdd 0 tsura_bias
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vm iout io 0

@@ -1,16 +1,6 @@
-"""Shared machinery of Tsura's command benches (trim, kick, compression).
-
-A command bench runs under `signoff`, which sets SIGNOFF_HEADER (models, corner, temperature,
-seed, `.param vdd`), SIGNOFF_NETLIST (the listed leaf cells) and SIGNOFF_DIR (this run's folder).
-The decks written here include both, then the levels above the leaf cells (cells/tsura_core.sp,
-cells/tsura.sp), and place the macro as the first instance, so that its reference draws the same
-mismatch as tsura_bias alone in the startup deck.
-
-Every figure is computed in Python from raw data that ngspice writes with `wrdata`: nothing from
-one code or run can stand in for a missing one (design-review R5).  Only figures go to standard
-output, as `name = number` lines; everything else goes to standard error or to files in the run
-folder.
-"""
+#-----------------------------------------------------------------------------------------------
+# tsura_bench.py          shared machinery of the command benches
+#-----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -34,7 +24,7 @@ AC_POINTS, AC_START, AC_STOP = 301, 5e9, 35e9
 NGSPICE_MINUTES = 20        # one ngspice run may take at most this long (the bench's own cap)
 
 # Lines in an ngspice log that void a run.  A transient fallback for the operating point is a
-# failure (design-review R2: every operating point converges without it).  Dynamic gmin stepping,
+# failure: every operating point must converge without it.  Dynamic gmin stepping,
 # and the "singular matrix" warnings that Newton meets on its way to it, are aids that either end in
 # a converged operating point or in one of the lines below.
 FATAL = [

@@ -1,4 +1,6 @@
-"""Tests of the production trim procedure (trim/procedure.py) and of its band figures."""
+#-----------------------------------------------------------------------------------------------
+# test_trim.py            trim procedure and band figures
+#-----------------------------------------------------------------------------------------------
 import math
 import random
 

@@ -37,7 +37,7 @@ the logs).
    are then v(nb) = 0.3 mV, v(pb) = 1.5 mV (tt). The mismatch draw is kept across the reset
    (sample runs give the same Iref in the .op and after the ramps).
 
-3. **The planned fault cannot fail: the reference starts without its start-up device.** A copy with
+3. **The fault as first written cannot fail: the reference starts without its start-up device.** A copy with
    the `xstart` line removed (plain ngspice on the startup deck that signoff wrote) printed
    iref_ratio = 1 at tt, ss_cold and ff_hot (iref_fast = iref_slow = iref_op = 10.08, 7.61,
    14.25 µA). Cause: the loop has no stable zero-current state in this kit's models. With the loop
@@ -51,15 +51,15 @@ the logs).
    The start-up is kept: with nb held at 0 V (plain ngspice, tt) x rises to 1.16 V and xstart
    injects 92 µA, so it starts the loop if a leak path holds it off in silicon.
    Checked substitutes: removing `xr` makes the forced Iref 0.11 µA and the deck prints
-   iref_ratio = 0 (the guard of design-review R4); tying xstart's gate to vdd (start-up stuck
+   iref_ratio = 0 (the startup bench's guard); tying xstart's gate to vdd (start-up stuck
    on) gives iref_ratio = 1 with istart_ratio = 0.62.
 
-4. **Supply sensitivity (open, no budget in the plan).** Iref is 9.66, 10.08 and 10.45 µA at
+4. **Supply sensitivity (open, no budget set).** Iref is 9.66, 10.08 and 10.45 µA at
    1.08, 1.20 and 1.32 V (bias_op, tt, `--at vdd=1.08,1.2,1.32`): +8.1 % over the supply range.
    Cause: xm2's drain follows vdd (pb = vdd − VSG), and only 77 mV across R sets the current; at
    fixed VGS, xm2's current rises 24 % for a 0.24 V VDS step (plain ngspice, tt). An L = 2 µm
    NMOS pair at equal W/L gave 6.8 % (plain ngspice, tt) at twice the area. A cascode on xm2
-   would fix it but breaks the plan's two-device branches.
+   would fix it but breaks the two-device branches of the bias headroom budget.
 
 ## Notes
 

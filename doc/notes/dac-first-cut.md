@@ -34,7 +34,7 @@ writes for tt and ss_cold; they are not project benches.
 - Cause: narrow-width dependence of the threshold in the kit's model; a width ratio is not a
   current ratio here.
 - Fix: the input is 3 units identical to the tail units, so ILSB = Iref/3 = 3.33 uA and I0 =
-  6 units = 20 uA (full scale 123 uA per tail, about 5 % under the plan's 130 uA).
+  6 units = 20 uA (full scale 123 uA per tail, about 5 % under the 130 uA budget).
 
 ### 3. Unit Vdsat above 0.12 V
 - Seen: units of 6.6u/4u (2 uA per square) had PSP vdss 0.138 V and 2*Id/gm 0.127 V at ss_cold.

@@ -1,15 +1,15 @@
-# Planted faults: first cut (issue 2)
+# Planted faults: first cut
 
 Four faults stand in `signoff/tsura.toml`, each a patch under `tests/faults/` that signoff applies to
-a copy of the project. Figures below are from the second whole sign-off run of this issue
+a copy of the project. Figures below are from the second whole sign-off run of the first cut
 (`signoff run signoff/tsura.toml`, schematic of the four leaf cells, commit 3ae32c0).
 
 | Fault | Guards | Outcome |
 |---|---|---|
-| `bias_resistor_open` (reference resistor removed) | R4: the startup bench's guard, 0 when the forced Iref is under half of n·VT·ln K/R | caught: iref_ratio 0 at all five corners |
-| `dc_coupled_emitters` (Ce removed, the emitters joined through Re) | R1: the kick bench's latch check | caught at all five corners: the AC trim still looks right (codes 13 to 20, −1.04 to −1.13 dB) and the kick latches (decay_db +163 to +166 dB) |
-| `no_startup` (start-up device xstart removed) | R4: the start-up itself | not caught; a listed miss (below) |
-| `negative_conductance` (ideal −0.5 mS across x1p/x1n) | R3: the kick bench | caught at ss_cold only; a listed miss (below) |
+| `bias_resistor_open` (reference resistor removed) | the startup bench's guard, 0 when the forced Iref is under half of n·VT·ln K/R | caught: iref_ratio 0 at all five corners |
+| `dc_coupled_emitters` (Ce removed, the emitters joined through Re) | the kick bench's latch check | caught at all five corners: the AC trim still looks right (codes 13 to 20, −1.04 to −1.13 dB) and the kick latches (decay_db +163 to +166 dB) |
+| `no_startup` (start-up device xstart removed) | the start-up itself | not caught; a listed miss (below) |
+| `negative_conductance` (ideal −0.5 mS across x1p/x1n) | the kick bench | caught at ss_cold only; a listed miss (below) |
 
 ## no_startup: the kit's reference starts without its start-up device
 
@@ -18,7 +18,7 @@ wide xm2 (320 um) leaks 133 nA (tt) to 2.7 uA (ff_hot) into the PMOS mirror, and
 gain stays above 1 down to zero, so both ramps (10 ns and 1 ms) end at the running point: iref_ratio 1
 at every corner with the device removed (startup, plain ngspice copies, tt, ss_cold, ff_hot; and the
 fault run at all five corners). Making the zero state stable needs a shunt of about 1.4 % of Iref at
-tt and 15 % at ff_hot (docs/notes/bias-first-cut.md), which would weaken the reference to let the fault
+tt and 15 % at ff_hot (doc/notes/bias-first-cut.md), which would weaken the reference to let the fault
 be seen; that is not done. The start-up still works when the loop is held off: with nb forced to 0 V,
 x rises to 1.16 V and xstart injects 92 uA (plain ngspice, tt). The fault stays in as a listed miss.
 
@@ -33,5 +33,5 @@ x rises to 1.16 V and xstart injects 92 uA (plain ngspice, tt). The fault stays 
 - At ss_hot the same latch stops the faulty copy's kick transient at its first time point ("The
   temperature limiting function received NaN" from the HBT's self-heating, then "timestep too small"),
   so the bench exits 1, and signoff counts a crash as no catch.
-The fault stays in as a listed miss; the R1 fault `dc_coupled_emitters` exercises the latch check at
+The fault stays in as a listed miss; the fault `dc_coupled_emitters` exercises the latch check at
 every corner.

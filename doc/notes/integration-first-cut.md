@@ -1,4 +1,4 @@
-# The macro wired: first cut (issue 2)
+# The macro wired: first cut
 
 The four leaf blocks (`cells/tsura_bias.sp`, `cells/tsura_dac.sp`, `cells/tsura_ngm.sp`,
 `cells/tsura_res.sp`) wired by `cells/tsura_core.sp` and `cells/tsura.sp`, and the specification's
@@ -6,14 +6,14 @@ benches (`benches/trim_search.py`, `kick.py`, `startup.sp`, `power.sp`, `compres
 block's own note says how it was sized. Failures met while wiring, with cause and fix:
 
 1. **The startup bench loaded the reference with a diode the DAC no longer has.** The DAC's first
-   cut replaced the planned 10u/2u input diode by a low-voltage cascode input (rppd RB, a replica
+   cut replaced the first 10u/2u input diode by a low-voltage cascode input (rppd RB, a replica
    cascode and three 14u/3u units): a plain mirror lost 12 to 25 % of its tail current between
-   0.6 V and 0.19 V at ss_cold (`docs/notes/dac-first-cut.md`). Fix: `benches/startup.sp` and
+   0.6 V and 0.19 V at ss_cold (`doc/notes/dac-first-cut.md`). Fix: `benches/startup.sp` and
    `benches/bias_op.sp` load tsura_bias with a replica of that input branch, same sizes; v(iout) is
    0.44 V at tt (bias_op, tt).
 
 2. **The kick bench compared mismatch draws printed before the analysis.** `print @q...[area]` before
-   `tran` printed 0 in place of the draw, so the bench's check of issue 4, case 2 failed on a good run
+   `tran` printed 0 in place of the draw, so the bench's check that every run draws the same mismatch failed on a good run
    (kick, tt). Fix: every run prints its draws after its analyses.
 
 3. **The trim bench's file name hid the trim package.** `benches/trim.py` shadowed the package `trim`

@@ -69,11 +69,11 @@ The kick at ss_cold (81 uA and 130 uA) and ff_cold (93.5 uA and 130 uA) decays b
    was 34.5 dB (ngm_ac, tt, L x 1.272, c2x = 25 fF). Fix: the pair's capacitance takes the place of
    part of C2. C2 at x1/x2 becomes 14 fF, so the node keeps the prototype's 25 fF, and L is scaled by
    1.313 (L2 = 591 pH, L3 = 131 pH). This gives 38.2 dB. The specification allows resizing against
-   the pair capacitance, and Cp, Ck and C3 keep the plan's values.
+   the pair capacitance, and Cp, Ck and C3 keep their design values.
 3. **Re against linearity.** With Re = 40 ohm the crossing is near 70 uA. The input P1dB was then
    about -20.0 dBm: a transient at f0 = 14.84 GHz at the crossing current, tt, with c2x = 25 fF and no
    ctail, compressed by 1.02 dB at -20 dBm. That is the stretch row's limit with no margin. With
-   Re = 128 ohm in all, the crossing moves to 77.7 uA (step 17, inside the plan's steps 10 to 20) and
+   Re = 128 ohm in all, the crossing moves to 77.7 uA (step 17, inside the budget's steps 10 to 20) and
    P1dB is about -18.4 dBm at step 16. The transient for that figure: a sine at 14.998 GHz from the
    100-ohm differential source, 4 ns with trap and a 0.5 ps step, and a DFT of the last 14 periods of
    V(outp - outn). The gain was -1.094 dB at -40 dBm, -1.874 at -20, -2.004 at -19 and -2.145 at -18.
@@ -83,27 +83,27 @@ The kick at ss_cold (81 uA and 130 uA) and ff_cold (93.5 uA and 130 uA) decays b
 
 - Shunts: C2 is ideal, a pair to vss (the coils' own capacitance). C3 and Ck are one floating cmim of
   half the value between the + and - copies: a quarter of the area, and no common-mode load.
-- Ce = 99.7 fF, the plan's limit. The low-frequency stability limit, 2 Ce (1 - a/(gm Rf)), is 114 fF
+- Ce = 99.7 fF, the design's limit. The low-frequency stability limit, 2 Ce (1 - a/(gm Rf)), is 114 fF
   at the crossing and 142 fF at 130 uA. The node has about 350 fF (Cp, C3, C1, C2 and the pair).
 - `ctail` = 25 fF in both decks is an estimate of the DAC's output capacitance at each tail, made
   before the DAC's netlist existed; the DAC's cascode drains give about 60 fF a tail (dac_op, tt), and the macro's own trim bench carries the real DAC. It lowers the current needed to cross: 81.0 uA with 0 fF, 77.7 uA
   with 25 fF and 75.2 uA with 50 fF. f0 moves by under 5 MHz (ngm_ac, tt).
 - An option that was not taken: C3 = 30 fF, re-centred (L x 1.358), gives 46.8 dB rejection at 30 GHz,
-  FBW 22.8 % and the crossing at 73.5 uA (ngm_ac, tt). It departs from the plan's 40 fF and is not
+  FBW 22.8 % and the crossing at 73.5 uA (ngm_ac, tt). It departs from the design value of 40 fF and is not
   taken in the first cut: the macro meets its rows with 40 fF.
 
 ## Found on the way (files this block does not own)
 
 - The planted fault `tests/faults/negative_conductance.patch` does not fail the kick here. It is
-  design-review R3's `Gfault x1p x1n x1p x1n -0.5m`, an ideal -0.5 mS across x1p/x1n. With it the kick
+  the planted `Gfault x1p x1n x1p x1n -0.5m`, an ideal -0.5 mS across x1p/x1n. With it the kick
   still decays by -32 dB, and the end is 0.03 mV from the operating point (ngm_kick, tt, the element
   added to a copy of the deck). At DC the two Rf (2 x 969 ohm, 0.516 mS across) still outweigh it, so
   the fault only slows a low-frequency mode. With -0.6 mS the pair latches (late/early +37 dB, end
-  832 mV). The project keeps the plan's -0.5 mS fault as it is, a listed miss
-  (docs/notes/faults-first-cut.md, signoff/pending).
+  832 mV). The project keeps the -0.5 mS fault as it is, a listed miss
+  (doc/notes/faults-first-cut.md, signoff/pending).
 - At the hot corners (ss_hot, ff_hot) each operating point needs dynamic gmin stepping. The stepping
   completes, and nothing falls back to a transient. A lone diode-connected npn13G2 (Nx = 1, 80 uA, ideal
   1 kohm) does the same at 85 C and not at 60 C, so this is the kit's VBIC model with self-heating when
   hot, not this circuit. kit-notes does not list it.
 - Headroom at ss_cold: at 72.5 uA a tail the tail node sits at 0.188 V (collector 1.003 V, VBE 0.816 V,
-  Rf 1.06 kohm at wcs and 0 C). That is at the plan's 0.19 V line, which the DAC must work to.
+  Rf 1.06 kohm at wcs and 0 C). That is at the budget's 0.19 V line, which the DAC must work to.
