@@ -1,34 +1,38 @@
-# Tsura: targets for each bench, the trim, the tests and the sign-off.
-# Every simulation goes through the project's sign-off tool, `signoff` (see README).
-CONFIG  := signoff/tsura.toml
-CORNER  ?= tt
-BENCHES := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression
-PYTHON  ?= python3
+#-----------------------------------------------------------------------------------------------
+# Makefile                benches, layout, tests and sign-off
+#-----------------------------------------------------------------------------------------------
+CONFIG    := signoff/tsura.toml
+CONFIGS   := signoff/tsura_core.toml signoff/tsura.toml
+CORNER    ?= tt
+BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression
+PYTHON    ?= python3
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: all sim trim test pytest signoff lock layout model $(BENCHES)
 
 all: test
 
-# One bench at one corner while designing: make kick CORNER=ss_cold
-$(BENCHES):
+# one bench at one corner: make kick CORNER=ss_cold
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Every bench at one corner.
 sim: $(BENCHES)
 
-# `make trim` is `signoff sim` of the trim bench at tt: the trimmed code and the filter's figures.
+# the drawn core: build/layout/tsura_core.gds and doc/tsura_core.png
+layout:
+	$(KLAYOUT_PY) layout/tsura_core.py
 
-# The project's tests: the unit tests, then the whole sign-off (only SIGNOFF PASS is signed off).
+# unit tests, then the whole sign-off of each configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 lock:
 	signoff lock
 
-layout model:
+model:
 	@echo "$@: not built yet (see signoff/pending)"; exit 1

@@ -1,6 +1,7 @@
 *-----------------------------------------------------------------------------------------------
 * dac_op.sp               tsura_dac tail currents, steps and compliance
 *-----------------------------------------------------------------------------------------------
+.include cells/tsura_dac.sp
 .param code=0 vtail=0.25
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}

@@ -27,7 +27,7 @@ RING_STEP = 0.05e9
 
 # one mismatch draw of the reference and one of pair A
 BIAS_DRAW = "@n.xdut.xbias.xm1.nsg13_lv_nmos[delvto]"
-PAIR_DRAW = "@q.xdut.xcore.xa.xq1.qnpn13g2[area]"
+PAIR_DRAW = "@q.xdut.xcore.xa_xq1.qnpn13g2[area]"           # the extracted core's name
 STARTUP_BIAS_DRAW = "@n.xb.xm1.nsg13_lv_nmos[delvto]"
 
 

@@ -1,6 +1,7 @@
 *-----------------------------------------------------------------------------------------------
 * ngm_ac.sp               passband against the pairs' tail current
 *-----------------------------------------------------------------------------------------------
+.include cells/tsura_ngm.sp
 .param itail = 65u
 .param ctail = 25f
 

@@ -1,6 +1,7 @@
 *-----------------------------------------------------------------------------------------------
 * ngm_kick.sp             kick of the Q-enhanced passband, ideal tails
 *-----------------------------------------------------------------------------------------------
+.include cells/tsura_ngm.sp
 .param itail = 86.5u
 .param ctail = 25f
 

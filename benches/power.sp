@@ -1,7 +1,6 @@
 *-----------------------------------------------------------------------------------------------
 * power.sp                supply power at code 31, idle ports
 *-----------------------------------------------------------------------------------------------
-.include cells/tsura_core.sp
 .include cells/tsura.sp
 * the macro is the first instance (its reference draws mismatch first)
 Xdut inp inn outp outn c4 c3 c2 c1 c0 vdd 0 tsura

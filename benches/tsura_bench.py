@@ -82,7 +82,6 @@ def macro_deck(title: str, ports: Sequence[str], control: Sequence[str], code: i
         f"* {title}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
-        f".include {ROOT}/cells/tsura_core.sp",
         f".include {ROOT}/cells/tsura.sp",
         "* the macro is the first instance (its reference draws mismatch first)",
         "Xdut inp inn outp outn c4 c3 c2 c1 c0 vdd 0 tsura",

@@ -2,7 +2,7 @@
 * tsura_res.sp            differential MICR resonator network, lumped coils
 *-----------------------------------------------------------------------------------------------
 .subckt tsura_res inp inn outp outn x1p x1n x2p x2n vdd vss
-+ l2=591p l3=131p cpa=12.857u cka=5.72u c3a=3.598u c2=25f c2x=14f
++ l2=591p l3=131p cpa=12.857u cka=5.72u c3a=3.598u c2=25f c2x=2f
 .param rl2 = {6.283185*15g*l2/10}   $ coil loss, Q = 10 at 15 GHz
 .param rl3 = {6.283185*15g*l3/10}
 .param c1  = 35f                    $ coils' own P1-P2 and X1-X2 capacitance
@@ -48,7 +48,7 @@ L2a1p  a1p    r2a1p  {l2}
 R2a1p  r2a1p  ma1p   {rl2}
 L3a1p  ma1p   r3a1p  {l3}
 R3a1p  r3a1p  x1p    {rl3}
-C2a1p  x1p    vss    {c2x}              $ 14 fF: the pair's own 11 fF makes up C2
+C2a1p  x1p    vss    {c2x}              $ 2 fF: the pair and its extracted wiring make up C2
 L2b1p  np     r2b1p  {l2}
 R2b1p  r2b1p  mb1p   {rl2}
 L3b1p  mb1p   r3b1p  {l3}
