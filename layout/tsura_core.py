@@ -427,6 +427,8 @@ def png(path):
     view = lay.LayoutView()
     view.load_layout(str(GDS), True)
     view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(path), 480, 900)

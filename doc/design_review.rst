@@ -1,0 +1,165 @@
+Tsura: review table
+===================
+
+Each finding of the design reviews, with the case that fails, its severity, the fix or the reason
+for none, and the test or run that covers it. R1 to R9 are the findings of the review of the first
+plan, D1 to D4 those of the review of the drawn-core plan, S1 and S2 the cases of the second review
+of the plan, F1 to F7 those of the review of the first cut, and X1 and X2 what the runs at the
+crossings of the specification's ranges found. Severity: high, a row or the silicon fails; medium, a
+check could pass a failing design or a margin is lost; low, the files or their reading. A run named
+"sign-off run" is ``make signoff`` on commit 387a35b (extracted core, bias and resonator as
+schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met
+but the model row, which is not built, and every fault caught but the two listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The pair latches at DC: a common tail with a resistive feed has DC loop gain gm·Rf > 1.
+     - high
+     - Split tails with a series Re–Ce between the emitters (``cells/tsura_ngm.sp``).
+     - The kick bench's latch check, rows kick_decays and kick_decays_mismatch; fault
+       ``dc_coupled_emitters`` (a layout slip that shorts Ce) caught at tt by a faulty-copy run;
+       bench kick31 decays at the five corners (extracted core), not at crossing x_ff_hot_lv (X2).
+   * - R2
+     - Node N and its lines float at DC, so the operating point is singular.
+     - high
+     - Rn, rppd 20.5 kΩ from N+ and N− to vdd (``cells/tsura_res.sp``).
+     - The command benches void a run whose operating point falls back to a transient
+       (``benches/tsura_bench.py``); no run of the sign-off run did.
+   * - R3
+     - The kick bench could pass a growing, oscillating or latched circuit.
+     - high
+     - Kick from the operating point at min(code + 2, 31), trap, 2 ps step; peak of \|vd − vd0\|;
+       quiet pre-kick window; windows 8–10 and 18–20 ns; end within 1 mV; 20 ns.
+     - ``tests/test_kick_bench.py`` (growing, oscillating, latched); fault
+       ``negative_conductance``, caught at ss_cold and ss_hot in the sign-off run.
+   * - R4
+     - The start-up check could pass a dead reference.
+     - high
+     - Guard: 0 when the forced Iref is under half of n·VT·ln K/R; istart_ratio; 10 ns and 1 ms
+       ramps on tsura_bias alone.
+     - Fault ``bias_resistor_open`` caught; fault ``no_startup`` a listed miss, because this kit's
+       reference starts without its start-up device (``signoff/pending``).
+   * - R5
+     - Trim failures give stale values or void a sample.
+     - high
+     - Raw S21 by ``wrdata``, figures in Python; pass = 0 and exit 0 on a failed trim; step span
+       clamped.
+     - ``tests/test_trim.py``; ``tests/test_kick_bench.py`` (failure path).
+   * - R6
+     - A lone max of 0 dB refuses negative decay figures.
+     - medium
+     - decay_db in ``as_printed``; step_db and err_db are magnitudes.
+     - Row kick_decays judged in the sign-off run.
+   * - R7
+     - A model built on DC gm spends the model row's budget.
+     - medium
+     - The model reads the core's complex admittance.
+     - Not built yet: pending rows ``model`` and ``tsura:spec:model_agreement``.
+   * - R8
+     - The P1dB stretch row was out of reach at the planned current.
+     - medium
+     - Re = 2 × 64 Ω degeneration.
+     - Bench compression: −18.8 dBm at tt in the sign-off run.
+   * - R9
+     - No run-time budget; the kick as first written would take hours.
+     - medium
+     - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
+     - CI prints the wall time: the sign-off run took 13 min 56 s on 8 cores (68 CPU-minutes).
+   * - D1
+     - The planned 2 × 4 HBT pattern needed eight places and coupled the resonators.
+     - high
+     - One 2 × 2 cross-quad, one npn13G2 a place; x1 tracks cross both x2 nets alike, vss between.
+     - Row x1_x2_uncancelled of ``signoff/tsura_core.toml``: 0.025 fF against 0.2 fF; LVS match.
+   * - D2
+     - The configuration could not resolve the drawn core's schematic.
+     - high
+     - A ``[[cell]]`` entry for tsura_core with its three schematic files; cell lists tsura_bias,
+       tsura_core, tsura_res; block decks include their own leaf files.
+     - Both configurations in the sign-off run and in CI.
+   * - D3
+     - Nothing built the GDS for CI or for the layout fault.
+     - high
+     - ``make signoff`` depends on ``make layout``; the layout faults have ``build = "make layout"``.
+     - ``.ci/run`` on a clean clone; fault ``unit_on_wrong_tail`` caught by LVS.
+   * - D4
+     - The x-node budget counted the partner coupling once.
+     - medium
+     - Budget: ground plus twice the partner coupling, at most 12 fF, from the extracted netlist.
+     - Row x_wire of ``signoff/tsura_core.toml``: 9.43 fF at worst; rejection at 30 GHz 35.6 dB at
+       ss_hot after re-centring (``doc/notes/drawn-core.md``).
+   * - S1
+     - The kick figure could pass a mode still growing, with the kick's own response in the early
+       window.
+     - high
+     - Early window 8–10 ns, late 18–20 ns after the kick, each resonator, 1 nV floor.
+     - ``tests/test_kick_bench.py::test_a_mode_still_growing_fails``.
+   * - S2
+     - The codes, kick and ramp of one sample could come from different random chips.
+     - high
+     - signoff keeps a run's mismatch across alterparam and reset; tsura_bias is the first instance
+       of the macro and of the startup deck; the kick bench prints one draw of the reference and one
+       of pair A in each run and fails when they differ.
+     - ``tests/test_kick_bench.py::test_draws_that_differ_between_runs_fail_the_run``; the kick
+       runs of the sign-off run (the pair's probe names the extracted device).
+   * - F1
+     - Files named issues, the plan and its findings' numbers.
+     - low
+     - Reasons given in the project's own terms; this table keeps the finding names.
+     - Read through all sources and notes.
+   * - F2
+     - The review table was ``docs/review.md``, not the reST table in ``doc/``.
+     - low
+     - ``docs/`` moved to ``doc/``; this table.
+     - This file.
+   * - F3
+     - Source files opened with summaries of ports and steps, and comments carried derivations.
+     - low
+     - One ruled banner a file; bare-label comments; derivations in ``doc/notes/`` and
+       ``doc/benches.md``.
+     - Read through all sources.
+   * - F4
+     - tsura_bias simulated its junctions at zero area; the schematics carried no wire loads.
+     - medium
+     - as/ad/ps/pd on every MOS; estimated wire loads on tsura_res and on the iref line; the drawn
+       core carries its extracted capacitance instead.
+     - bias_op at tt: Iref 10.03 µA (was 10.08 µA); every bench since.
+   * - F5
+     - ``trim()`` raised TypeError on a gain that is not a number.
+     - medium
+     - TrimError with a message for a garbled gain, code or measurement.
+     - ``tests/test_trim.py``, four tests.
+   * - F6
+     - The kick's windows see the N island's RC settling, so decay_db is a gate and no margin.
+     - medium
+     - Gate kept; the kick and kick31 print the 15 GHz ring's loaded Q, time constant and
+       frequency from its envelope.
+     - ``tests/test_kick_bench.py`` on synthetic rings of known Q; kick at tt: Q 9.9 at 16.2 GHz
+       (code 17).
+   * - F7
+     - The pending list held a trim register and its flow, which the specification does not ask
+       for.
+     - low
+     - Rows removed.
+     - ``signoff/pending``.
+   * - X1
+     - At the cold slow corners the DAC's units run at about 0.08 to 0.10 V of drain voltage, under
+       their saturation voltage, since Iref·RB falls with the bias's own rppd.
+     - medium
+     - None yet: the rows hold, because the trim picks its code from the gain, and raising RB only
+       moves the shortfall to the cascodes; dac_op's ideal 10 µA overstates the margin.
+     - ``doc/notes/crossings.md``.
+   * - X2
+     - At crossing x_ff_hot_lv (ff, 85 C, 1.08 V) code 31 oscillates at 16.3 GHz; at the fast
+       sign-off corners its ring's loaded Q reaches 55.
+     - medium
+     - None yet: the trimmed code there is 14 and its kick decays; narrowing the DAC's range moves
+       the trim range and the layout. The datasheet must state it.
+     - kick31 at x_ff_hot_lv, extracted core (``doc/notes/crossings.md``).

@@ -5,7 +5,8 @@ Tsura is a trimmed, Q-enhanced second-order bandpass filter at 15 GHz: a hard ma
 inverting-coupled resonator (MICR) filter sets the passband between 100-ohm differential ports; one
 cross-coupled npn13G2 pair per resonator cancels its coil loss; a 5-bit current DAC, fed by a PTAT
 beta-multiplier reference, sets the pairs' tail currents; production trim picks the code that brings
-the insertion loss to about 0 dB (|S21| at f0 just under -1 dB, then one step back).
+the insertion loss to about 0 dB (|S21| at f0 just under -1 dB, then one step back). The DAC, the
+tails and both pairs are the drawn core, laid out in common centroid.
 
 ```
    vdd ──────────┬──────────────────────────────┬───────────────────────┬─────────┐
@@ -20,54 +21,78 @@ the insertion loss to about 0 dB (|S21| at f0 just under -1 dB, then one step ba
                ┌──┴──────┴────────────────────────────┴──────┴───┐
  code[4:0] ────┤ 5-bit DAC: each tail I0 + code·ILSB (cascoded)   ├── iin ◄── bias: PTAT beta
                └─────────────────────────────────────────────────┘            multiplier + start-up
+                 └──────────── drawn core (tsura_core) ──────────┘
 ```
 
 ## Results
 
-The specification's table from `signoff run signoff/tsura.toml` (commit 3ae32c0; schematic of the
-four leaf cells; five corners from 1.08 V / 0 C slow to 1.32 V / 85 C fast, 40 fixed-seed mismatch
-samples at ss_cold). The verdict of that run is not SIGNOFF PASS: the model rows and two planted faults
-are open (`signoff/pending`), and rows stated as extracted stand on the schematic until the core is
-drawn.
+The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the
+sign-off run of commit 387a35b (`make signoff`): five corners from 1.08 V / 0 C slow to 1.32 V / 85 C
+fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is the extracted
+layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics with estimated
+wire loads, which is why signoff writes "on the schematic" after each status. The verdict of that
+configuration is not SIGNOFF PASS: the model rows are not built, and one planted fault is a listed
+miss (`signoff/pending`). The core's own configuration, `signoff/tsura_core.toml`, ended in SIGNOFF
+PASS in the same run: zero DRC errors, an LVS match, and its rows met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1. Centre frequency after trim | at least 14, at most 16 | 15.299 | GHz | ff_cold | 14.721 | 15.299 | met on the schematic |
-| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.1518 | dB | ff_hot | -1.1518 | -1.1056 | met on the schematic |
-| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 24.852 | % | ss_cold | 23.596 | 24.852 | met on the schematic |
-| 4. Rejection at 30 GHz below the peak | at least 25 | 35.056 | dB | ss_hot | 35.056 | 41.505 | met on the schematic |
-| Change of \|S21\| for one code step near the trim point | at most 2 | 0.22353 | dB | ff_cold | 0.13352 | 0.22353 | met on the schematic |
-| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.5278 | dB | ss_hot | -13.152 | -9.5278 | met on the schematic |
-| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.7883 | dB | ss_cold sample 8 | -9.9018 | -9.7883 | met on the schematic |
+| 1. Centre frequency after trim | at least 14, at most 16 | 15.32 | GHz | ff_cold | 14.734 | 15.32 | met on the schematic |
+| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.221 | dB | ff_hot | -1.221 | -1.0023 | met on the schematic |
+| \|S21\| at centre after trim, typical | at least -3, at most 1 | -1.166 | dB | tt | -1.166 | -1.166 | met on the schematic |
+| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 24.761 | % | ss_hot | 23.28 | 24.761 | met on the schematic |
+| 4. Rejection at 30 GHz below the peak | at least 25 | 35.625 | dB | ss_hot | 35.625 | 42.323 | met on the schematic |
+| Change of \|S21\| for one code step near the trim point | at most 2 | 0.24278 | dB | ff_cold | 0.13663 | 0.24278 | met on the schematic |
+| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.1825 | dB | ss_hot | -12.916 | -9.1825 | met on the schematic |
+| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6283 | dB | ss_cold sample 13 | -9.7839 | -9.6283 | met on the schematic |
 | 5. Reference current after a supply ramp over its operating point | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
 | 7. Supply power at code 31, which bounds every trimmed code | at most 3 | 0.63181 | mW | tt | 0.63181 | 0.63181 | met on the schematic |
-| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 |  | dB |  |  |  | not measured (not built yet) |
-| Input 1 dB compression point (stretch) | at least -20 | -18.467 | dBm | tt | -18.467 | -18.467 | met on the schematic (stretch) |
-| Model-predicted yield over 1000 samples (stretch) | at least 99 |  | % |  |  |  | not measured (stretch, not built yet) |
+| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 |  | dB |  |  |  | not measured |
+| Input 1 dB compression point (stretch) | at least -20 | -18.831 | dBm | tt | -18.831 | -18.831 | met on the schematic (stretch) |
+| Model-predicted yield over 1000 samples (stretch) | at least 99 |  | % |  |  |  | not measured (stretch) |
 
-Trimmed codes in that run: 15 at tt, 18 at ss_cold and ss_hot, 13 at ff_cold, 12 at ff_hot (trim
-bench). The whole run took 7 min 55 s on 8 cores (38.8 CPU-minutes). The kick at code 31 decays at
-every corner (bench kick31, schematic, run once a corner: -9.9 dB at ss_cold to -36.6 dB at ss_hot).
+The core's own rows in the same run are given in the next table (`signoff/tsura_core.toml`, extracted
+core; the wire budget does not depend on the corner).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Core: differential conductance across each pair at 15 GHz, code 31 (the -1 dB crossing needs about -0.65 mS) | at most -0.8 | -0.99483 | mS | ss_hot | -1.3751 | -0.99483 | met |
+| Core: wiring at each x node, to ground plus twice its partner coupling, the worst | at most 12 | 9.432 | fF | tt | 9.432 | 9.432 | met |
+| Core: uncancelled differential coupling between the x1 and x2 nets | at most 0.2 | 0.02466 | fF | tt | 0.02466 | 0.02466 | met |
+| Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.24 | fF | tt | 15.24 | 15.24 | met |
+
+Trimmed codes in that run: 15 at tt, 19 at ss_cold, 18 at ss_hot, 13 at ff_cold, 12 at ff_hot. The
+whole run of both configurations took 13 min 56 s on 8 cores (68 CPU-minutes). The kick at code 31
+decays at the five corners (bench kick31, extracted core, once a corner: -9.7 dB at ss_cold to
+-41.1 dB at ss_hot), with the 15 GHz ring's loaded Q from 10.6 (slow corners) to 55 (fast
+corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
+oscillates while the trimmed code is stable (`doc/notes/crossings.md`).
+
+The drawn core, 103 x 259 um: the pair quad at the top, the tail cascodes under it, the
+common-centroid mirror array, and the switch drivers and pins at the bottom (`make layout`).
+
+<img src="doc/tsura_core.png" alt="layout of tsura_core" width="240">
 
 ## Tools this project needs
 
-- **`signoff`**, the project's sign-off command (`signoff help`). Every simulation here runs through
-  it, and its last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that
-  all that failed is on the pending list, `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Python 3 with pytest, make.
+- **`signoff`**, the project's sign-off command (`signoff help`). Every simulation, DRC, LVS and
+  extraction here runs through it, and its last line is the verdict: **only SIGNOFF PASS is signed
+  off**; SIGNOFF OPEN means that all that failed is on the pending list, `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models and its KLayout PCells),
+  a Python with the klayout module (`$PYTHON_EXE`), Python 3 with pytest, make.
   `.ci/run` checks for the machine's tools and installs the Python packages (`requirements.txt`).
 
 ## The two commands
 
     make trim     # the production trim on the transistors at tt: the trimmed code and the filter's figures
-    make test     # the tests: pytest, then the whole sign-off (signoff run signoff/tsura.toml)
+    make test     # the tests: pytest, the layout, then the whole sign-off of each configuration
 
 Other targets: one per bench (`make kick CORNER=ss_cold`, and `bias_op dac_op ngm_ac ngm_kick startup
-kick31 power compression`), `make sim` (every bench at one corner), `make signoff`, `make lock`.
-CI is `.ci/run`: it runs `make test`, prints `signoff/pending` and the sign-off's wall time, and
-fails on SIGNOFF FAIL or ERROR.
+kick31 power compression`), `make sim` (every bench at one corner), `make layout`, `make signoff`,
+`make lock`. CI is `.ci/run`: it runs `make test`, prints `signoff/pending` and the wall time, and
+fails unless each configuration ends in SIGNOFF PASS or OPEN.
 
 ## Files
 
@@ -76,14 +101,15 @@ fails on SIGNOFF FAIL or ERROR.
 | `cells/tsura_bias.sp` | PTAT weak-inversion beta multiplier (sg13_lv MOS, rppd), start-up |
 | `cells/tsura_dac.sp` | 5-bit binary-weighted tail DAC, low-voltage cascode mirror, units switched at their gates |
 | `cells/tsura_ngm.sp` | cross-coupled npn13G2 pair, split tails joined by Re–Ce, rppd feeds |
-| `cells/tsura_res.sp` | differential MICR network: lumped coils (Q = 10), cmim Cp, Ck, C3, Rn |
+| `cells/tsura_res.sp` | differential MICR network: lumped coils (Q = 10), cmim Cp, Ck, C3, Rn, wire loads |
 | `cells/tsura_core.sp`, `cells/tsura.sp` | the levels above: the core (DAC + pairs) and the macro |
-| `benches/` | ngspice decks and the command benches (`trim_search.py`, `kick.py`, `compression.py`) |
+| `layout/tsura_core.py` | the drawn core (klayout.db and the kit's PCells); `make layout` writes `build/layout/tsura_core.gds` and `doc/tsura_core.png` |
+| `benches/` | ngspice decks and the command benches (`trim_search.py`, `kick.py`, `compression.py`, `wire_budget.py`); `doc/benches.md` says what each does |
 | `trim/procedure.py` | the production trim procedure and the band figures |
 | `tests/` | pytest: the trim procedure, the kick bench; `tests/faults/`: planted faults (patches) |
-| `signoff/` | `tsura.toml` (benches, cells, faults), `tsura.limits.toml` (the locked limits), `pending` |
-| `docs/review.md` | the design review's findings and what covers each |
-| `docs/notes/` | design failures, with cause and fix |
+| `signoff/` | `tsura.toml` (the macro), `tsura_core.toml` (the drawn core), `tsura.limits.toml` (the locked limits), `pending` |
+| `doc/design_review.rst` | the review table: each finding, its fix and what covers it |
+| `doc/notes/` | design notes and design failures, with cause and fix |
 
 Ports of the macro (`cells/tsura.sp`): `inp inn outp outn code4 code3 code2 code1 code0 vdd vss`.
 The code pins are static CMOS levels in the vdd domain, code4 the MSB; code 0 is the least gain.

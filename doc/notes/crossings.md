@@ -135,3 +135,37 @@ That note expects the tail node to sit well above 0.19 V at 85 C, which these ru
 - The macro's logs at three crossings (not x_ss_bcs) carry OSDI warnings that a voltage of an rppd
   exceeds the model's vmax. They appear while the operating points are sought, and no run failed on
   them.
+
+## On the extracted core
+
+After the core was drawn, the trim and the code-31 kick were run once more at the two crossings of
+supply against temperature, on the extracted core with c2x = 2 fF (commit 387a35b, `signoff sim` of
+a scratch configuration that adds the two crossings to `signoff/tsura.toml`, no mismatch). The
+following table gives the figures.
+
+| Figure | x_ss_cold_hv | x_ff_hot_lv |
+|---|---|---|
+| trimmed code | 16 | 14 |
+| trim.f0_ghz | 14.750 | 15.306 |
+| trim.s21_db | -1.120 | -1.045 |
+| trim.fbw_pct | 24.76 | 23.07 |
+| trim.rej30_db | 35.83 | 42.22 |
+| trim.step_db | 0.155 | 0.240 |
+| kick31 decay_db | -9.74 | +166.4 |
+| kick31 ring Q, frequency | 11.7, 15.84 GHz | 35.5, 16.31 GHz (growing) |
+
+**Code 31 oscillates at x_ff_hot_lv.** The kick at code 31 grows into a 16.3 GHz oscillation of
+0.2 V across each resonator, and the AC sweep there puts code 31 at +11.6 dB with a 3.4 % band. At
+the five sign-off corners code 31 decays (kick31, extracted core: -11.9 dB at tt, -9.7 at ss_cold,
+-41.1 at ss_hot, -24.8 at ff_cold and -26.6 at ff_hot), but its ring's loaded Q reaches 55 at the
+fast corners, so the margin there is thin. No row misses: the trimmed code at x_ff_hot_lv is 14 and
+its kick at 16 decays (-12.7 dB on the schematic core above). The hazard is a code pin set far
+above the trimmed code. A mend would narrow the DAC's range at the fast corners, which moves the
+trim range and the layout, and it is left open: the review table lists it, and the datasheet must
+state that codes far above the trimmed one are not guaranteed stable.
+
+**The DAC's unit saturation at the cold slow corners is accepted for now.** The rows hold there with
+margin, because the trim picks its code from the measured gain. Raising RB moves the shortfall from
+the units to the cascodes, since both share about 0.2 V of tail voltage at ss_cold. The dac_op
+bench still feeds an ideal 10 uA, so its compliance figures overstate the macro's at the cold
+corners, as the section above shows.

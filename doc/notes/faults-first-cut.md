@@ -35,3 +35,22 @@ x rises to 1.16 V and xstart injects 92 uA (plain ngspice, tt). The fault stays 
   so the bench exits 1, and signoff counts a crash as no catch.
 The fault stays in as a listed miss; the fault `dc_coupled_emitters` exercises the latch check at
 every corner.
+
+## With the drawn core
+
+Once the macro simulates the extracted core, a fault that edits `cells/tsura_ngm.sp` no longer
+reaches the simulated netlist. Three changes follow, with figures from the sign-off run of commit
+387a35b (`make signoff`, extracted core) and one `signoff sim` of a faulty copy where named.
+
+- `dc_coupled_emitters` is now a slip in the layout script, rebuilt by `make layout`: a stray
+  TopVia1 joins cell A's bridge to Ce's upper plate with the margin of Ce's lower plate, so Ce is
+  shorted. The kick latches at tt (decay_db +164 dB, x1 at 158 mV) while the AC trim still looks
+  right (code 16, -1.09 dB) (`signoff sim` of the faulty copy, kick, tt). Its first version left
+  Ce's upper plate floating and crashed instead (`doc/notes/drawn-core.md`).
+- `unit_on_wrong_tail`, in `signoff/tsura_core.toml`, puts one bit-4 unit's drain via on the
+  neighbouring tail's track. LVS fails (caught).
+- `negative_conductance` is now caught: at ss_cold and ss_hot the x1 resonator latches (decay_db
+  +178.9 and +178.4 dB), and at ss_hot the faulty copy no longer crashes. At tt, ff_cold and ff_hot
+  the trim still takes the planted conductance back (codes 10, 9 and 8; decay_db -22.6, -19.2 and
+  -20.7 dB). signoff counts a fault as caught when it turns a passing item into a failing one, so
+  the pending row went.
