@@ -2,7 +2,7 @@
 # Makefile                benches, layout, tests and sign-off
 #-----------------------------------------------------------------------------------------------
 CONFIG    := signoff/tsura.toml
-CONFIGS   := signoff/tsura_core.toml signoff/tsura.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression
 PYTHON    ?= python3
