@@ -10,7 +10,7 @@ xm2    pb   nb  r    vss  sg13_lv_nmos  w=320u  l=1u  ng=64     $ 8 units of xm1
 + as=62.3p  ad=60.8p  ps=354.9u  pd=344.3u
 
 * R
-xr     r    vss vss  rppd  w=1u  l=30u                          $ 7.8 kohm: Iref 10.08 uA, tt
+xr     r    vss vss  rppd  w=1u  l=30u                          $ 7.8 kohm: Iref 10.03 uA, tt
 
 * PMOS mirror
 xm3    nb   pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSG about 0.5 V; L = 2 um for matching
@@ -21,6 +21,11 @@ xm4    pb   pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4
 * output, 1:1
 xm5    iout pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSD 0.75 V or more at every corner
 + as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+
+* estimated wire loads (schematic level)
+Cwnb   nb   vss  5f                                             $ gates of xm1, xm2, xs5: about 50 um of Metal1
+Cwpb   pb   vss  4f                                             $ gates of xm3 to xm5: about 40 um
+Cwr    r    vss  2f                                             $ xm2's source to R: about 20 um
 
 * start-up: weak pull-up holds x high while nb is low
 xs1    s1   vss vdd  vdd  sg13_lv_pmos  w=0.15u l=40u           $ 4 x 40 um: 19 to 57 nA, under 0.6 % of Iref
