@@ -2,9 +2,9 @@ Tsura: review table
 ===================
 
 Each finding of the design reviews, with the case that fails, its severity, the fix or the reason
-for none, and the test or run that covers it. R1 to R9 are the findings of the review of the first
-plan, D1 to D4 those of the review of the drawn-core plan, S1 and S2 the cases of the second review
-of the plan, F1 to F7 those of the review of the first cut, and X1 and X2 what the runs at the
+for none, and the test or run that covers it. R1 to R9 are the findings of the first design review,
+D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
+review, F1 to F7 those of the review of the first cut, and X1 and X2 what the runs at the
 crossings of the specification's ranges found. Severity: high, a row or the silicon fails; medium, a
 check could pass a failing design or a margin is lost; low, the files or their reading. A run named
 "sign-off run" is ``make signoff`` on commit 387a35b (extracted core, bias and resonator as
@@ -64,7 +64,7 @@ but the model row, which is not built, and every fault caught but the two listed
      - The model reads the core's complex admittance.
      - Not built yet: pending rows ``model`` and ``tsura:spec:model_agreement``.
    * - R8
-     - The P1dB stretch row was out of reach at the planned current.
+     - The P1dB stretch row was out of reach at the first design's current.
      - medium
      - Re = 2 × 64 Ω degeneration.
      - Bench compression: −18.8 dBm at tt in the sign-off run.
@@ -74,7 +74,7 @@ but the model row, which is not built, and every fault caught but the two listed
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
      - CI prints the wall time: the sign-off run took 13 min 56 s on 8 cores (68 CPU-minutes).
    * - D1
-     - The planned 2 × 4 HBT pattern needed eight places and coupled the resonators.
+     - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.
      - high
      - One 2 × 2 cross-quad, one npn13G2 a place; x1 tracks cross both x2 nets alike, vss between.
      - Row x1_x2_uncancelled of ``signoff/tsura_core.toml``: 0.025 fF against 0.2 fF; LVS match.
@@ -110,7 +110,7 @@ but the model row, which is not built, and every fault caught but the two listed
      - ``tests/test_kick_bench.py::test_draws_that_differ_between_runs_fail_the_run``; the kick
        runs of the sign-off run (the pair's probe names the extracted device).
    * - F1
-     - Files named issues, the plan and its findings' numbers.
+     - Files sent the reader to documents outside the project and to the findings' numbers.
      - low
      - Reasons given in the project's own terms; this table keeps the finding names.
      - Read through all sources and notes.

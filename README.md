@@ -26,9 +26,9 @@ tails and both pairs are the drawn core, laid out in common centroid.
 
 ## Results
 
-The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the
-sign-off run of commit 387a35b (`make signoff`): five corners from 1.08 V / 0 C slow to 1.32 V / 85 C
-fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is the extracted
+The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
+run (`.ci/run`) on a clean clone of commit 7816e08: five corners from 1.08 V / 0 C slow to
+1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is the extracted
 layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics with estimated
 wire loads, which is why signoff writes "on the schematic" after each status. The verdict of that
 configuration is not SIGNOFF PASS: the model rows are not built, and one planted fault is a listed
@@ -43,8 +43,8 @@ PASS in the same run: zero DRC errors, an LVS match, and its rows met.
 | 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 24.761 | % | ss_hot | 23.28 | 24.761 | met on the schematic |
 | 4. Rejection at 30 GHz below the peak | at least 25 | 35.625 | dB | ss_hot | 35.625 | 42.323 | met on the schematic |
 | Change of \|S21\| for one code step near the trim point | at most 2 | 0.24278 | dB | ff_cold | 0.13663 | 0.24278 | met on the schematic |
-| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.1825 | dB | ss_hot | -12.916 | -9.1825 | met on the schematic |
-| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6283 | dB | ss_cold sample 13 | -9.7839 | -9.6283 | met on the schematic |
+| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.1824 | dB | ss_hot | -12.917 | -9.1824 | met on the schematic |
+| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6275 | dB | ss_cold sample 13 | -9.7845 | -9.6275 | met on the schematic |
 | 5. Reference current after a supply ramp over its operating point | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
@@ -64,10 +64,10 @@ core; the wire budget does not depend on the corner).
 | Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.24 | fF | tt | 15.24 | 15.24 | met |
 
 Trimmed codes in that run: 15 at tt, 19 at ss_cold, 18 at ss_hot, 13 at ff_cold, 12 at ff_hot. The
-whole run of both configurations took 13 min 56 s on 8 cores (68 CPU-minutes). The kick at code 31
-decays at the five corners (bench kick31, extracted core, once a corner: -9.7 dB at ss_cold to
--41.1 dB at ss_hot), with the 15 GHz ring's loaded Q from 10.6 (slow corners) to 55 (fast
-corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
+whole of `make test` (pytest, the layout and both configurations) took 13 min 27 s on 8 cores
+(65 CPU-minutes). The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
+extracted core, once a corner: -9.7 dB at ss_cold to -41.1 dB at ss_hot), with the 15 GHz ring's
+loaded Q from 10.6 (slow corners) to 55 (fast corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
 oscillates while the trimmed code is stable (`doc/notes/crossings.md`).
 
 The drawn core, 103 x 259 um: the pair quad at the top, the tail cascodes under it, the
