@@ -8,7 +8,7 @@ BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compr
 PYTHON    ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all sim trim test pytest signoff lock layout model $(BENCHES)
+.PHONY: all sim trim test pytest signoff configs lock layout model $(BENCHES)
 
 all: test
 
@@ -30,6 +30,9 @@ pytest:
 
 signoff: layout
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+
+configs:
+	@echo $(CONFIGS)
 
 lock:
 	signoff lock

@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------------------------------
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
@@ -17,6 +18,27 @@ PNG = ROOT / "doc" / "tsura_core.png"
 
 # Frame: the core's axis of symmetry is x = 0. The DAC lies below y = 0 and the pair quad above;
 # the tails, vss and vdd cross y = 0 on Metal3 at fixed x.
+
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]      # Metal1 to Metal5
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]                # Via1 to Via4
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    """A rectangle in um on a layer index."""
+    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def text(cell, layer, name, x, y):
+    cell.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def via_stack(cell, x, y, lo, hi):
+    """Metal<lo> to Metal<hi> at (x, y): 0.5 um pads, 0.19 um vias."""
+    ly = cell.layout()
+    for k in range(lo, hi + 1):
+        rect(cell, ly.layer(*METALS[k - 1]), x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    for k in range(lo, hi):
+        rect(cell, ly.layer(*VIAS[k - 1]), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # ---- common-centroid map of the 9 x 17 unit array (inner rows ri, columns ci) ----------------
@@ -55,25 +77,13 @@ def unit_map():
 def draw_dac(layout, cell):
     def L(n, d=0):
         return layout.layer(n, d)
-    ACT, POLY, CONT, M1, V1, M2, V2, M3, NW, PSD = (L(1), L(5), L(6), L(8), L(19), L(10),
-                                                    L(29), L(30), L(31), L(14))
+    POLY, CONT, M1, V1, M2, V2, M3, NW = (L(5), L(6), L(8), L(19), L(10), L(29), L(30), L(31))
 
-    def box(ly, x1, y1, x2, y2):
-        cell.shapes(ly).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(ly, text, x, y):
-        cell.shapes(ly).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    box, label, via = partial(rect, cell), partial(text, cell), partial(via_stack, cell)
 
     def dev(name, prm, x, y, rot=0):
         c = layout.create_cell(name, "SG13_dev", prm)
         cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(rot, False, db.DVector(x, y))))
-
-    def via(x, y, lo, hi):                      # via stack Metal<lo> -> Metal<hi>, 0.5 um pads
-        mets, vias = [M1, M2, M3], [V1, V2]
-        for k in range(lo, hi + 1):
-            box(mets[k - 1], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        for k in range(lo, hi):
-            box(vias[k - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def vbar(ly, x, y1, y2, w=0.6):             # vertical wire
         box(ly, x - w / 2, y1, x + w / 2, y2)
@@ -302,24 +312,19 @@ OFS = {"C_top": -1.7, "B_top": -0.9, "C_bot": 0.9, "B_bot": 1.7}
 def draw_quad(layout, cell):
     L = {n: layout.layer(*ld) for n, ld in {
         "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
-        "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0),
+        "V2": (29, 0), "TV1": (125, 0),
         "M3L": (30, 25), "M5L": (67, 25)}.items()}
 
     def box(layer, x1, y1, x2, y2):
-        cell.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        rect(cell, L[layer], x1, y1, x2, y2)
 
-    def label(layer, text, x, y):
-        cell.shapes(L[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    def label(layer, name, x, y):
+        text(cell, L[layer], name, x, y)
 
     def place(child, x, y):
         cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
 
-    def stack(x, y, lo, hi):
-        # via stack from metal lo to metal hi (1 = Metal1 .. 5 = Metal5), 0.5 um pads
-        for m in range(lo, hi + 1):
-            box("M%d" % m, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        for m in range(lo, hi):
-            box("V%d" % m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    stack = partial(via_stack, cell)
 
     # devices
     kit = db.Layout()

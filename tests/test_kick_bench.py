@@ -1,22 +1,15 @@
 #-----------------------------------------------------------------------------------------------
 # test_kick_bench.py      kick bench on canned data, no simulator
 #-----------------------------------------------------------------------------------------------
-import importlib.util
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from conftest import load_bench
 
 
 def load_kick():
-    spec = importlib.util.spec_from_file_location("kick_bench", ROOT / "benches" / "kick.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("kick")
 
 
 def canned_bands(gain_of):

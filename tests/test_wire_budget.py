@@ -1,21 +1,16 @@
 #-----------------------------------------------------------------------------------------------
 # test_wire_budget.py     wire budget figures from a known netlist
 #-----------------------------------------------------------------------------------------------
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT, load_bench
+
 CASE = ROOT / "tests" / "cases" / "wire_budget_core.spice"
 
 
 @pytest.fixture
 def wb():
-    spec = importlib.util.spec_from_file_location("wire_budget", ROOT / "benches" / "wire_budget.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_bench("wire_budget")
 
 
 def test_known_answer(wb):
