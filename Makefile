@@ -4,15 +4,15 @@
 CONFIG    := signoff/tsura.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
-BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression
+BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression model
 PYTHON    ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all sim trim test pytest signoff configs lock layout model $(BENCHES)
+.PHONY: all sim trim test pytest signoff configs lock layout touchstone plots $(BENCHES)
 
 all: test
 
-# one bench at one corner: make kick CORNER=ss_cold
+# one bench at one corner: make kick CORNER=ss_cold (make model: the model against the transistors)
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
@@ -37,5 +37,7 @@ configs:
 lock:
 	signoff lock
 
-model:
-	@echo "$@: not built yet (see signoff/pending)"; exit 1
+# the Touchstone view of the trimmed filter at tt: doc/tsura_tt.s2p
+touchstone: layout
+	signoff sim $(CONFIG) touchstone --corner tt
+	cp build/signoff/tsura.sim.touchstone/spec/touchstone/tt/tsura_tt.s2p doc/tsura_tt.s2p

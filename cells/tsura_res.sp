@@ -6,6 +6,12 @@
 .param rl2 = {6.283185*15g*l2/10}   $ coil loss, Q = 10 at 15 GHz
 .param rl3 = {6.283185*15g*l3/10}
 .param c1  = 35f                    $ coils' own P1-P2 and X1-X2 capacitance
+.param k   = -0.9                   $ coupling of the two lines of each coil: inverting
+.param rnw = 0.5u                   $ Rn: 20.5 kohm of rppd, 0.05 mS a side
+.param rnl = 40u
+.param cwa = 2f                     $ wire, Cp to coil: about 20 um of Metal5, 0.1 fF/um
+.param cwn = 4f                     $ wire at N: Ck, Rn and two coils, about 40 um
+.param cwm = 1f                     $ wire, C3 to the coil's mid tap: about 10 um
 
 * Cp, one a side
 XCpip  inp   a1p   cap_cmim  w={cpa}  l={cpa}         $ 250 fF: external Q and FBW
@@ -17,8 +23,8 @@ XCpon  outn  b2n   cap_cmim  w={cpa}  l={cpa}
 XCk    np    nn    cap_cmim  w={cka}  l={cka}         $ 50 fF floating = 100 fF a side
 
 * Rn: the N island's only DC path
-XRnp   vdd   np    vss  rppd  w=0.5u  l=40u           $ 20.5 kohm, 0.05 mS a side
-XRnn   vdd   nn    vss  rppd  w=0.5u  l=40u
+XRnp   vdd   np    vss  rppd  w={rnw}  l={rnl}         $ 20.5 kohm, 0.05 mS a side
+XRnn   vdd   nn    vss  rppd  w={rnw}  l={rnl}
 
 * mid-line C3, floating between the copies
 XC3a1  ma1p  ma1n  cap_cmim  w={c3a}  l={c3a}         $ 20 fF floating = 40 fF a side
@@ -26,21 +32,21 @@ XC3b1  mb1p  mb1n  cap_cmim  w={c3a}  l={c3a}
 XC3a2  ma2p  ma2n  cap_cmim  w={c3a}  l={c3a}
 XC3b2  mb2p  mb2n  cap_cmim  w={c3a}  l={c3a}
 
-* estimated wire loads, capacitor to coil terminal
-Cwa1p  a1p   vss   2f       $ Cp to coil: about 20 um of Metal5, 0.1 fF/um
-Cwa1n  a1n   vss   2f
-Cwb2p  b2p   vss   2f
-Cwb2n  b2n   vss   2f
-Cwnp   np    vss   4f       $ N: Ck, Rn and two coils, about 40 um
-Cwnn   nn    vss   4f
-Cwma1p ma1p  vss   1f       $ C3 to the coil's mid tap: about 10 um
-Cwma1n ma1n  vss   1f
-Cwmb1p mb1p  vss   1f
-Cwmb1n mb1n  vss   1f
-Cwma2p ma2p  vss   1f
-Cwma2n ma2n  vss   1f
-Cwmb2p mb2p  vss   1f
-Cwmb2n mb2n  vss   1f
+* estimated wire loads (values above)
+Cwa1p  a1p   vss   {cwa}
+Cwa1n  a1n   vss   {cwa}
+Cwb2p  b2p   vss   {cwa}
+Cwb2n  b2n   vss   {cwa}
+Cwnp   np    vss   {cwn}
+Cwnn   nn    vss   {cwn}
+Cwma1p ma1p  vss   {cwm}
+Cwma1n ma1n  vss   {cwm}
+Cwmb1p mb1p  vss   {cwm}
+Cwmb1n mb1n  vss   {cwm}
+Cwma2p ma2p  vss   {cwm}
+Cwma2n ma2n  vss   {cwm}
+Cwmb2p mb2p  vss   {cwm}
+Cwmb2n mb2n  vss   {cwm}
 
 * ---- copy p
 * MICR1: line a1 to pair A, line b1 from N
@@ -65,10 +71,10 @@ R2b2p  r2b2p  mb2p   {rl2}
 L3b2p  mb2p   r3b2p  {l3}
 R3b2p  r3b2p  x2p    {rl3}
 C2b2p  x2p    vss    {c2x}
-K2m1p  L2a1p  L2b1p  -0.9               $ inverting coupling
-K3m1p  L3a1p  L3b1p  -0.9
-K2m2p  L2a2p  L2b2p  -0.9
-K3m2p  L3a2p  L3b2p  -0.9
+K2m1p  L2a1p  L2b1p  {k}
+K3m1p  L3a1p  L3b1p  {k}
+K2m2p  L2a2p  L2b2p  {k}
+K3m2p  L3a2p  L3b2p  {k}
 C1pm1p a1p    np     {c1}
 C1xm1p x1p    y1p    {c1}
 C1pm2p np     b2p    {c1}
@@ -97,10 +103,10 @@ R2b2n  r2b2n  mb2n   {rl2}
 L3b2n  mb2n   r3b2n  {l3}
 R3b2n  r3b2n  x2n    {rl3}
 C2b2n  x2n    vss    {c2x}
-K2m1n  L2a1n  L2b1n  -0.9
-K3m1n  L3a1n  L3b1n  -0.9
-K2m2n  L2a2n  L2b2n  -0.9
-K3m2n  L3a2n  L3b2n  -0.9
+K2m1n  L2a1n  L2b1n  {k}
+K3m1n  L3a1n  L3b1n  {k}
+K2m2n  L2a2n  L2b2n  {k}
+K3m2n  L3a2n  L3b2n  {k}
 C1pm1n a1n    nn     {c1}
 C1xm1n x1n    y1n    {c1}
 C1pm2n nn     b2n    {c1}

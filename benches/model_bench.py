@@ -1,0 +1,322 @@
+#-----------------------------------------------------------------------------------------------
+# model_bench.py          the model against the transistors, its noise and its yield
+#-----------------------------------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tsura_bench import (AC_POINTS, AC_START, AC_STOP, ROOT, SimError, TrimError,  # noqa: E402
+                         code_sources, env, figure, log, macro_deck, main, read_columns,
+                         read_sweep, run_dir, run_ngspice, trimmed)
+
+from model import core as coremod                                   # noqa: E402
+from model.network import CORE_PORTS, KIT_DEVICES, Filter, read_values  # noqa: E402
+from model.predict import (Spread, agreement_db, bands, db, least_damped, model_trim, model_yield,  # noqa: E402
+                           modes)
+from model.nodal import BOLTZMANN                                   # noqa: E402
+from model.values import ModelError, subckt_params                  # noqa: E402
+
+TEMPS = (0.0, 85.0)                 # the specification's temperature range: the table's ends
+TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+FREQS = np.linspace(AC_START, AC_STOP, AC_POINTS)      # the trim sweep's grid
+MISMATCH_RUNS = 40                  # block runs with mismatch, seeds 1 to 40
+MISMATCH_CODES = (0, 8, 16, 24, 31) # their grid: the spread is smooth in code and frequency
+MISMATCH_FREQS = np.linspace(8e9, 25e9, 86)
+YIELD_SAMPLES = 1000
+YIELD_SEED = 1
+MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S+(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$",
+                               re.I | re.M)
+KIT_FREQ = 15e9                     # kit devices are read at the passband's centre
+LOAD_OHMS = 100.0                   # the differential load, 2 x 50 ohm
+
+
+# -----------------------------------------------------------------------------------------------
+# headers: the corner's, at another temperature, or with mismatch and a seed
+
+def header(temp=None, seed=None) -> Path:
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    name = "header"
+    if temp is not None:
+        text, n = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
+        if n != 1:
+            raise SimError("the corner's header has no single .temp line")
+        name += f"_t{temp:g}"
+    if seed is not None:
+        text, n = MISMATCH_SECTIONS.subn(lambda m: m.group(1) + m.group(2) + "_mismatch", text)
+        if n != 5:
+            raise SimError(f"the corner's header names {n} of the 5 libraries with mismatch sections")
+        text, n = re.subn(r"\bseed=\d+", f"seed={seed}", text)
+        if n != 1:
+            raise SimError("the corner's header sets no seed")
+        name += f"_s{seed}"
+    path = run_dir() / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+# -----------------------------------------------------------------------------------------------
+# block runs: the core (with the bias that feeds it) and the resonator's kit devices
+
+def kit_lines(params):
+    """One instance of each kit device of the resonator cell, its far end at AC ground, driven by
+    an AC current source (ac 0 until its turn)."""
+    lines = []
+    for inst, (dev, wp, lp) in KIT_DEVICES.items():
+        w, l = params[wp], params[lp]
+        node = f"k_{inst.lower()}"
+        if dev == "cap_cmim":
+            lines.append(f"Xk{inst} {node} 0 cap_cmim w={w:.6g} l={l:.6g}")
+            lines.append(f"Rk{inst} {node} 0 1e12")          # a DC path: 1e-12 S against 24 mS
+        else:
+            lines.append(f"Xk{inst} vdd {node} 0 rppd w={w:.6g} l={l:.6g}")
+        lines.append(f"Ik{inst} 0 {node} dc 0 ac 0")
+    return lines
+
+
+def core_deck(head: Path, codes, freqs, noise: bool, kit: bool) -> str:
+    """Y of the core at its four ports, each driven in turn by a 1 A AC current (Z, then Y = Z^-1);
+    with noise, each pair's open-circuit differential output noise."""
+    n, f0, f1 = len(freqs), freqs[0], freqs[-1]
+    params = subckt_params(ROOT / "cells" / "tsura_res.sp", "tsura_res")
+    lines = [
+        "* Tsura model: block runs of the core",
+        f".include {head}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        "* the reference first, as in the macro (mismatch is drawn in instance order)",
+        "Xbias iref vdd 0 tsura_bias",
+        "Xcore x1p x1n x2p x2n iref c4 c3 c2 c1 c0 vdd 0 tsura_core",
+        "Vdd vdd 0 {vdd}",
+        f".param code={codes[0] if codes else 0}",
+        *code_sources(),
+        *[f"I{p} 0 {p} dc 0 ac 0" for p in CORE_PORTS],
+        *(kit_lines(params) if kit else []),
+        "* Go straight to gmin stepping: the direct Newton run from zero fails on this circuit",
+        "* at every operating point (each AC run makes one), and costs a third of the run time.",
+        ".option noopiter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    # No save list: with one, ngspice runs no .noise ("no data saved for Noise analysis").  The kit
+    # devices are separate one-ports with their far ends at AC ground: one AC run reads them all.
+    if kit:
+        lines += [f"alter @Ik{inst}[acmag]=1" for inst in KIT_DEVICES]
+        lines += [f"ac lin 1 {KIT_FREQ:g} {KIT_FREQ:g}",
+                  "wrdata kit.txt " + " ".join(f"v(k_{inst.lower()})" for inst in KIT_DEVICES)]
+        lines += [f"alter @Ik{inst}[acmag]=0" for inst in KIT_DEVICES]
+    nodes = " ".join(f"v({p})" for p in CORE_PORTS)
+    for c in codes:
+        lines += [f"alterparam code={c}", "reset"]
+        for p in CORE_PORTS:
+            lines += [f"alter @I{p}[acmag]=1", f"ac lin {n} {f0:g} {f1:g}",
+                      f"wrdata z_c{c}_{p}.txt {nodes}", f"alter @I{p}[acmag]=0"]
+        if noise:
+            for pair, (a, b) in (("a", CORE_PORTS[:2]), ("b", CORE_PORTS[2:])):
+                # an op first: .noise's own operating point fails where gmin stepping is needed
+                lines += [f"alter @I{a}[acmag]=1", "op", f"noise v({a},{b}) I{a} lin {n} {f0:g} {f1:g}",
+                          "setplot previous",           # the spectrum, made just before the totals
+                          f"wrdata noise_c{c}_{pair}.txt onoise_spectrum",
+                          f"alter @I{a}[acmag]=0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_complex(path: Path, count: int):
+    names, cols = read_columns(path)
+    if len(cols) != 1 + 2 * count:
+        raise SimError(f"{path.name}: {len(cols)} columns, not {1 + 2 * count}")
+    f = np.array(cols[0])
+    return f, np.array([np.array(cols[1 + 2 * i]) + 1j * np.array(cols[2 + 2 * i]) for i in range(count)])
+
+
+def read_core(codes, freqs, noise: bool, tag: str):
+    """Y (K, F, 4, 4) and noise (K, F, 2) from the files a core run wrote."""
+    d = run_dir()
+    ys, ns = [], []
+    for c in codes:
+        z = np.zeros((len(freqs), 4, 4), dtype=complex)
+        for j, p in enumerate(CORE_PORTS):
+            f, cols = read_complex(d / f"z_c{c}_{p}.txt", 4)
+            if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
+                raise SimError(f"{tag}: z_c{c}_{p}.txt is not on the model's grid")
+            z[:, :, j] = cols.T
+        y = np.linalg.inv(z)
+        ys.append(y)
+        if noise:
+            n2 = []
+            for pair, (i, k) in (("a", (0, 1)), ("b", (2, 3))):
+                _, (f, v) = read_columns(d / f"noise_c{c}_{pair}.txt")
+                if len(v) != len(freqs):
+                    raise SimError(f"{tag}: noise_c{c}_{pair}.txt is not on the model's grid")
+                zd = z[:, i, i] - z[:, i, k] - z[:, k, i] + z[:, k, k]
+                n2.append(np.array(v) ** 2 / np.abs(zd) ** 2)        # Norton current, A^2/Hz
+            ns.append(np.stack(n2, -1))
+        else:
+            ns.append(np.zeros((len(freqs), 2)))
+        for p in CORE_PORTS:
+            (d / f"z_c{c}_{p}.txt").unlink()
+    return np.stack(ys), np.stack(ns)
+
+
+def read_kit():
+    path = run_dir() / "kit.txt"
+    f, v = read_complex(path, len(KIT_DEVICES))
+    out = {}
+    for (inst, (dev, _, _)), z in zip(KIT_DEVICES.items(), v[:, 0]):
+        y = 1 / z
+        out[inst] = float(y.imag / (2 * math.pi * f[0])) if dev == "cap_cmim" else float(1 / y.real)
+    path.unlink()
+    return out
+
+
+def core_run(name, head, codes, freqs, noise=True, kit=True):
+    t = time.time()
+    run_ngspice(core_deck(head, codes, freqs, noise, kit), name)
+    y, n = read_core(codes, freqs, noise, name) if codes else (None, None)
+    k = read_kit() if kit else {}
+    log(f"{name}: {time.time() - t:.0f} s")
+    return y, n, k
+
+
+# -----------------------------------------------------------------------------------------------
+# the macro's own output noise at one code
+
+def macro_noise(code: int):
+    control = ["op",          # no save list, and an op first: see core_deck
+               f"noise v(outp,outn) Vsp lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+               "setplot previous", "wrdata onoise.txt onoise_spectrum"]
+    deck = macro_deck(f"Tsura output noise at code {code}",
+                      ["Vsp sp 0 dc 0 ac 0.5", "Vsn sn 0 dc 0 ac 0.5 180"], control, code=code)
+    run_ngspice(deck, "noise")
+    _, (f, v) = read_columns(run_dir() / "onoise.txt")
+    if len(f) != AC_POINTS:
+        raise SimError("onoise.txt is not on the model's grid")
+    return np.array(v) ** 2
+
+
+def at(freqs, values, f):
+    return float(np.interp(f, freqs, values))
+
+
+# -----------------------------------------------------------------------------------------------
+
+def body():
+    try:
+        bench()
+    except ModelError as e:
+        raise SimError(f"the model failed: {e}")
+
+
+def bench():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--runs", type=int, default=MISMATCH_RUNS)
+    ap.add_argument("--samples", type=int, default=YIELD_SAMPLES)
+    ap.add_argument("--yield-corner", action="append", default=[],
+                    help="the corners at which the yield is estimated (the stretch row's)")
+    args = ap.parse_args()
+    corner_temp = float(env("SIGNOFF_TEMP"))
+
+    # 1. block runs of the core at both ends of the temperature range; the kit devices at the corner
+    ys, ns = [], []
+    for t in TEMPS:
+        y, n, _ = core_run(f"core_t{t:g}", header(temp=t), TABLE_CODES, FREQS, kit=False)
+        ys.append(y), ns.append(n)
+    table = coremod.CoreTable(np.array(TEMPS), np.array(TABLE_CODES), FREQS, np.stack(ys), np.stack(ns))
+    coremod.save(table, run_dir() / "core_table.txt", f"corner {env('SIGNOFF_CORNER')}")
+    kits = core_run("kit", header(), (), FREQS, noise=False)[2]
+    values = read_values(kit=kits)
+    log("kit devices: " + ", ".join(f"{k} {v * (1e15 if k[0] == 'C' else 1e-3):.2f}" for k, v in kits.items()))
+
+    # 2. the model's prediction and its own trim
+    filt = Filter(values, FREQS)
+    mb = bands(filt, table, corner_temp)
+    try:
+        mt = model_trim(mb)
+    except TrimError as e:
+        raise SimError(f"the trim procedure failed on the model's prediction: {e}")
+    (run_dir() / "kit_values.txt").write_text(
+        "# kit devices of the resonator cell at this corner (F, ohm), from the block run kit\n"
+        + "".join(f"{k} {v:.6e}\n" for k, v in kits.items()))
+    rows = ["# the model at every code: band figures and the least damped natural mode",
+            "# code f0_ghz s21_db fbw_pct rej30_db ring_ghz ring_q"]
+    for c in range(32):
+        b, m = mb[c], least_damped(modes(filt, table, c, corner_temp))
+        figs = (f"{b.f0_ghz:.4f} {b.gain_db:.4f} {b.fbw_pct:.3f} {b.rej30_db:.3f}" if b is not None
+                else "nan nan nan nan")
+        rows.append(f"{c} {figs} {m.freq / 1e9:.4f} {m.q:.4f}")
+    (run_dir() / "model_codes.txt").write_text("\n".join(rows) + "\n")
+
+    # 3. the transistors: the trim sweep and the output noise at their trimmed code
+    tb, tt = trimmed()
+    code = tt.code
+    err = agreement_db(mb[code].gain_db, tb[code].gain_db)
+    log(f"trimmed code: transistors {code}, model {mt.code}")
+    log(f"|S21| at f0, code {code}: transistors {tb[code].gain_db:.3f} dB at {tb[code].f0_ghz:.3f} GHz, "
+        f"model {mb[code].gain_db:.3f} dB at {mb[code].f0_ghz:.3f} GHz")
+    tran_db = read_sweep([code])[code][1]
+    model_db = db(filt.s21(table.at(code, corner_temp)))
+    (run_dir() / "model_s21.txt").write_text(
+        f"# |S21| in dB at code {code}: the model and the transistors (trim sweep)\n# freq_hz model_db transistors_db\n"
+        + "".join(f"{f:.6e} {m:.5f} {t:.5f}\n" for f, m, t in zip(FREQS, model_db, tran_db)))
+    figure("code", code)
+    figure("model_code", mt.code)
+    figure("err_db", err)
+    figure("f0_err_pct", 100 * (mb[code].f0 / tb[code].f0 - 1))
+
+    noise_tran = macro_noise(code)
+    noise_model = filt.output_noise(table.at(code, corner_temp), table.noise_at(code, corner_temp), corner_temp)
+    f0 = tb[code].f0
+    nt, nm = at(FREQS, noise_tran, f0), at(FREQS, noise_model, f0)
+    (run_dir() / "noise.txt").write_text(
+        f"# output noise of v(outp, outn) at code {code}, V^2/Hz: the macro's .noise run and the model\n"
+        "# freq_hz transistors model\n"
+        + "".join(f"{f:.6e} {a:.6e} {b:.6e}\n" for f, a, b in zip(FREQS, noise_tran, noise_model)))
+    figure("noise_nv", 1e9 * math.sqrt(nt))
+    figure("noise_model_nv", 1e9 * math.sqrt(nm))
+    figure("noise_err_db", 10 * math.log10(nm / nt))
+
+    # noise figure at f0 and the input noise in the 3 dB band, on transistors: the source's
+    # available kT, through the transducer gain |S21|^2, across the 100-ohm differential load
+    gain = 10 ** (tb[code].gain_db / 10)
+    kt = BOLTZMANN * (corner_temp + 273.15)
+    inside = (FREQS >= tb[code].f_low) & (FREQS <= tb[code].f_high)
+    band_v2 = np.trapezoid(noise_tran[inside], FREQS[inside])
+    figure("nf_db", 10 * math.log10(nt / (kt * gain * LOAD_OHMS)))
+    figure("in_noise_dbm", 10 * math.log10(band_v2 / LOAD_OHMS / gain / 1e-3))
+
+    m = least_damped(modes(filt, table, min(code + 2, 31), corner_temp))
+    figure("ring_q", m.q)
+    figure("ring_ghz", m.freq / 1e9)
+
+    # 4. yield: mismatch block runs at the corner, then model samples with their spread
+    if env("SIGNOFF_CORNER") not in args.yield_corner:
+        log(f"no yield at {env('SIGNOFF_CORNER')}: it is estimated at {', '.join(args.yield_corner) or 'no corner'}")
+        return
+    tables, kitlist = [], []
+    for seed in range(1, args.runs + 1):
+        y, n, k = core_run(f"mismatch_s{seed}", header(seed=seed), MISMATCH_CODES, MISMATCH_FREQS,
+                           noise=False)
+        tables.append(coremod.CoreTable(np.array([corner_temp]), np.array(MISMATCH_CODES),
+                                        MISMATCH_FREQS, y[None], n[None]))
+        kitlist.append(k)
+    spread = Spread.of(tables, kitlist)
+    t = time.time()
+    pct, results = model_yield(values, table.at_temp(corner_temp), spread, args.samples, YIELD_SEED)
+    log(f"yield: {args.samples} samples in {time.time() - t:.0f} s")
+    fails = [r for r in results if not r.passed]
+    for r in fails[:10]:
+        log(f"  failed sample: {r.reason}")
+    codes = [r.code for r in results if r.code is not None]
+    if codes:
+        log(f"  trimmed codes {min(codes)} to {max(codes)}")
+    figure("yield_pct", pct)
+
+
+if __name__ == "__main__":
+    main(body)

@@ -1,0 +1,174 @@
+#-----------------------------------------------------------------------------------------------
+# core.py                 the core's admittance and noise against frequency, code and temperature
+#-----------------------------------------------------------------------------------------------
+# The core (DAC and both pairs, with the bias that feeds it) enters the model as its 4 x 4
+# small-signal admittance matrix Y(f, code, T) at the ports x1p x1n x2p x2n, and as the noise of each
+# pair's differential Norton current, both taken from AC and .noise block runs of the core.  Between
+# the codes and temperatures of the runs the table is interpolated: cubic in code (the tail current,
+# and with it the pair's conductance, is nearly linear in code), linear in temperature.
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from typing import List, Sequence
+
+import numpy as np
+
+from .values import ModelError
+
+PORTS = ("x1p", "x1n", "x2p", "x2n")
+HEADER = "# tsura core table: temp_c code freq_hz, Y (row-major, re im, S), noise A and B (A^2/Hz)"
+COLUMNS = 3 + 32 + 2
+
+
+@dataclass(frozen=True)
+class CoreTable:
+    temps: np.ndarray       # (T,) C, rising
+    codes: np.ndarray       # (K,) rising
+    freqs: np.ndarray       # (F,) Hz, rising
+    y: np.ndarray           # (T, K, F, 4, 4) complex, S
+    noise: np.ndarray       # (T, K, F, 2) A^2/Hz: pair A's and pair B's differential Norton current
+
+    def __post_init__(self):
+        t, k, f = len(self.temps), len(self.codes), len(self.freqs)
+        if self.y.shape != (t, k, f, 4, 4) or self.noise.shape != (t, k, f, 2):
+            raise ModelError("core table: the arrays do not match the grid")
+        for name, axis in (("temperatures", self.temps), ("codes", self.codes), ("frequencies", self.freqs)):
+            if np.any(np.diff(axis) <= 0):
+                raise ModelError(f"core table: the {name} do not rise")
+        if k < 2 or f < 2:
+            raise ModelError("core table: needs at least two codes and two frequencies")
+        if not (np.all(np.isfinite(self.y)) and np.all(np.isfinite(self.noise))):
+            raise ModelError("core table: a value is not a finite number")
+        if np.any(self.noise < 0):
+            raise ModelError("core table: a noise density is negative")
+
+    # -------------------------------------------------------------------------------------------
+    def _temp_weights(self, temp: float):
+        t = self.temps
+        if len(t) == 1:
+            if not math.isclose(temp, t[0], abs_tol=1e-9):
+                raise ModelError(f"core table holds {t[0]:g} C only, not {temp:g} C")
+            return [(0, 1.0)]
+        if not t[0] - 1e-9 <= temp <= t[-1] + 1e-9:
+            raise ModelError(f"{temp:g} C is outside the core table's {t[0]:g} to {t[-1]:g} C")
+        i = int(np.clip(np.searchsorted(t, temp) - 1, 0, len(t) - 2))
+        w = (temp - t[i]) / (t[i + 1] - t[i])
+        return [(i, 1.0 - w), (i + 1, w)]
+
+    def _code_weights(self, code: float):
+        """Cubic (Catmull-Rom) weights over the table's codes; linear in the end intervals."""
+        c = self.codes.astype(float)
+        if not c[0] - 1e-9 <= code <= c[-1] + 1e-9:
+            raise ModelError(f"code {code:g} is outside the core table's {c[0]:g} to {c[-1]:g}")
+        i = int(np.clip(np.searchsorted(c, code) - 1, 0, len(c) - 2))
+        h = c[i + 1] - c[i]
+        u = (code - c[i]) / h
+        if i == 0 or i == len(c) - 2:
+            return [(i, 1 - u), (i + 1, u)]
+        # Hermite with slopes from neighbours (non-uniform grid)
+        m0 = [(i - 1, -h / (c[i + 1] - c[i - 1])), (i + 1, h / (c[i + 1] - c[i - 1]))]
+        m1 = [(i, -h / (c[i + 2] - c[i])), (i + 2, h / (c[i + 2] - c[i]))]
+        h00, h10 = 2 * u ** 3 - 3 * u ** 2 + 1, u ** 3 - 2 * u ** 2 + u
+        h01, h11 = -2 * u ** 3 + 3 * u ** 2, u ** 3 - u ** 2
+        out = {i: h00, i + 1: h01}
+        for j, w in m0:
+            out[j] = out.get(j, 0.0) + h10 * w
+        for j, w in m1:
+            out[j] = out.get(j, 0.0) + h11 * w
+        return list(out.items())
+
+    def _mix(self, arr: np.ndarray, code: float, temp: float) -> np.ndarray:
+        out = 0
+        for ti, tw in self._temp_weights(temp):
+            for ci, cw in self._code_weights(code):
+                out = out + tw * cw * arr[ti, ci]
+        return out
+
+    def at(self, code: float, temp: float) -> np.ndarray:
+        """Y at one code and temperature, shape (F, 4, 4)."""
+        return self._mix(self.y, code, temp)
+
+    def noise_at(self, code: float, temp: float) -> np.ndarray:
+        """Noise of both pairs' Norton currents, shape (F, 2); never below zero."""
+        return np.maximum(self._mix(self.noise, code, temp), 0.0)
+
+    def at_temp(self, temp: float) -> "CoreTable":
+        """The table at one temperature (linear between the table's temperatures)."""
+        y = sum(w * self.y[i] for i, w in self._temp_weights(temp))
+        n = sum(w * self.noise[i] for i, w in self._temp_weights(temp))
+        return CoreTable(np.array([float(temp)]), self.codes, self.freqs, y[None], n[None])
+
+    def on(self, freqs: Sequence[float]) -> "CoreTable":
+        """The table on another frequency grid inside its own (linear between points)."""
+        f = np.asarray(freqs, dtype=float)
+        if f[0] < self.freqs[0] * (1 - 1e-12) or f[-1] > self.freqs[-1] * (1 + 1e-12):
+            raise ModelError("the frequency grid reaches outside the core table")
+
+        def lin(arr):
+            return np.apply_along_axis(lambda v: np.interp(f, self.freqs, v), 2, arr)
+        y = lin(self.y.real) + 1j * lin(self.y.imag)
+        return CoreTable(self.temps, self.codes, f, y, lin(self.noise))
+
+
+def differential(y: np.ndarray) -> np.ndarray:
+    """Each pair's differential admittance, (..., 2): Yd = (Y11 - Y12 - Y21 + Y22) / 4 for a
+    differential voltage vp - vn and current (ip - in) / 2."""
+    a = (y[..., 0, 0] - y[..., 0, 1] - y[..., 1, 0] + y[..., 1, 1]) / 4
+    b = (y[..., 2, 2] - y[..., 2, 3] - y[..., 3, 2] + y[..., 3, 3]) / 4
+    return np.stack([a, b], -1)
+
+
+# -----------------------------------------------------------------------------------------------
+# text files: one line a (temperature, code, frequency)
+
+def save(table: CoreTable, path: Path, comment: str = "") -> None:
+    lines = [HEADER]
+    if comment:
+        lines += [f"# {c}" for c in comment.splitlines()]
+    for ti, t in enumerate(table.temps):
+        for ci, c in enumerate(table.codes):
+            for fi, f in enumerate(table.freqs):
+                y = table.y[ti, ci, fi].ravel()
+                vals = [f"{t:g}", f"{int(c)}", f"{f:.6e}"]
+                vals += [f"{x:.8e}" for z in y for x in (z.real, z.imag)]
+                vals += [f"{x:.6e}" for x in table.noise[ti, ci, fi]]
+                lines.append(" ".join(vals))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def load(path: Path) -> CoreTable:
+    """A core table from its text file; a missing, garbled or incomplete file fails with a message."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"core table {path} does not exist")
+    rows: List[List[float]] = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != COLUMNS:
+            raise ModelError(f"{path.name} line {n}: {len(parts)} columns, not {COLUMNS}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise ModelError(f"{path.name} line {n}: not a number in {line.strip()[:60]!r}") from None
+    if not rows:
+        raise ModelError(f"{path.name} holds no data")
+    data = np.array(rows)
+    temps, codes, freqs = (np.unique(data[:, i]) for i in range(3))
+    if np.any(codes != np.round(codes)):
+        raise ModelError(f"{path.name}: a code is not a whole number")
+    shape = (len(temps), len(codes), len(freqs))
+    if len(data) != np.prod(shape):
+        raise ModelError(f"{path.name}: {len(data)} lines for {shape[0]} temperatures x {shape[1]} "
+                         f"codes x {shape[2]} frequencies: the grid is not whole")
+    order = np.lexsort((data[:, 2], data[:, 1], data[:, 0]))
+    data = data[order]
+    key = np.stack(np.meshgrid(temps, codes, freqs, indexing="ij"), -1).reshape(-1, 3)
+    if not np.array_equal(data[:, :3], key):
+        raise ModelError(f"{path.name}: the grid is not whole (a point is doubled or missing)")
+    y = (data[:, 3:35:2] + 1j * data[:, 4:35:2]).reshape(*shape, 4, 4)
+    noise = data[:, 35:37].reshape(*shape, 2)
+    return CoreTable(temps, codes.astype(int), freqs, y, noise)

@@ -1,0 +1,232 @@
+#-----------------------------------------------------------------------------------------------
+# predict.py              the model's predictions: S21, trim, noise, natural modes, yield
+#-----------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Dict, List, Mapping, Optional, Sequence, Tuple
+
+import numpy as np
+
+from trim.procedure import Band, TrimError, TrimResult, band, trim
+
+from .core import CoreTable
+from .network import Filter, Values
+from .values import ModelError
+
+CODES = range(32)
+GAIN_MIN, GAIN_MAX = -3.0, 1.0      # |S21| at centre after trim
+MODE_BAND = (5e9, 35e9)             # natural modes are looked for with their frequency in here
+MODE_STARTS = (8e9, 12e9, 14e9, 16e9, 18e9, 22e9, 28e9)
+TOLERANCE = 2e-4                    # Newton's last step over |s|: the core's table is a spline in f,
+                                    # whose kinks in its second derivative leave a cycle of 1e-4
+
+
+def db(x) -> np.ndarray:
+    return 20 * np.log10(np.maximum(np.abs(x), 1e-30))
+
+
+def agreement_db(model_db: float, transistors_db: float) -> float:
+    """The model's error: the absolute difference of two |S21| values in dB."""
+    return abs(model_db - transistors_db)
+
+
+def bands(filt: Filter, table: CoreTable, temp: float, codes: Sequence[int] = CODES) -> Dict[int, Optional[Band]]:
+    """Each code's band figures from the model's |S21|."""
+    out = {}
+    for c in codes:
+        s21 = filt.s21(table.at(c, temp))
+        out[c] = band(list(filt.freqs), list(db(s21)))
+    return out
+
+
+def model_trim(b: Mapping[int, Optional[Band]]) -> TrimResult:
+    """The production trim procedure (trim/procedure.py) on the model's own prediction."""
+    return trim((c, (x.gain_db if x is not None else None)) for c, x in b.items())
+
+
+# -----------------------------------------------------------------------------------------------
+# natural modes: zeros of det Y(s) of the whole network with the core in
+
+def core_at_s(table: CoreTable, code: float, temp: float, s: complex) -> np.ndarray:
+    """The core's Y at complex s = sigma + j w, from its table on the j w axis and its slope:
+    Y(s) = Y(j w) + sigma dY/ds, dY/ds = -j dY/dw (the core is analytic near the axis).  Y(j w) and
+    dY/dw come from one cubic (Catmull-Rom) through the four nearest points, so that Newton's method
+    meets no kink at the grid points."""
+    f = s.imag / (2 * np.pi)
+    fr = table.freqs
+    if not fr[1] <= f <= fr[-2]:
+        raise ModelError(f"a mode at {f / 1e9:.2f} GHz lies outside the core table")
+    y = table.at(code, temp)
+    i = int(np.clip(np.searchsorted(fr, f) - 1, 1, len(fr) - 3))
+    h = fr[i + 1] - fr[i]
+    u = (f - fr[i]) / h
+    p0, p1, p2, p3 = y[i - 1], y[i], y[i + 1], y[i + 2]
+    a, b, c = -p0 + 3 * p1 - 3 * p2 + p3, 2 * p0 - 5 * p1 + 4 * p2 - p3, -p0 + p2
+    y_f = 0.5 * (a * u ** 3 + b * u ** 2 + c * u) + p1
+    slope = 0.5 * (3 * a * u ** 2 + 2 * b * u + c) / (2 * np.pi * h)       # dY/dw
+    return y_f + s.real * (-1j) * slope
+
+
+def _logdet(filt: Filter, table: CoreTable, code: float, temp: float, s: complex) -> Tuple[complex, float]:
+    y = filt.net.admittance([s])[0]
+    c = np.array(filt.core)
+    y[c[:, None], c[None, :]] += core_at_s(table, code, temp, s)
+    sign, logabs = np.linalg.slogdet(y)
+    return sign, logabs
+
+
+@dataclass(frozen=True)
+class Mode:
+    freq: float         # Hz, the imaginary part over 2 pi
+    sigma: float        # 1/s, the real part: negative decays
+    q: float            # loaded Q, |s| / (-2 sigma); negative grows
+
+    @property
+    def decays(self) -> bool:
+        return self.sigma < 0
+
+
+def modes(filt: Filter, table: CoreTable, code: float, temp: float,
+          starts: Sequence[float] = MODE_STARTS, iterations: int = 40) -> List[Mode]:
+    """Natural modes near the j w axis in MODE_BAND, by Newton's method on log det Y(s) from each
+    start frequency.  Distinct modes only; a start that does not converge adds none."""
+    found: List[complex] = []
+    for f0 in starts:
+        s = complex(-2 * np.pi * f0 / 40, 2 * np.pi * f0)        # start at a loaded Q of 20
+        ok = False
+        for _ in range(iterations):
+            h = 2 * np.pi * 1e6
+            try:
+                sp, lp = _logdet(filt, table, code, temp, s + h)
+                sm, lm = _logdet(filt, table, code, temp, s - h)
+            except ModelError:
+                break
+            dlog = (np.log(sp / sm) + (lp - lm)) / (2 * h)              # d log det / ds
+            if dlog == 0 or not np.isfinite(dlog):
+                break
+            step = 1 / dlog
+            s = s - step
+            if abs(step) < TOLERANCE * abs(s):
+                ok = True
+                break
+        f = s.imag / (2 * np.pi)
+        if ok and MODE_BAND[0] <= f <= MODE_BAND[1]:
+            if all(abs(s - x) > 2 * np.pi * 20e6 for x in found):
+                found.append(s)
+    out = [Mode(freq=s.imag / (2 * np.pi), sigma=s.real,
+                q=(abs(s) / (-2 * s.real) if s.real != 0 else math.inf)) for s in found]
+    return sorted(out, key=lambda m: m.freq)
+
+
+def least_damped(ms: Sequence[Mode]) -> Mode:
+    """The mode closest to growing: the largest sigma / w."""
+    if not ms:
+        raise ModelError("no natural mode found in the band")
+    return max(ms, key=lambda m: m.sigma / m.freq)
+
+
+# -----------------------------------------------------------------------------------------------
+# yield: model samples drawn with the spread of the mismatch block runs
+
+@dataclass(frozen=True)
+class Spread:
+    """Mismatch block runs at one corner, as each run's deviation from the runs' mean: of the core's
+    admittance (on the runs' own grid of codes and frequencies) and of the kit devices.  A model
+    sample is the nominal table plus a draw from the Gaussian with the runs' covariance,
+    D^T z / sqrt(N - 1), z ~ N(0, I): the draw keeps every correlation that the runs show, across
+    codes, frequencies, ports and devices."""
+    table: CoreTable                   # the runs' deviations, as a table at one temperature (N, ...)
+    dy: np.ndarray                     # (N, K, F, 4, 4)
+    dkit: np.ndarray                   # (N, D) in the order of kit_names
+    kit_names: Tuple[str, ...]
+
+    @staticmethod
+    def of(tables: Sequence[CoreTable], kits: Sequence[Mapping[str, float]]) -> "Spread":
+        if len(tables) < 3 or len(tables) != len(kits):
+            raise ModelError("the spread needs at least three mismatch runs, each with its kit values")
+        t0 = tables[0]
+        for t in tables[1:]:
+            if not (np.array_equal(t.codes, t0.codes) and np.array_equal(t.freqs, t0.freqs)
+                    and np.array_equal(t.temps, t0.temps)):
+                raise ModelError("the mismatch runs' tables differ in their grids")
+        if len(t0.temps) != 1:
+            raise ModelError("the mismatch runs must be at one temperature")
+        ys = np.stack([t.y[0] for t in tables])
+        names = tuple(sorted(kits[0]))
+        if any(tuple(sorted(k)) != names for k in kits):
+            raise ModelError("the mismatch runs measured different kit devices")
+        ks = np.array([[k[n] for n in names] for k in kits])
+        return Spread(t0, ys - ys.mean(0), ks - ks.mean(0), names)
+
+    def on(self, base: CoreTable) -> np.ndarray:
+        """Each run's deviation on the base table's codes and frequencies, (N, Kb, Fb, 4, 4):
+        cubic in code as the table itself, linear in frequency, held at the runs' end frequencies."""
+        grid = CoreTable(self.table.temps, self.table.codes, self.table.freqs,
+                         np.zeros((1,) + self.dy.shape[1:], complex), np.zeros((1,) + self.dy.shape[1:3] + (2,)))
+        wc = np.zeros((len(base.codes), len(grid.codes)))
+        for i, c in enumerate(base.codes):
+            for j, w in grid._code_weights(float(c)):
+                wc[i, j] += w
+        wf = np.zeros((len(base.freqs), len(grid.freqs)))
+        eye = np.eye(len(grid.freqs))
+        for j in range(len(grid.freqs)):
+            wf[:, j] = np.interp(base.freqs, grid.freqs, eye[j])
+        return np.einsum("ik,fg,nkgab->nifab", wc, wf, self.dy)
+
+    def draw(self, rng: np.random.Generator, base: CoreTable, dy_base: np.ndarray,
+             kit: Mapping[str, float]) -> Tuple[CoreTable, Dict[str, float]]:
+        """One sample: the base table (one temperature) and kit values plus one correlated draw."""
+        n = len(self.dy)
+        z = rng.standard_normal(n) / math.sqrt(n - 1)
+        y = base.y[0] + np.tensordot(z, dy_base, 1)
+        drawn = dict(kit)
+        for i, name in enumerate(self.kit_names):
+            drawn[name] = kit[name] + float(z @ self.dkit[:, i])
+        return CoreTable(base.temps, base.codes, base.freqs, y[None], base.noise), drawn
+
+
+@dataclass(frozen=True)
+class SampleResult:
+    passed: bool
+    code: Optional[int]
+    gain_db: Optional[float]
+    mode_q: Optional[float]
+    reason: str
+
+
+def judge_sample(values: Values, table: CoreTable, temp: float, freqs: Sequence[float]) -> SampleResult:
+    """One sample: the model's trim, then |S21| at centre (row 2) and a decaying ring at the trimmed
+    code plus two, capped at 31 (row 5's kick)."""
+    filt = Filter(values, freqs)
+    b = bands(filt, table, temp)
+    try:
+        r = model_trim(b)
+    except TrimError as e:
+        return SampleResult(False, None, None, None, f"trim failed: {e}")
+    g = b[r.code].gain_db
+    kick_code = min(r.code + 2, 31)
+    try:
+        m = least_damped(modes(filt, table, kick_code, temp))
+    except ModelError as e:
+        return SampleResult(False, r.code, g, None, f"no mode at code {kick_code}: {e}")
+    ok_gain = GAIN_MIN <= g <= GAIN_MAX
+    reason = "" if ok_gain and m.decays else \
+        ("gain %.2f dB outside -3 to +1 dB" % g if not ok_gain else f"ring grows at code {kick_code}")
+    return SampleResult(ok_gain and m.decays, r.code, g, m.q, reason)
+
+
+def model_yield(values: Values, base: CoreTable, spread: Spread, samples: int = 1000,
+                seed: int = 1) -> Tuple[float, List[SampleResult]]:
+    """Share of model samples, in %, that meet rows 2 and 5 after the model's own trim.  base is
+    the nominal core table at the corner's temperature (one temperature)."""
+    if len(base.temps) != 1:
+        raise ModelError("the yield's base table must be at one temperature")
+    rng = np.random.default_rng(seed)
+    dy_base = spread.on(base)
+    results = []
+    for _ in range(samples):
+        table, kit = spread.draw(rng, base, dy_base, values.kit)
+        results.append(judge_sample(values.with_kit(kit), table, float(base.temps[0]), base.freqs))
+    return 100.0 * sum(r.passed for r in results) / samples, results

@@ -1,0 +1,371 @@
+#-----------------------------------------------------------------------------------------------
+# test_model.py           the model: known answers, noise, modes, tables, bad input
+#-----------------------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import core as coremod
+from model.core import CoreTable, differential
+from model.network import Filter, build, read_values
+from model.nodal import BOLTZMANN, Network
+from model.predict import (Mode, Spread, agreement_db, bands, judge_sample, least_damped,
+                           model_trim, modes)
+from model.resonator import f0_shifted, f1, f2, q_factor, s21_resonator
+from model.values import ModelError, evaluate, spice_number, subckt_params
+
+CASES = Path(__file__).resolve().parent / "cases"
+L1, C1, C2 = 1000e-12, 30e-15, 10e-15          # the specification's known answer
+
+
+def resonator_between_ports(k, z0=50.0):
+    """The coupled-inductor resonator directly between two ports, on the nodal solver."""
+    n = Network()
+    a = n.coil("p1", "x1", L1)
+    b = n.coil("p2", "x2", L1)
+    n.couple(a, b, k)
+    n.capacitor("p1", "p2", C1)
+    n.capacitor("x1", "x2", C1)
+    n.capacitor("x1", "0", C2)
+    n.capacitor("x2", "0", C2)
+    n.resistor("p1", "0", z0)
+    n.resistor("p2", "0", z0)
+    return n
+
+
+def nodal_s21(n, freqs, z0=50.0):
+    y = n.admittance(2j * np.pi * freqs)
+    i = np.broadcast_to(n.vector([("p1", 1 / z0)]), (len(freqs), len(n.nodes)))
+    v = np.linalg.solve(y, i[..., None])[..., 0]
+    return 2 * v[:, n.index["p2"]]
+
+
+def peak_freq(n, lo=1e9, hi=80e9, step=10e6):
+    f = np.arange(lo, hi, step)
+    return f[np.argmax(np.abs(nodal_s21(n, f)))]
+
+
+# Arrays are compared with numpy's assert_allclose: an ndarray == pytest.approx(array) is
+# truthy here even where the values differ.
+
+# ---- the specification's known answer ---------------------------------------------------------
+
+def test_inverting_coupling_resonates_near_14_ghz():
+    assert f1(L1, -0.8, C1, C2) == pytest.approx(14.18e9, rel=2e-3)
+    assert 13.5e9 < peak_freq(resonator_between_ports(-0.8)) < 14.5e9
+
+
+def test_non_inverting_coupling_moves_the_passband_up_three_times():
+    assert f1(L1, 0.8, C1, C2) / f1(L1, -0.8, C1, C2) == pytest.approx(3.0, rel=1e-9)
+    ratio = peak_freq(resonator_between_ports(0.8)) / peak_freq(resonator_between_ports(-0.8))
+    assert 2.8 < ratio < 3.2
+
+
+# ---- equations with hand-worked values: a factor of 2 or a sign would show ---------------------
+
+def test_resonance_equations_by_hand():
+    # (9): L1 - M = 1800 pH, 2 C1 + C2 = 70 fF; (10): L1 + M = 200 pH with C2 = 10 fF
+    assert f1(L1, -0.8, C1, C2) == pytest.approx(1 / (2 * math.pi * math.sqrt(1800e-12 * 70e-15)), rel=1e-12)
+    assert f2(L1, -0.8, C2) == pytest.approx(1 / (2 * math.pi * math.sqrt(200e-12 * 10e-15)), rel=1e-12)
+    # (28) with the resonator paper's Section IV values: q = sqrt(415 / 320)
+    assert q_factor(35e-15, 25e-15, 250e-15) == pytest.approx(math.sqrt(415 / 320), rel=1e-12)
+    assert f0_shifted(550e-12, -0.9, 35e-15, 25e-15, 250e-15) == pytest.approx(
+        f1(550e-12, -0.9, 35e-15, 25e-15) * math.sqrt(415 / 320), rel=1e-12)
+
+
+@pytest.mark.parametrize("k", [-0.8, -0.3, 0.3, 0.8])
+def test_nodal_solution_equals_the_even_odd_closed_form(k):
+    f = np.linspace(1e9, 60e9, 600)
+    got = nodal_s21(resonator_between_ports(k), f)
+    want = s21_resonator(f, L1, k, C1, C2)
+    assert np.max(np.abs(got - want)) < 1e-9 * np.max(np.abs(want)) + 1e-12
+
+
+def test_differential_admittance():
+    g = 1e-3
+    across = np.array([[g, -g, 0, 0], [-g, g, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]])
+    shunt = np.diag([g, g, 2 * g, 2 * g])
+    np.testing.assert_allclose(differential(across), [g, 0], rtol=1e-12, atol=1e-15)
+    np.testing.assert_allclose(differential(shunt), [g / 2, g], rtol=1e-12, atol=1e-15)
+
+
+# ---- the Tsura network ------------------------------------------------------------------------
+
+FREQS = np.linspace(5e9, 35e9, 301)
+
+
+def core_matrix(g_diff, c_diff, g_cm, freqs=FREQS):
+    """A core of frequency-independent parts: g_diff + s c_diff across each pair, g_cm to ground."""
+    w = 2 * np.pi * np.asarray(freqs)
+    y = np.zeros((len(w), 4, 4), complex)
+    for a, b in ((0, 1), (2, 3)):
+        yd = g_diff + 1j * w * c_diff
+        y[:, a, a] += yd + g_cm
+        y[:, b, b] += yd + g_cm
+        y[:, a, b] -= yd
+        y[:, b, a] -= yd
+    return y
+
+
+def table_of(g_per_code, c_diff=20e-15, g_cm=1e-3, codes=(0, 8, 16, 24, 31), temps=(0.0, 85.0),
+             freqs=FREQS, noise=0.0):
+    y = np.stack([np.stack([core_matrix(g_per_code(c, t), c_diff, g_cm, freqs) for c in codes])
+                  for t in temps])
+    n = np.full(y.shape[:3] + (2,), noise)
+    return CoreTable(np.array(temps), np.array(codes), np.asarray(freqs), y, n)
+
+
+def test_reduced_filter_equals_the_whole_nodal_solution():
+    v = read_values()
+    filt = Filter(v, FREQS)
+    yc = core_matrix(-1.5e-3, 20e-15, 1e-3)
+    y = filt.full(yc)
+    i = np.broadcast_to(filt.net.vector([("inp", 0.5 / 50), ("inn", -0.5 / 50)]), (len(FREQS), len(filt.net.nodes)))
+    vn = np.linalg.solve(y, i[..., None])[..., 0]
+    whole = 2 * (vn[:, filt.net.index["outp"]] - vn[:, filt.net.index["outn"]])
+    assert np.max(np.abs(filt.s21(yc) - whole)) < 1e-9
+
+
+def test_passive_noise_is_nyquist():
+    """A passive network at one temperature: v(outp, outn) has 4kT Re(Zout) V^2/Hz."""
+    v = read_values()
+    filt = Filter(v, FREQS)
+    yc = core_matrix(0.2e-3, 20e-15, 1e-3)
+    core_noise = np.zeros((len(FREQS), 2))
+    temp = 27.0
+    got = filt.output_noise(yc, core_noise, temp)
+    # the cores' own resistors, not in the network's list, make their share: add it
+    kt4 = 4 * BOLTZMANN * (temp + 273.15)
+    y = filt.full(yc)
+    e = filt.net.vector([("outp", 1.0), ("outn", -1.0)])
+    zout = np.einsum("i,fi->f", e, np.linalg.solve(y, np.broadcast_to(e, (len(FREQS), len(e)))[..., None])[..., 0])
+    x = np.linalg.solve(np.transpose(y, (0, 2, 1)), np.broadcast_to(e, (len(FREQS), len(e)))[..., None])[..., 0]
+    ix = [filt.net.index[p] for p in ("x1p", "x1n", "x2p", "x2n")]
+    core_share = np.zeros(len(FREQS))
+    for a, b in ((0, 1), (2, 3)):                       # g_diff across, g_cm to ground at each node
+        core_share += kt4 * 0.2e-3 * np.abs(x[:, ix[a]] - x[:, ix[b]]) ** 2
+        core_share += kt4 * 1e-3 * (np.abs(x[:, ix[a]]) ** 2 + np.abs(x[:, ix[b]]) ** 2)
+    np.testing.assert_allclose(got + core_share, kt4 * zout.real, rtol=1e-9)
+
+
+def test_core_noise_enters_through_its_pair():
+    v = read_values()
+    filt = Filter(v, FREQS)
+    yc = core_matrix(-1e-3, 20e-15, 1e-3)
+    quiet = filt.output_noise(yc, np.zeros((len(FREQS), 2)), 27.0)
+    a_only = filt.output_noise(yc, np.tile([1e-22, 0.0], (len(FREQS), 1)), 27.0)
+    b_only = filt.output_noise(yc, np.tile([0.0, 1e-22], (len(FREQS), 1)), 27.0)
+    both = filt.output_noise(yc, np.tile([1e-22, 1e-22], (len(FREQS), 1)), 27.0)
+    assert np.all(a_only > quiet) and np.all(b_only > quiet)
+    np.testing.assert_allclose(both - quiet, (a_only - quiet) + (b_only - quiet), rtol=1e-9)
+
+
+def network_modes_exact(values, g_diff, c_diff, g_cm):
+    """Natural frequencies of the whole network with a frequency-independent core, as the
+    eigenvalues of its state equations: (M0 + s M1) x = 0, x = (node voltages, coil currents)."""
+    net = build(values)
+    n, m = len(net.nodes), len(net.coils)
+    g = net.admittance([1.0])[0].real * 0            # conductances and capacitances by hand
+    c = np.zeros((n, n))
+
+    def stamp(mat, a, b, val):
+        ia, ib = net.index.get(a, -1), net.index.get(b, -1)
+        if ia >= 0:
+            mat[ia, ia] += val
+        if ib >= 0:
+            mat[ib, ib] += val
+        if ia >= 0 and ib >= 0:
+            mat[ia, ib] -= val
+            mat[ib, ia] -= val
+    for a, b, cap in net.caps:
+        stamp(c, a, b, cap)
+    for a, b, cond, _ in net.conductances:
+        stamp(g, a, b, cond)
+    for p, q in (("x1p", "x1n"), ("x2p", "x2n")):
+        stamp(g, p, q, g_diff)
+        stamp(c, p, q, c_diff)
+        stamp(g, p, "0", g_cm)
+        stamp(g, q, "0", g_cm)
+    inc = np.zeros((n, m))
+    lm = np.diag([l for _, _, l in net.coils])
+    for i, j, k in net.couplings:
+        lm[i, j] = lm[j, i] = k * math.sqrt(lm[i, i] * lm[j, j])
+    for col, (a, b, _) in enumerate(net.coils):
+        if a in net.index:
+            inc[net.index[a], col] += 1
+        if b in net.index:
+            inc[net.index[b], col] -= 1
+    m0 = np.block([[g, inc], [inc.T, np.zeros((m, m))]])
+    m1 = np.block([[c, np.zeros((n, m))], [np.zeros((m, n)), -lm]])
+    mu = np.linalg.eigvals(-np.linalg.solve(m0, m1))       # mu = 1 / s
+    s = 1 / mu[np.abs(mu) > 1e-15]
+    return s[(s.imag > 2 * np.pi * 5e9) & (s.imag < 2 * np.pi * 35e9)]
+
+
+@pytest.mark.parametrize("g_diff", [-1.2e-3, -2.0e-3])
+def test_modes_equal_the_state_equations(g_diff):
+    v = read_values()
+    filt = Filter(v, FREQS)
+    table = table_of(lambda c, t: g_diff)
+    found = modes(filt, table, 8, 27.0)
+    exact = network_modes_exact(v, g_diff, 20e-15, 1e-3)
+    assert found
+    for m in found:
+        s = complex(m.sigma, 2 * np.pi * m.freq)
+        nearest = exact[np.argmin(np.abs(exact - s))]
+        assert abs(nearest - s) < 1e-3 * abs(s)
+        assert m.q == pytest.approx(abs(nearest) / (-2 * nearest.real), rel=1e-2)
+    top = max(exact, key=lambda s: s.real / s.imag)          # the least damped of the exact set
+    best = least_damped(found)
+    assert best.freq == pytest.approx(top.imag / (2 * np.pi), rel=1e-3)
+
+
+def test_more_negative_conductance_raises_the_ring_q():
+    v = read_values()
+    filt = Filter(v, FREQS)
+    qs = [least_damped(modes(filt, table_of(lambda c, t: g), 8, 27.0)).q for g in (-0.5e-3, -1.5e-3, -2.5e-3)]
+    assert qs[0] < qs[1] < qs[2]
+
+
+# ---- a worst pick, in both orders -------------------------------------------------------------
+
+def test_least_damped_in_both_orders():
+    a = Mode(freq=16e9, sigma=-5e8, q=2 * np.pi * 16e9 / 1e9)
+    b = Mode(freq=13e9, sigma=-9e8, q=2 * np.pi * 13e9 / 1.8e9)
+    assert least_damped([a, b]) is a and least_damped([b, a]) is a
+    grow = Mode(freq=20e9, sigma=+1e7, q=-1.0)
+    assert least_damped([a, grow, b]) is grow and least_damped([grow, b, a]) is grow
+    with pytest.raises(ModelError, match="no natural mode"):
+        least_damped([])
+
+
+def test_agreement_in_both_orders():
+    assert agreement_db(-1.0, -1.3) == pytest.approx(0.3)
+    assert agreement_db(-1.3, -1.0) == pytest.approx(0.3)
+
+
+# ---- the core table: interpolation, files, bad input -------------------------------------------
+
+def test_table_interpolation_is_exact_on_a_linear_core():
+    table = table_of(lambda c, t: -1e-4 * c + 2e-6 * t)
+    for code, temp in ((0, 0.0), (5, 27.0), (17.5, 85.0), (31, 60.0)):
+        got = differential(table.at(code, temp))[:, 0].real
+        want = -1e-4 * code + 2e-6 * temp + 0.5e-3           # g_cm / 2 of the shunts
+        np.testing.assert_allclose(got, want, rtol=1e-9)
+
+
+def test_table_round_trip(tmp_path):
+    table = table_of(lambda c, t: -1e-4 * c, freqs=FREQS[:5], noise=1e-23)
+    path = tmp_path / "core.txt"
+    coremod.save(table, path, "test")
+    back = coremod.load(path)
+    assert np.allclose(back.y, table.y, rtol=1e-7, atol=1e-15)
+    assert np.array_equal(back.codes, table.codes) and np.array_equal(back.temps, table.temps)
+
+
+def test_table_outside_its_range():
+    table = table_of(lambda c, t: -1e-3)
+    with pytest.raises(ModelError, match="outside the core table"):
+        table.at(32, 27.0)
+    with pytest.raises(ModelError, match="outside the core table"):
+        table.at(8, 100.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("core_table_garbled.txt", "not a number"),
+    ("core_table_short_line.txt", "columns"),
+    ("core_table_incomplete.txt", "grid is not whole"),
+    ("core_table_empty.txt", "holds no data"),
+])
+def test_bad_table_files(name, message):
+    with pytest.raises(ModelError, match=message):
+        coremod.load(CASES / name)
+
+
+def test_missing_table_file():
+    with pytest.raises(ModelError, match="does not exist"):
+        coremod.load(CASES / "no_such_table.txt")
+
+
+# ---- values from the cell ----------------------------------------------------------------------
+
+def test_values_come_from_the_cell():
+    p = subckt_params(Path(__file__).resolve().parent.parent / "cells" / "tsura_res.sp", "tsura_res")
+    v = read_values()
+    assert v.l2 == p["l2"] and v.k == p["k"] and v.c2x == p["c2x"]
+    assert v.rl2 == pytest.approx(2 * math.pi * 15e9 * p["l2"] / 10)
+
+
+def test_spice_numbers_and_expressions():
+    assert spice_number("12.857u") == pytest.approx(12.857e-6)
+    assert spice_number("2f") == pytest.approx(2e-15)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert evaluate("{6.283185*15g*l2/10}", {"l2": 591e-12}) == pytest.approx(6.283185 * 15e9 * 591e-12 / 10)
+    with pytest.raises(ModelError, match="unknown name"):
+        evaluate("{2*lx}", {})
+    with pytest.raises(ModelError, match="cannot parse"):
+        evaluate("{2*(3}", {})
+
+
+def test_cell_missing_a_parameter():
+    with pytest.raises(ModelError, match="lacks the parameters k"):
+        read_values(CASES / "res_without_k.sp")
+
+
+def test_missing_cell():
+    with pytest.raises(ModelError, match="does not exist"):
+        read_values(CASES / "no_such_cell.sp")
+
+
+def test_unknown_kit_device():
+    with pytest.raises(ModelError, match="no kit device"):
+        read_values(kit={"Cx9": 1e-15})
+
+
+# ---- trim and yield on the model ---------------------------------------------------------------
+
+def test_model_trim_on_a_core_that_cannot_reach_the_target():
+    v = read_values()
+    filt = Filter(v, FREQS)
+    weak = table_of(lambda c, t: 0.5e-3)
+    from trim.procedure import TrimError
+    with pytest.raises(TrimError, match="no code reaches"):
+        model_trim(bands(filt, weak, 27.0))
+
+
+def spread_of(values, runs):
+    tables = [table_of(lambda c, t, d=d: -0.06e-3 * c + d, temps=(0.0,)) for d in runs]
+    kits = [dict(values.kit) for _ in runs]
+    return Spread.of(tables, kits)
+
+
+def test_spread_draws_keep_the_runs_variance():
+    v = read_values()
+    runs = [-1e-4, 0.0, 1e-4, 2e-4, -2e-4]
+    spread = spread_of(v, runs)
+    base = table_of(lambda c, t: -0.06e-3 * c, temps=(0.0,))
+    dy = spread.on(base)
+    rng = np.random.default_rng(1)
+    draws = [differential(spread.draw(rng, base, dy, v.kit)[0].y[0, 2, 100])[0].real for _ in range(4000)]
+    assert np.std(draws) == pytest.approx(np.std(runs, ddof=1), rel=0.05)        # g_diff is Yd itself
+    assert np.mean(draws) == pytest.approx(differential(base.y[0, 2, 100])[0].real, abs=3e-6)
+
+
+def test_spread_needs_matching_runs():
+    v = read_values()
+    t1 = table_of(lambda c, t: -1e-3, temps=(0.0,))
+    t2 = table_of(lambda c, t: -1e-3, temps=(0.0,), codes=(0, 16, 31))
+    with pytest.raises(ModelError, match="differ in their grids"):
+        Spread.of([t1, t1, t2], [v.kit] * 3)
+    with pytest.raises(ModelError, match="at least three"):
+        Spread.of([t1, t1], [v.kit] * 2)
+
+
+def test_sample_judged_on_gain_and_ring():
+    v = read_values()
+    good = table_of(lambda c, t: -0.08e-3 * c, temps=(0.0,))
+    r = judge_sample(v, good, 0.0, FREQS)
+    assert r.code is not None and r.mode_q is not None
+    assert r.passed == (-3 <= r.gain_db <= 1 and r.mode_q > 0)
