@@ -8,7 +8,7 @@ BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compr
 PYTHON    ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all sim trim test pytest signoff configs lock layout touchstone plots $(BENCHES)
+.PHONY: all sim trim test pytest signoff configs lock layout touchstone plots datasheet $(BENCHES)
 
 all: test
 
@@ -41,3 +41,15 @@ lock:
 touchstone: layout
 	signoff sim $(CONFIG) touchstone --corner tt
 	cp build/signoff/tsura.sim.touchstone/spec/touchstone/tt/tsura_tt.s2p doc/tsura_tt.s2p
+
+# the datasheet's plots: the trim at five corners, the ring and the model at tt, then doc/*.png
+plots: layout
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5
+	signoff sim $(CONFIG) ring --corner tt
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) doc/plots.py
+
+# the datasheet's table of characteristics from the last sign-off run (build/signoff/tsura/spec):
+# make datasheet RUN="the CI run of commit ..."
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)"

@@ -4,8 +4,8 @@ Tsura: review table
 Each finding of the design reviews, with the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. R1 to R9 are the findings of the first design review,
 D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
-review, F1 to F7 those of the review of the first cut, and X1 and X2 what the runs at the
-crossings of the specification's ranges found. Severity: high, a row or the silicon fails; medium, a
+review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the
+crossings of the specification's ranges found, and M1 to M5 what the model and the views found. Severity: high, a row or the silicon fails; medium, a
 check could pass a failing design or a margin is lost; low, the files or their reading. A run named
 "sign-off run" is ``make signoff`` on commit 387a35b (extracted core, bias and resonator as
 schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met
@@ -61,8 +61,10 @@ but the model row, which is not built, and every fault caught but the two listed
    * - R7
      - A model built on DC gm spends the model row's budget.
      - medium
-     - The model reads the core's complex admittance.
-     - Not built yet: pending rows ``model`` and ``tsura:spec:model_agreement``.
+     - The model reads the core's complex 4 × 4 admittance against frequency, code and
+       temperature from AC block runs of the bias and the extracted core.
+     - Row model_agreement: 0.025 dB at tt (bench model, tt, extracted core); fault
+       ``c3_wrong_line`` moves it to 1.20 dB and is caught.
    * - R8
      - The P1dB stretch row was out of reach at the first design's current.
      - medium
@@ -163,3 +165,38 @@ but the model row, which is not built, and every fault caught but the two listed
      - None yet: the trimmed code there is 14 and its kick decays; narrowing the DAC's range moves
        the trim range and the layout. The datasheet must state it.
      - kick31 at x_ff_hot_lv, extracted core (``doc/notes/crossings.md``).
+   * - M1
+     - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
+       1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.
+     - medium
+     - None in the circuit: the specification states 100-ohm ports, and every row is shown with
+       them. The datasheet states the limit on the terminations (Section 5).
+     - ``doc/tsura_tt.s2p`` (bench touchstone, tt, trimmed code 15, extracted core).
+   * - M2
+     - ngspice runs no ``.noise`` after a save list, and its own operating point fails where gmin
+       stepping is needed: the core's and the macro's noise would be missing.
+     - medium
+     - No save list in the model bench's noise decks, and an ``op`` before each ``noise``; any
+       "Error" line voids the run.
+     - Bench model: output noise at f0 1.36 nV/√Hz, model within 0.03 dB (tt).
+   * - M3
+     - ``ndarray == pytest.approx(ndarray)`` passes unequal arrays with this pytest and numpy: the
+       test of the network's thermal noise passed with 2kT in place of 4kT.
+     - medium
+     - The model's tests compare arrays with ``numpy.testing.assert_allclose``.
+     - ``tests/test_model.py``; 14 changes to the model made by hand in a working copy (a factor of
+       2, a sign, a swapped port, a wrong worst pick), each failing at least one test
+       (``doc/notes/model.md``).
+   * - M4
+     - Newton's method on det Y(s) cycles 0.9 MHz wide at the core table's grid points, so no mode
+       was found.
+     - low
+     - A cubic through four grid points, and a stop at a step under 2 × 10⁻⁴ of \|s\|.
+     - ``tests/test_model.py``: the modes agree with the eigenvalues of the network's state
+       equations within 10⁻³.
+   * - M5
+     - A miswired resonator capacitor (C3 to the wrong line of its copy) is seen by the transistors
+       and not by the model's equations.
+     - medium
+     - Planted as fault ``c3_wrong_line``; the model keeps its own wiring on purpose.
+     - Fault ``c3_wrong_line`` fails spec:model_agreement (1.20 dB at tt).
