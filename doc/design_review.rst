@@ -4,12 +4,13 @@ Tsura: review table
 Each finding of the design reviews, with the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. R1 to R9 are the findings of the first design review,
 D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
-review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the
-crossings of the specification's ranges found, and M1 to M5 what the model and the views found. Severity: high, a row or the silicon fails; medium, a
-check could pass a failing design or a margin is lost; low, the files or their reading. A run named
-"sign-off run" is ``make signoff`` on commit 387a35b (extracted core, bias and resonator as
-schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met
-but the model row, which is not built, and every fault caught but the two listed misses.
+review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
+the specification's ranges found, and M1 to M5 what the model and the views found. Severity: high, a
+row or the silicon fails; medium, a check could pass a failing design or a margin is lost; low, the
+files or their reading. A run named "sign-off run" is the CI run (``.ci/run``) on a clean clone of
+commit 372bded (extracted core, bias and resonator as schematics): SIGNOFF PASS for
+``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met, the stretch rows included,
+and every fault caught but the listed miss ``no_startup``.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,8 @@ but the model row, which is not built, and every fault caught but the two listed
      - medium
      - The model reads the core's complex 4 × 4 admittance against frequency, code and
        temperature from AC block runs of the bias and the extracted core.
-     - Row model_agreement: 0.025 dB at tt (bench model, tt, extracted core); fault
-       ``c3_wrong_line`` moves it to 1.20 dB and is caught.
+     - Row model_agreement: 0.025 dB at tt in the sign-off run; fault ``c3_wrong_line`` moves it
+       to 1.20 dB and is caught.
    * - R8
      - The P1dB stretch row was out of reach at the first design's current.
      - medium
@@ -74,7 +75,8 @@ but the model row, which is not built, and every fault caught but the two listed
      - No run-time budget; the kick as first written would take hours.
      - medium
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
-     - CI prints the wall time: the sign-off run took 13 min 56 s on 8 cores (68 CPU-minutes).
+     - CI prints the wall time: the sign-off run's ``make test`` took 20 min 30 s on 8 cores, the
+       model bench (40 mismatch block runs and 1000 model samples at ss_cold) included.
    * - D1
      - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.
      - high

@@ -28,13 +28,17 @@ tails and both pairs are the drawn core, laid out in common centroid. The datash
 ## Results
 
 The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
-run (`.ci/run`) on a clean clone of commit 7816e08: five corners from 1.08 V / 0 C slow to
-1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is the extracted
-layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics with estimated
-wire loads, which is why signoff writes "on the schematic" after each status. The verdict of that
-configuration is not SIGNOFF PASS: the model rows are not built, and one planted fault is a listed
-miss (`signoff/pending`). The core's own configuration, `signoff/tsura_core.toml`, ended in SIGNOFF
-PASS in the same run: zero DRC errors, an LVS match, and its rows met.
+run (`.ci/run`) on a clean clone of commit 372bded: five corners from 1.08 V / 0 C slow to
+1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is
+the extracted layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics
+with estimated wire loads, which is why signoff writes "on the schematic" after each status. Every
+row is met, the stretch rows included. The model row compares the Python model with the transistors
+at tt, and the model's yield is an estimate over 1000 model samples at ss_cold (`doc/notes/model.md`).
+The verdict of that configuration is SIGNOFF OPEN, not SIGNOFF PASS: one planted fault, which
+removes the reference's start-up device, is a listed miss (`signoff/pending`). The other four faults,
+`c3_wrong_line` against the model row among them, are caught. The core's own configuration,
+`signoff/tsura_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match,
+and its rows met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,9 +54,9 @@ PASS in the same run: zero DRC errors, an LVS match, and its rows met.
 | 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
 | 7. Supply power at code 31, which bounds every trimmed code | at most 3 | 0.63181 | mW | tt | 0.63181 | 0.63181 | met on the schematic |
-| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 |  | dB |  |  |  | not measured |
+| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.025115 | dB | tt | 0.025115 | 0.025115 | met on the schematic |
 | Input 1 dB compression point (stretch) | at least -20 | -18.831 | dBm | tt | -18.831 | -18.831 | met on the schematic (stretch) |
-| Model-predicted yield over 1000 samples (stretch) | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Model-predicted yield over 1000 samples (stretch) | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) |
 
 The core's own rows in the same run are given in the next table (`signoff/tsura_core.toml`, extracted
 core; the wire budget does not depend on the corner).
@@ -65,8 +69,7 @@ core; the wire budget does not depend on the corner).
 | Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.24 | fF | tt | 15.24 | 15.24 | met |
 
 Trimmed codes in that run: 15 at tt, 19 at ss_cold, 18 at ss_hot, 13 at ff_cold, 12 at ff_hot. The
-whole of `make test` (pytest, the layout and both configurations) took 13 min 27 s on 8 cores
-(65 CPU-minutes). The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
+whole of `make test` (pytest, the layout and both configurations) took 20 min 30 s on 8 cores. The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
 extracted core, once a corner: -9.7 dB at ss_cold to -41.1 dB at ss_hot), with the 15 GHz ring's
 loaded Q from 10.6 (slow corners) to 55 (fast corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
 oscillates while the trimmed code is stable (`doc/notes/crossings.md`).
