@@ -187,17 +187,36 @@ def core_run(name, head, codes, freqs, noise=True, kit=True):
 # -----------------------------------------------------------------------------------------------
 # the macro's own output noise at one code
 
+RPPD_NOISE = re.compile(r"^onoise_total_(\S+\.nr1)_(?:body thermal noise|end \d resistance thermal noise)"
+                        r" = ([-+0-9.eE]+)\s*$", re.M)
+TOTAL_NOISE = re.compile(r"^onoise_total = ([-+0-9.eE]+)\s*$", re.M)
+
+
 def macro_noise(code: int):
+    """The macro's output noise density (V^2/Hz) on the model's grid, and the rppd resistors' share
+    of the integrated output noise in %.  The run lists each device's integrated contribution (the
+    last argument of noise, 1, keeps a contribution at every point; a larger one thins the
+    spectrum too), so that the bench sees the poly resistors make thermal noise before it quotes a
+    noise figure."""
     control = ["op",          # no save list, and an op first: see core_deck
-               f"noise v(outp,outn) Vsp lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-               "setplot previous", "wrdata onoise.txt onoise_spectrum"]
+               f"noise v(outp,outn) Vsp lin {AC_POINTS} {AC_START:g} {AC_STOP:g} 1",
+               "setplot previous", "wrdata onoise.txt onoise_spectrum",
+               "setplot next", "print all"]                # the totals, by device
     deck = macro_deck(f"Tsura output noise at code {code}",
                       ["Vsp sp 0 dc 0 ac 0.5", "Vsn sn 0 dc 0 ac 0.5 180"], control, code=code)
-    run_ngspice(deck, "noise")
+    text = run_ngspice(deck, "noise")
     _, (f, v) = read_columns(run_dir() / "onoise.txt")
     if len(f) != AC_POINTS:
         raise SimError("onoise.txt is not on the model's grid")
-    return np.array(v) ** 2
+    total = TOTAL_NOISE.findall(text)
+    parts = RPPD_NOISE.findall(text)
+    if len(total) != 1 or not parts:
+        raise SimError("the noise run lists no total or no rppd contribution")
+    share = 100 * sum(float(x) ** 2 for _, x in parts) / float(total[0]) ** 2
+    if not share > 0:
+        raise SimError("the rppd resistors make no thermal noise in the .noise run: no noise figure")
+    log(f"rppd thermal noise: {len({n for n, _ in parts})} resistors, {share:.1f} % of the output noise")
+    return np.array(v) ** 2, share
 
 
 def at(freqs, values, f):
@@ -269,7 +288,8 @@ def bench():
     figure("err_db", err)
     figure("f0_err_pct", 100 * (mb[code].f0 / tb[code].f0 - 1))
 
-    noise_tran = macro_noise(code)
+    noise_tran, rppd_share = macro_noise(code)
+    figure("rppd_noise_pct", rppd_share)
     noise_model = filt.output_noise(table.at(code, corner_temp), table.noise_at(code, corner_temp), corner_temp)
     f0 = tb[code].f0
     nt, nm = at(FREQS, noise_tran, f0), at(FREQS, noise_model, f0)

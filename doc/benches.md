@@ -30,7 +30,7 @@ The block benches check each block on its own at one corner. No row of the speci
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
 | compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
 | kick31 | none | the kick alone at code 31 (stability at the highest current) |
-| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes) and of the resonator's kit devices; the model's prediction and its own trim; the trim sweep and a .noise run of the macro at the transistors' trimmed code; err_db, noise figures and the model's ring; at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
+| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes) and of the resonator's kit devices; the model's prediction and its own trim; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
 | ring | none | the trim, then the kick of bench kick at codes 0, 4, ..., 28, 31 and the trimmed code + 2, one run a code; writes ring.txt, the ring's frequency, loaded Q and time constant by code (`doc/ring_q.png`) |
 | touchstone | none | the trim, then the macro's single-ended 4-port S-parameters at the trimmed code (each port driven in turn), converted to mixed mode with scikit-rf; writes the differential-mode two-port at 100 ohm (`make touchstone` copies it to `doc/tsura_tt.s2p`) |
 

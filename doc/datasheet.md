@@ -124,8 +124,9 @@ Note the following limits of the stability shown here:
 At tt and the trimmed code, the input 1 dB compression point is -18.8 dBm of available power at f0
 (bench compression). The output noise density at f0 is 1.36 nV/√Hz across the 100-ohm load, a noise
 figure of 7.6 dB from a 100-ohm source, and the input-referred noise in the 3 dB band is -70.6 dBm
-(bench model, from the macro's `.noise` run at the trimmed code, in which the rppd resistors make
-thermal noise). The dynamic range from the in-band noise floor to the input P1dB is therefore
+(bench model, from the macro's `.noise` run at the trimmed code). In that run the twelve rppd
+resistors make thermal noise, 3.9 % of the output noise integrated from 5 to 35 GHz (bench model at
+tt, figure rppd_noise_pct); the bench fails when they make none. The dynamic range from the in-band noise floor to the input P1dB is therefore
 -18.8 - (-70.6) = 51.8 dB at tt. The model predicts the output noise density within 0.03 dB of the
 transistors' (table above). The next figure compares the model with the transistors at tt
 (`doc/model_vs_transistors.png`).

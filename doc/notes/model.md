@@ -49,6 +49,11 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   every analysis (ac1 to ac4, op4, noise4, noise5), so `setplot noise1` found no plot after the
   first code. `setplot previous` after each `noise` reaches its spectrum, which is made just before
   the totals.
+- **A noise figure could be quoted with silent poly resistors.** The kit notes warn that the rppd
+  model's noise must be seen in the run. The macro's `.noise` run now lists each device's
+  integrated contribution (its last argument, 1; a larger value also thins the spectrum to the
+  summary points), and the bench prints the rppd resistors' share, rppd_noise_pct, and fails when
+  it is zero. At tt the twelve rppd resistors give 3.9 % of the output noise from 5 to 35 GHz.
 - **The kit devices' block run fell back to a transient operating point.** A cmim capacitor driven
   by a current source has no DC path. A 1 TΩ resistor to ground gives one (1 pS against 24 mS at
   15 GHz).
