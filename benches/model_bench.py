@@ -189,7 +189,6 @@ def core_run(name, head, codes, freqs, noise=True, kit=True):
 
 RPPD_NOISE = re.compile(r"^onoise_total_(\S+\.nr1)_(?:body thermal noise|end \d resistance thermal noise)"
                         r" = ([-+0-9.eE]+)\s*$", re.M)
-TOTAL_NOISE = re.compile(r"^onoise_total = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def macro_noise(code: int):
@@ -208,15 +207,17 @@ def macro_noise(code: int):
     _, (f, v) = read_columns(run_dir() / "onoise.txt")
     if len(f) != AC_POINTS:
         raise SimError("onoise.txt is not on the model's grid")
-    total = TOTAL_NOISE.findall(text)
+    psd = np.array(v) ** 2
+    # The share is taken against the spectrum's own integral: ngspice's integrated total can read
+    # nan (seen for a coil loss resistor of the network with C3 miswired).
     parts = RPPD_NOISE.findall(text)
-    if len(total) != 1 or not parts:
-        raise SimError("the noise run lists no total or no rppd contribution")
-    share = 100 * sum(float(x) ** 2 for _, x in parts) / float(total[0]) ** 2
+    if not parts:
+        raise SimError("the noise run lists no rppd contribution")
+    share = 100 * sum(float(x) ** 2 for _, x in parts) / np.trapezoid(psd, np.array(f))
     if not share > 0:
         raise SimError("the rppd resistors make no thermal noise in the .noise run: no noise figure")
     log(f"rppd thermal noise: {len({n for n, _ in parts})} resistors, {share:.1f} % of the output noise")
-    return np.array(v) ** 2, share
+    return psd, share
 
 
 def at(freqs, values, f):

@@ -54,6 +54,12 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   integrated contribution (its last argument, 1; a larger value also thins the spectrum to the
   summary points), and the bench prints the rppd resistors' share, rppd_noise_pct, and fails when
   it is zero. At tt the twelve rppd resistors give 3.9 % of the output noise from 5 to 35 GHz.
+  The first form of this check divided by ngspice's integrated total, onoise_total. In the CI run
+  of commit 565ba28 that total read -nan in the run of fault c3_wrong_line (the contribution of
+  one coil loss resistor, r3b2n, read -nan, while the spectrum stayed finite), so the bench exited
+  with an error, the fault's row gave no value, and the fault counted as not caught. The share is
+  now taken against the integral of the spectrum itself, and the fault's run gives err_db 1.20 dB
+  again (`signoff sim` of bench model at tt on a working copy with the patch applied).
 - **The kit devices' block run fell back to a transient operating point.** A cmim capacitor driven
   by a current source has no DC path. A 1 TΩ resistor to ground gives one (1 pS against 24 mS at
   15 GHz).
