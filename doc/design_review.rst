@@ -8,7 +8,7 @@ review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs a
 the specification's ranges found, and M1 to M5 what the model and the views found. Severity: high, a
 row or the silicon fails; medium, a check could pass a failing design or a margin is lost; low, the
 files or their reading. A run named "sign-off run" is the CI run (``.ci/run``) on a clean clone of
-commit 372bded (extracted core, bias and resonator as schematics): SIGNOFF PASS for
+commit 0bc14ac (extracted core, bias and resonator as schematics): SIGNOFF PASS for
 ``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met, the stretch rows included,
 and every fault caught but the listed miss ``no_startup``.
 
@@ -75,7 +75,7 @@ and every fault caught but the listed miss ``no_startup``.
      - No run-time budget; the kick as first written would take hours.
      - medium
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
-     - CI prints the wall time: the sign-off run's ``make test`` took 20 min 30 s on 8 cores, the
+     - CI prints the wall time: the sign-off run's ``make test`` took 22 min 20 s on 8 cores, the
        model bench (40 mismatch block runs and 1000 model samples at ss_cold) included.
    * - D1
      - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.

@@ -28,7 +28,7 @@ tails and both pairs are the drawn core, laid out in common centroid. The datash
 ## Results
 
 The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
-run (`.ci/run`) on a clean clone of commit 372bded: five corners from 1.08 V / 0 C slow to
+run (`.ci/run`) on a clean clone of commit 0bc14ac: five corners from 1.08 V / 0 C slow to
 1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is
 the extracted layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics
 with estimated wire loads, which is why signoff writes "on the schematic" after each status. Every
@@ -69,7 +69,7 @@ core; the wire budget does not depend on the corner).
 | Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.24 | fF | tt | 15.24 | 15.24 | met |
 
 Trimmed codes in that run: 15 at tt, 19 at ss_cold, 18 at ss_hot, 13 at ff_cold, 12 at ff_hot. The
-whole of `make test` (pytest, the layout and both configurations) took 20 min 30 s on 8 cores. The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
+whole of `make test` (pytest, the layout and both configurations) took 22 min 20 s on 8 cores. The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
 extracted core, once a corner: -9.7 dB at ss_cold to -41.1 dB at ss_hot), with the 15 GHz ring's
 loaded Q from 10.6 (slow corners) to 55 (fast corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
 oscillates while the trimmed code is stable (`doc/notes/crossings.md`).
