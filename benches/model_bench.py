@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsura_bench import (AC_POINTS, AC_START, AC_STOP, ROOT, SimError, TrimError,  # noqa: E402
+from tsura_bench import (AC_POINTS, AC_START, AC_STOP, CODES, ROOT, SimError, TrimError,  # noqa: E402
                          code_sources, env, figure, log, macro_deck, main, read_columns,
                          read_sweep, run_dir, run_ngspice, trimmed)
 
@@ -265,8 +265,9 @@ def bench():
         + "".join(f"{k} {v:.6e}\n" for k, v in kits.items()))
     rows = ["# the model at every code: band figures and the least damped natural mode",
             "# code f0_ghz s21_db fbw_pct rej30_db ring_ghz ring_q"]
-    for c in range(32):
-        b, m = mb[c], least_damped(modes(filt, table, c, corner_temp))
+    rings = {c: least_damped(modes(filt, table, c, corner_temp)) for c in CODES}
+    for c in CODES:
+        b, m = mb[c], rings[c]
         figs = (f"{b.f0_ghz:.4f} {b.gain_db:.4f} {b.fbw_pct:.3f} {b.rej30_db:.3f}" if b is not None
                 else "nan nan nan nan")
         rows.append(f"{c} {figs} {m.freq / 1e9:.4f} {m.q:.4f}")
@@ -311,7 +312,7 @@ def bench():
     figure("nf_db", 10 * math.log10(nt / (kt * gain * LOAD_OHMS)))
     figure("in_noise_dbm", 10 * math.log10(band_v2 / LOAD_OHMS / gain / 1e-3))
 
-    m = least_damped(modes(filt, table, min(code + 2, 31), corner_temp))
+    m = rings[min(code + 2, 31)]
     figure("ring_q", m.q)
     figure("ring_ghz", m.freq / 1e9)
 

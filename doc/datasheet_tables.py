@@ -1,17 +1,16 @@
 #-----------------------------------------------------------------------------------------------
 # datasheet_tables.py     electrical characteristics table from a sign-off run
 #-----------------------------------------------------------------------------------------------
-# Reads the figures that a run of `signoff run signoff/tsura.toml` printed (each bench's
-# command.log under build/signoff/tsura/spec/BENCH/WHERE/, and values.csv for the deck benches)
-# and writes the datasheet's table of electrical characteristics between its two marker lines.
-#
-#   python3 doc/datasheet_tables.py --spec build/signoff/tsura/spec --run "the CI run of commit X"
 import argparse
 import csv
 import math
 import re
 import sys
 from pathlib import Path
+
+# Reads the figures that a run of `signoff run signoff/tsura.toml` printed (each bench's
+# command.log under build/signoff/tsura/spec/BENCH/WHERE/, and values.csv for the deck benches)
+# and writes the datasheet's table of electrical characteristics between its two marker lines.
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"

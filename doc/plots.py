@@ -14,10 +14,12 @@ from typing import Dict, List, Optional, Sequence, Tuple
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from trim.procedure import CODES, TARGET_DB  # noqa: E402
+
 RUNS = Path("build/signoff")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-CODES = range(32)
-TARGET_DB = -1.0                # the trim's target for |S21| at f0
 F_LOW, F_HIGH = 5e9, 35e9       # the frequency axis of the S21 plots
 SIZE = (6.4, 4.0)               # inches at 100 dpi: 640 x 400 pixels
 DPI = 100

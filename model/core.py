@@ -1,21 +1,22 @@
 #-----------------------------------------------------------------------------------------------
 # core.py                 the core's admittance and noise against frequency, code and temperature
 #-----------------------------------------------------------------------------------------------
-# The core (DAC and both pairs, with the bias that feeds it) enters the model as its 4 x 4
-# small-signal admittance matrix Y(f, code, T) at the ports x1p x1n x2p x2n, and as the noise of each
-# pair's differential Norton current, both taken from AC and .noise block runs of the core.  Between
-# the codes and temperatures of the runs the table is interpolated: cubic in code (the tail current,
-# and with it the pair's conductance, is nearly linear in code), linear in temperature.
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 from pathlib import Path
-from typing import List, Sequence
+from typing import List, Sequence, Tuple
 
 import numpy as np
 
 from .values import ModelError
+
+# The core (DAC and both pairs, with the bias that feeds it) enters the model as its 4 x 4
+# small-signal admittance matrix Y(f, code, T) at the ports x1p x1n x2p x2n, and as the noise of each
+# pair's differential Norton current, both taken from AC and .noise block runs of the core.  Between
+# the codes and temperatures of the runs the table is interpolated: cubic in code (the tail current,
+# and with it the pair's conductance, is nearly linear in code), linear in temperature.
 
 PORTS = ("x1p", "x1n", "x2p", "x2n")
 HEADER = "# tsura core table: temp_c code freq_hz, Y (row-major, re im, S), noise A and B (A^2/Hz)"
@@ -58,26 +59,7 @@ class CoreTable:
         return [(i, 1.0 - w), (i + 1, w)]
 
     def _code_weights(self, code: float):
-        """Cubic (Catmull-Rom) weights over the table's codes; linear in the end intervals."""
-        c = self.codes.astype(float)
-        if not c[0] - 1e-9 <= code <= c[-1] + 1e-9:
-            raise ModelError(f"code {code:g} is outside the core table's {c[0]:g} to {c[-1]:g}")
-        i = int(np.clip(np.searchsorted(c, code) - 1, 0, len(c) - 2))
-        h = c[i + 1] - c[i]
-        u = (code - c[i]) / h
-        if i == 0 or i == len(c) - 2:
-            return [(i, 1 - u), (i + 1, u)]
-        # Hermite with slopes from neighbours (non-uniform grid)
-        m0 = [(i - 1, -h / (c[i + 1] - c[i - 1])), (i + 1, h / (c[i + 1] - c[i - 1]))]
-        m1 = [(i, -h / (c[i + 2] - c[i])), (i + 2, h / (c[i + 2] - c[i]))]
-        h00, h10 = 2 * u ** 3 - 3 * u ** 2 + 1, u ** 3 - 2 * u ** 2 + u
-        h01, h11 = -2 * u ** 3 + 3 * u ** 2, u ** 3 - u ** 2
-        out = {i: h00, i + 1: h01}
-        for j, w in m0:
-            out[j] = out.get(j, 0.0) + h10 * w
-        for j, w in m1:
-            out[j] = out.get(j, 0.0) + h11 * w
-        return list(out.items())
+        return code_weights(self.codes, code)
 
     def _mix(self, arr: np.ndarray, code: float, temp: float) -> np.ndarray:
         out = 0
@@ -100,16 +82,28 @@ class CoreTable:
         n = sum(w * self.noise[i] for i, w in self._temp_weights(temp))
         return CoreTable(np.array([float(temp)]), self.codes, self.freqs, y[None], n[None])
 
-    def on(self, freqs: Sequence[float]) -> "CoreTable":
-        """The table on another frequency grid inside its own (linear between points)."""
-        f = np.asarray(freqs, dtype=float)
-        if f[0] < self.freqs[0] * (1 - 1e-12) or f[-1] > self.freqs[-1] * (1 + 1e-12):
-            raise ModelError("the frequency grid reaches outside the core table")
 
-        def lin(arr):
-            return np.apply_along_axis(lambda v: np.interp(f, self.freqs, v), 2, arr)
-        y = lin(self.y.real) + 1j * lin(self.y.imag)
-        return CoreTable(self.temps, self.codes, f, y, lin(self.noise))
+def code_weights(codes: Sequence[float], code: float) -> List[Tuple[int, float]]:
+    """Cubic (Catmull-Rom) weights of a code over the table's codes; linear in the end intervals."""
+    c = np.asarray(codes, dtype=float)
+    if not c[0] - 1e-9 <= code <= c[-1] + 1e-9:
+        raise ModelError(f"code {code:g} is outside the core table's {c[0]:g} to {c[-1]:g}")
+    i = int(np.clip(np.searchsorted(c, code) - 1, 0, len(c) - 2))
+    h = c[i + 1] - c[i]
+    u = (code - c[i]) / h
+    if i == 0 or i == len(c) - 2:
+        return [(i, 1 - u), (i + 1, u)]
+    # Hermite with slopes from neighbours (non-uniform grid)
+    m0 = [(i - 1, -h / (c[i + 1] - c[i - 1])), (i + 1, h / (c[i + 1] - c[i - 1]))]
+    m1 = [(i, -h / (c[i + 2] - c[i])), (i + 2, h / (c[i + 2] - c[i]))]
+    h00, h10 = 2 * u ** 3 - 3 * u ** 2 + 1, u ** 3 - 2 * u ** 2 + u
+    h01, h11 = -2 * u ** 3 + 3 * u ** 2, u ** 3 - u ** 2
+    out = {i: h00, i + 1: h01}
+    for j, w in m0:
+        out[j] = out.get(j, 0.0) + h10 * w
+    for j, w in m1:
+        out[j] = out.get(j, 0.0) + h11 * w
+    return list(out.items())
 
 
 def differential(y: np.ndarray) -> np.ndarray:

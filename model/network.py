@@ -1,16 +1,6 @@
 #-----------------------------------------------------------------------------------------------
 # network.py              Tsura's differential resonator network between 100-ohm ports
 #-----------------------------------------------------------------------------------------------
-# The network of the resonator cell written out as equations: two copies (p, n) of the 2nd-order
-# filter of "Miniaturized on-chip resonators using coupled inductors, and bandpass filters built on
-# them" (Section III.B, with the modified resonators of Section IV.A and the feed capacitors Cp of
-# Section IV.B).  In each copy, resonator MICR1 has line a1 from the input feed to x1 and line b1
-# from the node N to y1; MICR2 has line a2 from N to y2 and line b2 from the output feed to x2.
-# Each line is L2, then the mid tap where C3 sits, then L3, each with its series loss; line a couples
-# to line b with k.  C1 joins the two lines at both ends, C2 loads each open end (C2x at the pairs'
-# ends x1, x2, where the pair and its wiring make up the rest).  Ck joins N of the two copies, each
-# C3 joins a mid tap to the same tap of the other copy, Rn feeds N from vdd (an AC ground here).
-# Only the values come from the cell (cells/tsura_res.sp); the wiring is this file's.
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
@@ -21,6 +11,17 @@ import numpy as np
 
 from .nodal import Network
 from .values import ModelError, subckt_params
+
+# The network of the resonator cell written out as equations: two copies (p, n) of the 2nd-order
+# filter of "Miniaturized on-chip resonators using coupled inductors, and bandpass filters built on
+# them" (Section III.B, with the modified resonators of Section IV.A and the feed capacitors Cp of
+# Section IV.B).  In each copy, resonator MICR1 has line a1 from the input feed to x1 and line b1
+# from the node N to y1; MICR2 has line a2 from N to y2 and line b2 from the output feed to x2.
+# Each line is L2, then the mid tap where C3 sits, then L3, each with its series loss; line a couples
+# to line b with k.  C1 joins the two lines at both ends, C2 loads each open end (C2x at the pairs'
+# ends x1, x2, where the pair and its wiring make up the rest).  Ck joins N of the two copies, each
+# C3 joins a mid tap to the same tap of the other copy, Rn feeds N from vdd (an AC ground here).
+# Only the values come from the cell (cells/tsura_res.sp); the wiring is this file's.
 
 ROOT = Path(__file__).resolve().parent.parent
 RES_CELL = ROOT / "cells" / "tsura_res.sp"

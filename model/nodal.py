@@ -1,8 +1,6 @@
 #-----------------------------------------------------------------------------------------------
 # nodal.py                nodal admittance matrix of a linear RLC network
 #-----------------------------------------------------------------------------------------------
-# Y(s) v = i, node "0" the reference.  Coupled inductors enter as their branch admittance
-# (s L)^-1, L the inductance matrix with M_ij = k_ij sqrt(L_i L_j), mapped onto the nodes.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -11,6 +9,9 @@ from typing import Dict, List, Sequence, Tuple
 import numpy as np
 
 from .values import ModelError
+
+# Y(s) v = i, node "0" the reference.  Coupled inductors enter as their branch admittance
+# (s L)^-1, L the inductance matrix with M_ij = k_ij sqrt(L_i L_j), mapped onto the nodes.
 
 GROUND = "0"
 BOLTZMANN = 1.380649e-23

@@ -9,13 +9,12 @@ from typing import Dict, List, Mapping, Optional, Sequence, Tuple
 
 import numpy as np
 
-from trim.procedure import Band, TrimError, TrimResult, band, trim
+from trim.procedure import CODES, Band, TrimError, TrimResult, band, trim
 
-from .core import CoreTable
+from .core import CoreTable, code_weights
 from .network import Filter, Values
 from .values import ModelError
 
-CODES = range(32)
 GAIN_MIN, GAIN_MAX = -3.0, 1.0      # |S21| at centre after trim
 MODE_BAND = (5e9, 35e9)             # natural modes are looked for with their frequency in here
 MODE_STARTS = (8e9, 12e9, 14e9, 16e9, 18e9, 22e9, 28e9)
@@ -137,7 +136,8 @@ class Spread:
     sample is the nominal table plus a draw from the Gaussian with the runs' covariance,
     D^T z / sqrt(N - 1), z ~ N(0, I): the draw keeps every correlation that the runs show, across
     codes, frequencies, ports and devices."""
-    table: CoreTable                   # the runs' deviations, as a table at one temperature (N, ...)
+    codes: np.ndarray                  # (K,) the runs' codes
+    freqs: np.ndarray                  # (F,) and frequencies
     dy: np.ndarray                     # (N, K, F, 4, 4)
     dkit: np.ndarray                   # (N, D) in the order of kit_names
     kit_names: Tuple[str, ...]
@@ -158,21 +158,17 @@ class Spread:
         if any(tuple(sorted(k)) != names for k in kits):
             raise ModelError("the mismatch runs measured different kit devices")
         ks = np.array([[k[n] for n in names] for k in kits])
-        return Spread(t0, ys - ys.mean(0), ks - ks.mean(0), names)
+        return Spread(t0.codes, t0.freqs, ys - ys.mean(0), ks - ks.mean(0), names)
 
     def on(self, base: CoreTable) -> np.ndarray:
         """Each run's deviation on the base table's codes and frequencies, (N, Kb, Fb, 4, 4):
         cubic in code as the table itself, linear in frequency, held at the runs' end frequencies."""
-        grid = CoreTable(self.table.temps, self.table.codes, self.table.freqs,
-                         np.zeros((1,) + self.dy.shape[1:], complex), np.zeros((1,) + self.dy.shape[1:3] + (2,)))
-        wc = np.zeros((len(base.codes), len(grid.codes)))
+        wc = np.zeros((len(base.codes), len(self.codes)))
         for i, c in enumerate(base.codes):
-            for j, w in grid._code_weights(float(c)):
+            for j, w in code_weights(self.codes, float(c)):
                 wc[i, j] += w
-        wf = np.zeros((len(base.freqs), len(grid.freqs)))
-        eye = np.eye(len(grid.freqs))
-        for j in range(len(grid.freqs)):
-            wf[:, j] = np.interp(base.freqs, grid.freqs, eye[j])
+        eye = np.eye(len(self.freqs))
+        wf = np.stack([np.interp(base.freqs, self.freqs, eye[j]) for j in range(len(self.freqs))], 1)
         return np.einsum("ik,fg,nkgab->nifab", wc, wf, self.dy)
 
     def draw(self, rng: np.random.Generator, base: CoreTable, dy_base: np.ndarray,

@@ -1,13 +1,14 @@
 #-----------------------------------------------------------------------------------------------
 # resonator.py            resonance equations of the coupled-inductor resonator
 #-----------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import numpy as np
+
 # After "Miniaturized on-chip resonators using coupled inductors, and bandpass filters built on
 # them", Section II.B (even- and odd-mode admittances, resonances) and Section IV.C (the Cp-shifted
 # resonance).  L1 is one line's inductance, M = k*L1 the mutual inductance (k < 0: inverting
 # coupling), C1 the capacitance between the two lines at each end, C2 each open end to ground.
-from __future__ import annotations
-
-import numpy as np
 
 TWO_PI = 2.0 * np.pi
 

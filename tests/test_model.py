@@ -167,8 +167,7 @@ def network_modes_exact(values, g_diff, c_diff, g_cm):
     eigenvalues of its state equations: (M0 + s M1) x = 0, x = (node voltages, coil currents)."""
     net = build(values)
     n, m = len(net.nodes), len(net.coils)
-    g = net.admittance([1.0])[0].real * 0            # conductances and capacitances by hand
-    c = np.zeros((n, n))
+    g, c = np.zeros((n, n)), np.zeros((n, n))       # conductances and capacitances by hand
 
     def stamp(mat, a, b, val):
         ia, ib = net.index.get(a, -1), net.index.get(b, -1)
