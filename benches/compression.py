@@ -23,9 +23,10 @@ def deck(code: int, f0: float) -> str:
     t_end = SETTLE_PERIODS * period
     ports = ["Vsp sp 0 dc 0 sin(0 {amp/2} " + f"{f0:.6g})",
              "Vsn sn 0 dc 0 sin(0 {-amp/2} " + f"{f0:.6g})"]
-    control = ["option method=trap", "save v(outp) v(outn)"]
+    control = ["save v(outp) v(outn)"]
     for i, p in enumerate(POWERS_DBM):
-        control += [f"alterparam amp={emf_peak(p):.6g}", "reset",
+        # reset restores the header's options: trap is set again after it
+        control += [f"alterparam amp={emf_peak(p):.6g}", "reset", "option method=trap",
                     f"tran 0.5p {t_end:.6g} 0 {period / 40:.4g}",
                     "let vo = v(outp)-v(outn)", f"wrdata out_{i}.txt vo"]
     return macro_deck(f"Tsura compression at code {code}, {f0 / 1e9:.3f} GHz", ports, control,

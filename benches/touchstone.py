@@ -30,7 +30,7 @@ FILE_NAME = "tsura_tt.s2p"
 # ---------------------------------------------------------------------------------------------
 # The deck: the ports' own 50-ohm terminations, each driven in turn by a current source beside it.
 
-def deck(code: int) -> str:
+def deck(code: int, start: float = F_START, stop: float = F_STOP, points: int = POINTS) -> str:
     ports = ["Vsp sp 0 dc 0", "Vsn sn 0 dc 0",
              "* Norton drives: each port's 50-ohm termination and a current into the port"]
     ports += [f"I{p} 0 {p} dc 0 ac 0" for p in PORTS]
@@ -39,7 +39,7 @@ def deck(code: int) -> str:
                "save " + " ".join(f"v({p})" for p in PORTS)]
     for p in PORTS:
         control += [f"alter @i{p}[acmag]={DRIVE:g}",
-                    f"ac lin {POINTS} {F_START:g} {F_STOP:g}",
+                    f"ac lin {points} {start:g} {stop:g}",
                     f"wrdata drive_{p}.txt {columns}",
                     f"alter @i{p}[acmag]=0"]
     return macro_deck(f"Tsura 4-port S-parameters at code {code}", ports, control, code=code)

@@ -71,16 +71,22 @@ def code_sources(param: str = "code") -> List[str]:
     return lines
 
 
+# the 100-ohm differential source's resistance and the 100-ohm load
+PORT_LOADS = ("Rsp sp inp 50", "Rsn sn inn 50", "Rlp outp 0 50", "Rln outn 0 50")
+
+
 def macro_deck(title: str, ports: Sequence[str], control: Sequence[str], code: int = 0,
-               extra: Sequence[str] = ()) -> str:
+               extra: Sequence[str] = (), loads: Sequence[str] = PORT_LOADS,
+               header: str = "") -> str:
     """A deck around the whole macro: header, cells, the macro first, supply, code pins, ports.
 
     `ports` drive inp/inn through 2 x 50 ohm from nodes sp/sn (the 100-ohm differential source) and
-    the deck loads outp/outn with 2 x 50 ohm.
+    the deck loads outp/outn with 2 x 50 ohm; `loads` replaces these four resistors, and `header`
+    the corner's header file.
     """
     lines = [
         f"* {title}",
-        f".include {env('SIGNOFF_HEADER')}",
+        f".include {header or env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         f".include {ROOT}/cells/tsura.sp",
         "* the macro is the first instance (its reference draws mismatch first)",
@@ -88,11 +94,8 @@ def macro_deck(title: str, ports: Sequence[str], control: Sequence[str], code: i
         "Vdd vdd 0 {vdd}",
         f".param code={code}",
         *code_sources(),
-        "* 100-ohm differential source and load",
-        "Rsp sp inp 50",
-        "Rsn sn inn 50",
-        "Rlp outp 0 50",
-        "Rln outn 0 50",
+        "* port terminations",
+        *loads,
         *ports,
         *extra,
         ".control",
@@ -221,3 +224,43 @@ def main(body) -> None:
     except SimError as e:
         log(f"simulation failed: {e}")
         sys.exit(1)
+
+
+# ---------------------------------------------------------------------------------------------
+# The trim sweep under another supply and temperature (production trims at 27 C and 1.2 V).
+
+def rewrite_header(src: Path, temp: float, vdd: float, dst: Path) -> Path:
+    """A copy of a corner's header with its .temp and .param vdd= lines replaced."""
+    if not src.exists():
+        raise SimError(f"the header {src} does not exist")
+    text = src.read_text()
+    for pattern, line, what in ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", ".temp"),
+                                (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", ".param vdd=")):
+        text, n = re.subn(pattern, line, text, flags=re.M | re.I)
+        if n != 1:
+            raise SimError(f"{src.name} has {n} {what} lines, not one")
+    dst.write_text(text)
+    return dst
+
+
+def header_at(temp: float, vdd: float, name: str) -> Path:
+    """The corner's header at another temperature and supply, written to the run folder."""
+    return rewrite_header(Path(env("SIGNOFF_HEADER")), temp, vdd, run_dir() / f"{name}.spice")
+
+
+def trim_sweep_under(head: Path, folder: str) -> Tuple[Dict[int, Band], str]:
+    """trim_sweep() under another header, in a subfolder of the run folder.
+
+    The decks read the header and the run folder from the environment: both are swapped for the
+    sweep and restored after it, so that its files stand beside the corner's own and none is
+    overwritten.
+    """
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER")
+    saved = {k: env(k) for k in names}
+    sub = run_dir() / folder
+    sub.mkdir(exist_ok=True)
+    os.environ.update(SIGNOFF_DIR=str(sub), SIGNOFF_HEADER=str(head))
+    try:
+        return trim_sweep()
+    finally:
+        os.environ.update(saved)

@@ -13,7 +13,7 @@ XQ2    xn    xp    tailn  vss  npn13G2  Nx=1
 
 * Re-Ce between the emitters: the loop has no gain at DC, so the pair cannot latch.
 XRe1   tailp ea    vss    rppd      w=10u   l=2.2u       $ 64 ohm a side, input P1dB -18.4 dBm
-XCe    ea    eb    cap_cmim         w=8.1u  l=8.1u       $ 99.7 fF, at the low-frequency stability limit
+XCe    ea    eb    cap_cmim         w=5.1u  l=5.1u       $ 39.8 fF: stable with the ports open (Cp gone from x)
 XRe2   eb    tailn vss    rppd      w=10u   l=2.2u
 
 .ends tsura_ngm

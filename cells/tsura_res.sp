@@ -2,7 +2,9 @@
 * tsura_res.sp            differential MICR resonator network, lumped coils
 *-----------------------------------------------------------------------------------------------
 .subckt tsura_res inp inn outp outn x1p x1n x2p x2n vdd vss
-+ l2=591p l3=131p cpa=12.857u cka=5.72u c3a=3.598u c2=25f c2x=2f
++ l2=621p l3=138p cpa=12.857u cka=5.72u c3a=3.598u c2=25f c2x=2f
+* L2 and L3: the customer's 450 and 100 pH scaled by 1.38, which centres f0 at 15 GHz at tt
+* against the extracted core with its bridges
 .param rl2 = {6.283185*15g*l2/10}   $ coil loss, Q = 10 at 15 GHz
 .param rl3 = {6.283185*15g*l3/10}
 .param c1  = 35f                    $ coils' own P1-P2 and X1-X2 capacitance

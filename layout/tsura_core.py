@@ -304,7 +304,7 @@ A, YB, YT = 6.0, 12.2, 23.4
 # x tracks on Metal5, top to bottom: x1p x1n vss x2n x2p; partners 1.8 um apart
 TRK = {"x1p": YB + 8.8, "x1n": YB + 6.6, "vss": YB + 5.6, "x2n": YB + 4.6, "x2p": YB + 2.4}
 TW = 0.4                       # track width
-EDGE = 22.7                    # piece edge, set by Ce and Rf
+EDGE = 22.7                    # piece edge, set by the Rf pair
 # terminal risers (Metal4) beside each column, offset from the column centre
 OFS = {"C_top": -1.7, "B_top": -0.9, "C_bot": 0.9, "B_bot": 1.7}
 
@@ -333,7 +333,8 @@ def draw_quad(layout, cell):
     npn.copy_tree(kit.cell("npn13G2"))
     rf = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "3.5u"})
     re = layout.create_cell("rppd", "SG13_dev", {"w": "10u", "l": "2.2u"})
-    ce = layout.create_cell("cmim", "SG13_dev", {"w": "8.1u", "l": "8.1u"})
+    ce = layout.create_cell("cmim", "SG13_dev", {"w": "5.1u", "l": "5.1u"})
+    rb = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "2.5u"})      # Rbp, Rbn
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 
     # quad: (x, y, collector net, base net, emitter net)
@@ -353,6 +354,12 @@ def draw_quad(layout, cell):
             ty = TRK[net]
             box("M4", vx - 0.25, vy, vx + 0.25, ty)
             stack(vx, ty, 4, 5)
+
+    # Rbp and Rbn across the axis in the top row's gap, alike, on Metal1 to their row's pads
+    for vy, pad in ((YT + 1.6, A - 1.7), (YT - 1.6, A - 0.9)):     # Rbp at the collectors, Rbn at the bases
+        cell.insert(db.DCellInstArray(rb.cell_index(), db.DTrans(1, False, db.DVector(1.25, vy - 0.5))))
+        for s in (-1, 1):
+            box("M1", s * 1.38, vy - 0.25, s * pad, vy + 0.25)     # head at |x| 1.53 to pad
 
     # x tracks: x1 from the left edge, x2 from the right edge, vss shield between
     reach = A + 1.7 + 0.25
@@ -401,8 +408,8 @@ def draw_quad(layout, cell):
         stack(X(12), y1 - 0.28, 1, 3)
         # Re2 lower head up to the inner tail at |x| = 4, which passes over it
         stack(X(4), y2 - 0.28, 1, 3)
-        # Ce: bottom plate Metal5 at |x| 13.3..22.6, y 1.0..10.3
-        place(ce, min(X(13.9), X(22.0)), 1.6)
+        # Ce: bottom plate Metal5 at |x| 13.3..19.6, y 2.4..8.7, up to the eb bridge
+        place(ce, min(X(13.9), X(19.0)), 3.0)
         # ea: Re1 upper head up to a TopMetal1 bridge from the top plate
         ya = y1 + 2.48
         stack(X(10.1), ya, 1, 5)

@@ -3,7 +3,7 @@
 Every bench runs through `signoff` (`signoff sim signoff/tsura.toml BENCH --corner C` while
 designing, `signoff run signoff/tsura.toml` for the sign-off). Each feeds the supply from `{vdd}`,
 drives the ports from a 100-ohm differential source (2 x 50 ohm) and loads them with 2 x 50 ohm,
-and saves only what it measures. The command benches (trim, kick, kick31, compression, model, touchstone, ring) include
+and saves only what it measures. The command benches (trim, kick, kick31, compression, iip3, trim_once, model, touchstone, ring) include
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of their own, place the macro as the first
 instance, and compute every figure in Python from raw data that ngspice writes with `wrdata`, so
 that nothing from one code or run can stand in for a missing one. A run whose log shows an error, a
@@ -29,6 +29,8 @@ The block benches check each block on its own at one corner. No row of the speci
 | startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
 | compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
+| iip3 | none | the trim, then two tones at the trimmed code, one run a pair with alterparam for the levels, trap with the step pinned at a fortieth of the highest tone's period: in band at f0 - 50 and f0 + 50 MHz (10 ns window, -50 to -35 dBm a tone), and above the band at f0 + 4 and f0 + 8 GHz, whose 2 f1 - f2 falls on f0 (4 ns window, -35 to -20 dBm); a DFT of the window after 4 ns of settling gives each tone and IM3 product; IIP3 where the 1:1 and 3:1 lines meet, in band the lower of the two sides, out of band with IM3 referred to the input by the AC gain at f0 |
+| trim_once | trim_once_gain, trim_once_kick | the trim sweep with the corner's process at 27 C and 1.2 V (the header's .temp and .param vdd= lines rewritten), whose code production sets, then the sweep at the corner's own supply and temperature; \|S21\| at f0, f0 and FBW of the code set at 27 C, both codes and their distance, and the kick of bench kick at min(code + 2, 31) |
 | kick31 | none | the kick alone at code 31 (stability at the highest current) |
 | model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes) and of the resonator's kit devices; the model's prediction and its own trim; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
 | ring | none | the trim, then the kick of bench kick at codes 0, 4, ..., 28, 31 and the trimmed code + 2, one run a code; writes ring.txt, the ring's frequency, loaded Q and time constant by code (`doc/ring_q.png`) |

@@ -17,8 +17,15 @@ fixed places (tap at x = -12 um, tan at -4, tbn at +4, tbp at +12, vss at 0, vdd
   risers, so the differential coupling between the resonators cancels, and the vss track shields
   x1 from x2 where they run side by side.
 - **Re, Ce and Rf.** Re1 and Re2 of each cell lie under their cell's half of the quad, so that the
-  tail wires land on them. Ce and the Rf pair lie beside the quad. Cell A is on the left and cell B
-  is mirrored on the right.
+  tail wires land on them. Ce (5.1 x 5.1 um, 39.8 fF) and the Rf pair lie beside the quad. Ce's
+  lower plate spans y = 2.4 to 8.7 um, so that the Metal5 bridge from Re2 (eb) still lands on it,
+  and the TopMetal1 bridge from Re1 (ea) on its upper plate. Cell A is on the left and cell B is
+  mirrored on the right.
+- **Bridge resistors.** Rbp and Rbn lie across the axis in the 5.3 um gap between QA1 and QB1, one
+  above the other, as two copies of one rppd turned horizontal. Rbp joins the top row's collectors
+  (x1p of QA1, x2p of QB1) at the height of their pads, and Rbn joins the same row's bases (x1n of
+  QA1, x2n of QB1). Each head reaches its pad on Metal1, 2.9 um for Rbp and 3.7 um for Rbn, so
+  neither bridge adds a via, a riser or a track.
 - **Tail cascodes.** The four 12-finger cascodes sit in one row just under y = 0, directly under
   the pairs. Their drains rise to the tail wires, which are about 5 um long.
 - **Mirror array.** The 151 units and 2 filler dummies form one 9 x 17 array with a ring of dummies
@@ -48,22 +55,49 @@ following offsets, in unit pitches (x, y) from the array's centre.
 
 The bench `wire_budget` of `signoff/tsura_core.toml` reads the extracted netlist and prints the
 budget's figures, which that configuration judges as rows. The following table gives them (signoff
-run of `signoff/tsura_core.toml`, commit 387a35b, extracted core). Each figure counts every extracted
-capacitor on the net, to ground and to every other net, and no device capacitance.
+run of `signoff/tsura_core.toml` on the redrawn core with the 5.1 um Ce and both bridge resistors,
+extracted core). Each figure counts every extracted capacitor on the net, to ground and to every
+other net, and no device capacitance.
 
 | Figure | Value | Budget |
 |---|---|---|
-| x1p, x1n, x2p, x2n: to ground and others plus twice the partner coupling | 8.62, 9.10, 9.33, 9.43 fF | at most 12 fF |
-| partner couplings x1p-x1n and x2p-x2n | 2.27 and 2.38 fF | |
-| x1 to x2 couplings, all four | 0.77 fF | |
-| uncancelled x1 to x2 coupling, C(x1p,x2p) + C(x1n,x2n) - C(x1p,x2n) - C(x1n,x2p) | 0.025 fF | at most 0.2 fF |
-| tap, tan, tbp, tbn (the cascode's own drain strap included) | 15.2, 14.9, 15.2, 14.8 fF | at most 20 fF |
+| x1p, x1n, x2p, x2n: to ground and others plus twice the partner coupling | 9.09, 9.67, 9.80, 9.99 fF | at most 12 fF |
+| partner couplings x1p-x1n and x2p-x2n | 2.33 and 2.44 fF | |
+| x1 to x2 couplings, all four | 0.82 fF | |
+| uncancelled x1 to x2 coupling, C(x1p,x2p) + C(x1n,x2n) - C(x1p,x2n) - C(x1n,x2p) | 0.051 fF | at most 0.2 fF |
+| tap, tan, tbp, tbn (the cascode's own drain strap included) | 15.1, 14.9, 15.1, 14.8 fF | at most 20 fF |
 
-The quad holds the coupling budget, so the pairs stay in one cross-quad.
+The quad holds the coupling budget, so the pairs stay in one cross-quad. Against the earlier draw
+(8.1 um Ce, no bridges), the x nodes gained 0.47 to 0.57 fF, mostly to vss from the bridges' heads
+and leads. Each bridge couples its own two ends, which adds 0.023 fF to C(x1p,x2p) and 0.016 fF to
+C(x1n,x2n). Rbn's x2n lead passes under the x1p track, which adds 0.010 fF to C(x1p,x2n), and
+C(x1n,x2p) grows by 0.003 fF. The uncancelled coupling therefore rises from 0.025 to 0.051 fF. Note
+that each bridge's 700 ohm is in parallel with its own coupling and dominates it at 15 GHz.
+
+## Conductance of the redrawn core
+
+The row core_conductance reads the differential admittance across each pair at 15 GHz, code 31
+(bench core_ac). The bench drives both pairs in phase with equal amplitude, so Rbp and Rbn carry no
+signal current there, and the figures are those of the pairs alone. The following table gives the
+pair A figures from the same run, with those of the earlier draw (8.1 um Ce, no bridges) beside
+them. Pair B lies within 0.001 mS and 0.26 fF of pair A.
+
+| Corner | Conductance | Capacitance | Earlier draw, conductance |
+|---|---|---|---|
+| tt | -1.259 mS | 7.7 fF | -1.217 mS |
+| ss_cold | -1.385 mS | 10.3 fF | -1.351 mS |
+| ss_hot | -1.035 mS | 10.6 fF | -0.995 mS |
+| ff_cold | -1.398 mS | 5.4 fF | -1.375 mS |
+| ff_hot | -1.081 mS | 7.2 fF | -1.054 mS |
+
+The smaller Ce makes the conductance 0.02 to 0.04 mS more negative and lowers the capacitance by
+0.2 to 1.7 fF. On the schematic the core reads -1.210 mS and 2.5 fF at tt (`signoff sim
+signoff/tsura_core.toml core_ac --schematic`).
 
 ## Re-centring after extraction
 
-The extracted core lowered the centre frequency. The following table gives the trim at tt at each
+This section was made on the earlier draw (8.1 um Ce, no bridges). The extracted core lowered the
+centre frequency. The following table gives the trim at tt at each
 step (bench trim, tt, the extracted core from this script, the bias and the resonator as
 schematics with their estimated wire loads).
 
@@ -77,7 +111,7 @@ schematics with their estimated wire loads).
 c2x, the coils' own capacitance at the open ends where the pairs sit, is therefore 2 fF. The trimmed
 code stays 15 at tt. Over the five corners, rejection at 30 GHz is least at ss_hot, 35.6 dB (signoff
 run of commit 387a35b), against 35.1 dB at ss_hot on the schematic core in the first cut. The core's
-differential conductance at code 31 is -1.217 mS on the extracted core against -1.182 mS on its
+differential conductance at code 31 was -1.217 mS on the extracted core against -1.182 mS on its
 schematic, and its differential capacitance 8.8 fF against 4.3 fF (bench core_ac, tt).
 
 ## Failures on the way, with cause and fix
