@@ -4,7 +4,8 @@
 CONFIG    := signoff/tsura.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
-BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression model
+BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compression iip3 \
+             trim_once terminations_in terminations_out terminations_both ports model
 PYTHON    ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
@@ -42,11 +43,12 @@ touchstone: layout
 	signoff sim $(CONFIG) touchstone --corner tt
 	cp build/signoff/tsura.sim.touchstone/spec/touchstone/tt/tsura_tt.s2p doc/tsura_tt.s2p
 
-# the datasheet's plots: the trim at five corners, the ring and the model at tt, then doc/*.png
+# the datasheet's plots: the trim at five corners, the ring, model and ports at tt, then doc/*.png
 plots: layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5
 	signoff sim $(CONFIG) ring --corner tt
 	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) ports --corner tt
 	$(PYTHON) doc/plots.py
 
 # the datasheet's table of characteristics from the last sign-off run (build/signoff/tsura/spec):

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------------------------------
-# model_bench.py          the model against the transistors, its noise and its yield
+# model_bench.py          the model against the transistors: gain, noise, ports, yield
 #-----------------------------------------------------------------------------------------------
 import argparse
 import math
@@ -14,17 +14,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (AC_POINTS, AC_START, AC_STOP, CODES, ROOT, SimError, TrimError,  # noqa: E402
                          code_sources, env, figure, log, macro_deck, main, read_columns,
                          read_sweep, run_dir, run_ngspice, trimmed)
+import touchstone                                                   # noqa: E402
 
 from model import core as coremod                                   # noqa: E402
 from model.network import CORE_PORTS, KIT_DEVICES, Filter, read_values  # noqa: E402
 from model.predict import (Spread, agreement_db, bands, db, least_damped, model_trim, model_yield,  # noqa: E402
                            modes)
 from model.nodal import BOLTZMANN                                   # noqa: E402
+from model.ports import (PortNetwork, Reflection, reflection, reflection_of, survey,  # noqa: E402
+                         survey_cases, worst_case)
 from model.values import ModelError, subckt_params                  # noqa: E402
 
 TEMPS = (0.0, 85.0)                 # the specification's temperature range: the table's ends
 TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 FREQS = np.linspace(AC_START, AC_STOP, AC_POINTS)      # the trim sweep's grid
+WIDE_FREQS = np.linspace(0.1e9, 40e9, 400)          # the core table's: 0.1 GHz steps, holds FREQS
 MISMATCH_RUNS = 40                  # block runs with mismatch, seeds 1 to 40
 MISMATCH_CODES = (0, 8, 16, 24, 31) # their grid: the spread is smooth in code and frequency
 MISMATCH_FREQS = np.linspace(8e9, 25e9, 86)
@@ -225,6 +229,65 @@ def at(freqs, values, f):
 
 
 # -----------------------------------------------------------------------------------------------
+# the ports: natural modes over the termination grid, and the reflection
+
+def terminations_survey(pn: PortNetwork, wide, code: int, temp: float) -> None:
+    """The least damped mode of each termination case from 0.1 to 40 GHz; the worst is printed."""
+    t = time.time()
+    results = survey(pn, wide, code, temp, survey_cases())
+    worst = worst_case(results)
+    (run_dir() / "model_terminations.txt").write_text(
+        f"# the model's least damped mode at code {code} for each termination case\n"
+        "# ring_ghz sigma_per_ns ring_q case\n"
+        + "".join(f"{r.mode.freq / 1e9:.4f} {r.mode.sigma / 1e9:+.5f} {r.mode.q:.4f} {r.terms.label}\n"
+                  for r in results))
+    m = worst.mode
+    log(f"terminations: {len(results)} cases at code {code} in {time.time() - t:.0f} s; least damped: "
+        f"{worst.terms.label}, {m.freq / 1e9:.3f} GHz, Q {m.q:.2f} ({'grows' if not m.decays else 'decays'})")
+    figure("model_worst_q", m.q)
+    figure("model_worst_sigma", m.sigma / 1e9)         # 1/ns, negative decays
+    figure("model_worst_ghz", m.freq / 1e9)
+
+
+def transistor_ports(code: int) -> Reflection:
+    """The macro's 4-port on transistors, each port driven in turn (the Touchstone bench's deck),
+    on the core table's wide grid."""
+    t = time.time()
+    run_ngspice(touchstone.deck(code, WIDE_FREQS[0], WIDE_FREQS[-1], len(WIDE_FREQS)), "ports")
+    volts = [touchstone.read_drive(run_dir() / f"drive_{p}.txt", WIDE_FREQS)[1]
+             for p in touchstone.PORTS]
+    mm = touchstone.mixed_mode(WIDE_FREQS, touchstone.s_from_drives(volts))
+    log(f"ports: {time.time() - t:.0f} s")
+    return reflection_of(mm.s, WIDE_FREQS)
+
+
+def ports_agreement(pn: PortNetwork, wide, code: int, temp: float) -> None:
+    """Sdd11, Sdd22 and mu of the model and the transistors; the largest |Sdd11| of each."""
+    model = reflection(pn, wide, code, temp)
+    tran = transistor_ports(code)
+    (run_dir() / "ports.txt").write_text(
+        f"# |Sdd11|, |Sdd22| and mu at code {code}: the model and the transistors\n"
+        "# freq_hz sdd11_model sdd11 sdd22_model sdd22 mu_model mu\n"
+        + "".join(f"{f:.6e} {a:.5f} {b:.5f} {c:.5f} {d:.5f} {e:.5f} {g:.5f}\n" for f, a, b, c, d, e, g in
+                  zip(WIDE_FREQS, np.abs(model.sdd11), np.abs(tran.sdd11), np.abs(model.sdd22),
+                      np.abs(tran.sdd22), model.mu, tran.mu)))
+    for name, r in (("transistors", tran), ("model", model)):
+        (a, fa), (b, fb), (u, fu) = r.largest("sdd11"), r.largest("sdd22"), r.least_mu()
+        log(f"{name} at code {code}: |Sdd11| {a:.4f} at {fa / 1e9:.1f} GHz, |Sdd22| {b:.4f} at "
+            f"{fb / 1e9:.1f} GHz, least mu {u:.4f} at {fu / 1e9:.1f} GHz")
+    diff = np.abs(np.abs(model.sdd11) - np.abs(tran.sdd11))
+    k = int(np.argmax(diff))
+    log(f"largest difference of |Sdd11| over the band: {diff[k]:.4f} at {WIDE_FREQS[k] / 1e9:.1f} GHz")
+    figure("sdd11_max", tran.largest("sdd11")[0])
+    figure("sdd22_max", tran.largest("sdd22")[0])
+    figure("mu_min", tran.least_mu()[0])
+    figure("sdd11_model", model.largest("sdd11")[0])
+    figure("sdd22_model", model.largest("sdd22")[0])
+    figure("mu_model", model.least_mu()[0])
+    figure("sdd11_err", abs(model.largest("sdd11")[0] - tran.largest("sdd11")[0]))
+
+
+# -----------------------------------------------------------------------------------------------
 
 def body():
     try:
@@ -245,10 +308,11 @@ def bench():
     # 1. block runs of the core at both ends of the temperature range; the kit devices at the corner
     ys, ns = [], []
     for t in TEMPS:
-        y, n, _ = core_run(f"core_t{t:g}", header(temp=t), TABLE_CODES, FREQS, kit=False)
+        y, n, _ = core_run(f"core_t{t:g}", header(temp=t), TABLE_CODES, WIDE_FREQS, kit=False)
         ys.append(y), ns.append(n)
-    table = coremod.CoreTable(np.array(TEMPS), np.array(TABLE_CODES), FREQS, np.stack(ys), np.stack(ns))
-    coremod.save(table, run_dir() / "core_table.txt", f"corner {env('SIGNOFF_CORNER')}")
+    wide = coremod.CoreTable(np.array(TEMPS), np.array(TABLE_CODES), WIDE_FREQS, np.stack(ys), np.stack(ns))
+    coremod.save(wide, run_dir() / "core_table.txt", f"corner {env('SIGNOFF_CORNER')}")
+    table = wide.restricted(FREQS)              # the band figures stay on the trim's own grid
     kits = core_run("kit", header(), (), FREQS, noise=False)[2]
     values = read_values(kit=kits)
     log("kit devices: " + ", ".join(f"{k} {v * (1e15 if k[0] == 'C' else 1e-3):.2f}" for k, v in kits.items()))
@@ -316,7 +380,14 @@ def bench():
     figure("ring_q", m.q)
     figure("ring_ghz", m.freq / 1e9)
 
-    # 4. yield: mismatch block runs at the corner, then model samples with their spread
+    # 4. the ports at the trimmed code plus two: the model's least damped mode over the
+    # termination grid, and its reflection against the transistors'
+    kick_code = min(code + 2, 31)
+    pn = PortNetwork(values)
+    terminations_survey(pn, wide, kick_code, corner_temp)
+    ports_agreement(pn, wide, kick_code, corner_temp)
+
+    # 5. yield: mismatch block runs at the corner, then model samples with their spread
     if env("SIGNOFF_CORNER") not in args.yield_corner:
         log(f"no yield at {env('SIGNOFF_CORNER')}: it is estimated at {', '.join(args.yield_corner) or 'no corner'}")
         return

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------------------------------
-# ports.py                port reflection and Rollett's mu, 0.1 to 40 GHz
+# ports.py                port reflection and the mu factor, 0.1 to 40 GHz
 #-----------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -13,10 +13,11 @@ from tsura_bench import SimError, figure, log, main, run_dir, run_ngspice, trimm
 F_START, F_STOP, POINTS = 0.1e9, 40e9, 400      # 0.1 GHz steps: the low-frequency mode near 1 GHz
 
 
-def rollett_mu(s: np.ndarray) -> np.ndarray:
-    """Rollett's mu of a two-port, (F, 2, 2): (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|),
-    D = S11 S22 - S12 S21.  mu >= 1 at every frequency is unconditional stability; it is a margin
-    here, since a reciprocal two-port whose |S21| exceeds 1 has mu < 1."""
+def mu_factor(s: np.ndarray) -> np.ndarray:
+    """The mu stability factor of a two-port (Edwards and Sinsky), (F, 2, 2):
+    (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|), D = S11 S22 - S12 S21.  mu >= 1 at every
+    frequency is unconditional stability; it is a margin here, since a reciprocal two-port whose
+    |S21| exceeds 1 has mu < 1."""
     s = np.asarray(s)
     if s.ndim != 3 or s.shape[1:] != (2, 2):
         raise SimError(f"mu needs a two-port, (F, 2, 2), not {s.shape}")
@@ -33,7 +34,7 @@ def worst(freqs: np.ndarray, sdd: np.ndarray):
     out = {}
     for name, v, pick in (("sdd11", np.abs(sdd[:, 0, 0]), np.argmax),
                           ("sdd22", np.abs(sdd[:, 1, 1]), np.argmax),
-                          ("mu", rollett_mu(sdd), np.argmin)):
+                          ("mu", mu_factor(sdd), np.argmin)):
         i = int(pick(v))
         out[name] = (float(v[i]), float(freqs[i]))
     return out

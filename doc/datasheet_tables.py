@@ -20,9 +20,12 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$", re.M)
 CORE = "extracted core"
 MODEL = "model"
+ONCE = "code trimmed once at 27 C, 1.2 V"
+PORTS = "0.1 to 40 GHz, trimmed code and code + 2"
 
 # parameter, conditions, bench, figure, where ("corners", "samples", "both" or a corner), unit,
-# decimals, source
+# decimals, source. Bench iip3 has no row: the sign-off run does not run it, and the datasheet
+# quotes its figures with its own run.
 ROWS = [
     ("Centre frequency f0", "trimmed code", "trim", "f0_ghz", "corners", "GHz", 2, CORE),
     ("\\|S21\\| at f0", "trimmed code", "kick", "s21_db", "both", "dB", 2, CORE),
@@ -33,6 +36,22 @@ ROWS = [
     ("Kick: late over early amplitude", "trimmed code + 2, 1 mV kick", "kick", "decay_db", "both", "dB", 1, CORE),
     ("Ring's loaded Q", "trimmed code + 2, from the kick", "kick", "ring_q", "both", "", 1, CORE),
     ("Ring's frequency", "trimmed code + 2, from the kick", "kick", "ring_ghz", "both", "GHz", 2, CORE),
+    ("\\|S21\\| at f0", ONCE, "trim_once", "s21_db", "corners", "dB", 2, CORE),
+    ("Centre frequency f0", ONCE, "trim_once", "f0_ghz", "corners", "GHz", 2, CORE),
+    ("3 dB fractional bandwidth", ONCE, "trim_once", "fbw_pct", "corners", "%", 1, CORE),
+    ("Code trimmed once less the code trimmed at the corner", "production trim at 27 C, 1.2 V",
+     "trim_once", "distance", "corners", "", 0, CORE),
+    ("Kick: late over early amplitude", f"({ONCE}) + 2, 1 mV kick", "trim_once", "decay_db", "corners",
+     "dB", 1, CORE),
+    ("Kick with the input open, shorted, 150 fF or 1 nH: late over early",
+     "trimmed code + 2, output 100 ohm, worst case", "terminations_in", "decay_db", "corners", "dB", 1, CORE),
+    ("Kick with the output open, shorted, 150 fF or 1 nH: late over early",
+     "trimmed code + 2, input 100 ohm, worst case", "terminations_out", "decay_db", "corners", "dB", 1, CORE),
+    ("Kick with both ports open, shorted, 150 fF or 1 nH: late over early",
+     "trimmed code + 2, worst case", "terminations_both", "decay_db", "corners", "dB", 1, CORE),
+    ("Largest port reflection \\|Sdd11\\|, \\|Sdd22\\|", PORTS, "ports", "reflection_max", "corners",
+     "", 4, CORE),
+    ("Stability factor mu, least (a margin, not a limit)", PORTS, "ports", "mu_min", "corners", "", 2, CORE),
     ("Reference after a supply ramp over its operating point", "ramps of 10 ns and 1 ms", "startup",
      "iref_ratio", "both", "", 2, "schematic (bias)"),
     ("Supply power", "code 31, 1.2 V, 27 C", "power", "p_mw", "tt", "mW", 3, CORE),

@@ -99,6 +99,32 @@ and every fault caught but the listed miss ``no_startup``.
      - Budget: ground plus twice the partner coupling, at most 12 fF, from the extracted netlist.
      - Row x_wire of ``signoff/tsura_core.toml``: 9.43 fF at worst; rejection at 30 GHz 35.6 dB at
        ss_hot after re-centring (``doc/notes/drawn-core.md``).
+   * - T1
+     - With the input port open (a driver powered down or disconnected), the macro at tt, trimmed
+       code + 2, oscillated near 1.2 GHz (+161 dB late over early), and with both ports open too.
+     - high
+     - Ce 99.7 → 39.8 fF, so that the x node keeps more capacitance than the pair's low-frequency
+       negative capacitance without Cp; rppd bridges of 709 Ω from x1p to x2p and x1n to x2n, which
+       damp every mode below the passband; coils rescaled to 621/138 pH to re-centre f0. Both ports
+       shorted or both at 1 nH still oscillate after three recorded attempts: row
+       terminations_both is pending (``doc/notes/terminations.md``).
+     - Rows terminations_in, terminations_out (met) and terminations_both (pending) at the five
+       corners in the sign-off run; kicks of ``benches/terminations.py`` before and after.
+   * - D8
+     - The terminations and the power-down transitions, as first planned, did not fit CI's 30
+       minutes: twelve kicks in series a corner, and a 2 ps step over 1 µs.
+     - medium
+     - The terminations run as three benches a corner (input, output, both ports; four kicks
+       each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
+       The power-down part belongs to the power-down work.
+     - ``.ci/run``'s printed wall time in the sign-off run.
+   * - D10
+     - μ ≥ 1 cannot hold at code + 2: the macro is reciprocal and its peak \|S21\| there exceeds
+       0 dB.
+     - low
+     - μ is printed as a margin (bench ports, figure mu_min) and gates nothing; the gates are the
+       kicks with terminations and the ports' reflection.
+     - Bench ports in the sign-off run (mu_min printed at each corner).
    * - S1
      - The kick figure could pass a mode still growing, with the kick's own response in the early
        window.
@@ -164,16 +190,19 @@ and every fault caught but the listed miss ``no_startup``.
      - At crossing x_ff_hot_lv (ff, 85 C, 1.08 V) code 31 oscillates at 16.3 GHz; at the fast
        sign-off corners its ring's loaded Q reaches 55.
      - medium
-     - None yet: the trimmed code there is 14 and its kick decays; narrowing the DAC's range moves
-       the trim range and the layout. The datasheet must state it.
-     - kick31 at x_ff_hot_lv, extracted core (``doc/notes/crossings.md``).
+     - None in the circuit: the trimmed code there is 11 and its code + 2 decays with 100-ohm ports
+       and with each port alone open, shorted, 150 fF or 1 nH; narrowing the DAC's range moves the
+       trim range and the layout. The datasheet states that codes more than two steps above the
+       trimmed code are not guaranteed stable.
+     - kick31 and the three terminations benches at x_ff_hot_lv after the fix of T1, commit c5d0c75:
+       code 31 still oscillates (+162.9 dB, ring Q 54 at 15.9 GHz); ``doc/notes/crossings.md``.
    * - M1
      - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
        1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.
-     - medium
-     - None in the circuit: the specification states 100-ohm ports, and every row is shown with
-       them. The datasheet states the limit on the terminations (Section 5).
-     - ``doc/tsura_tt.s2p`` (bench touchstone, tt, trimmed code 15, extracted core).
+     - high
+     - Closed by the fix of T1: the bridges between the resonators' open ends bring the largest
+       reflection to 0.998 to 0.999 (at 0.1 GHz) at the trimmed code and code + 2.
+     - Row port_reflection (bench ports) at the five corners in the sign-off run.
    * - M2
      - ngspice runs no ``.noise`` after a save list, and its own operating point fails where gmin
        stepping is needed: the core's and the macro's noise would be missing.

@@ -18,6 +18,11 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from trim.procedure import CODES, TARGET_DB  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import ports as ports_bench  # noqa: E402
+import touchstone  # noqa: E402
+from tsura_bench import SimError  # noqa: E402
+
 RUNS = Path("build/signoff")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 F_LOW, F_HIGH = 5e9, 35e9       # the frequency axis of the S21 plots
@@ -124,6 +129,15 @@ def printed_code(run: Path) -> int:
     if len(found) != 1:
         raise PlotError(f"{path}: {len(found)} lines `code = N`, not one")
     return whole(path, 0, found[0])
+
+
+def printed_figure(run: Path, name: str) -> float:
+    """A figure that a command bench printed as `name = x` in its command.log."""
+    path = run / "command.log"
+    found = re.findall(rf"^{name} = (\S+)\s*$", text_of(path), re.M)
+    if len(found) != 1:
+        raise PlotError(f"{path}: {len(found)} lines `{name} = x`, not one")
+    return number(path, 0, found[0])
 
 
 def named_code(path: Path, code: int) -> None:
@@ -310,6 +324,80 @@ def read_model(model_dir: Path) -> Model:
                  n["transistors"], n["model"])
 
 
+@dataclass
+class Ports:
+    run: Run
+    code: int                           # the trimmed code
+    freq: np.ndarray                    # Hz
+    sdd: Dict[int, np.ndarray]          # Sdd (frequency, 2, 2) by code: trimmed and code + 2
+    mu: Dict[int, np.ndarray]           # the mu factor by code
+
+    @property
+    def codes(self) -> List[int]:
+        return sorted(self.sdd)
+
+    def reflection(self) -> Tuple[float, str, int, float]:
+        """The largest |Sdd11| or |Sdd22|: its value, term, code and frequency."""
+        best = (-1.0, "", 0, 0.0)
+        for k in self.codes:
+            for term, i in (("Sdd11", 0), ("Sdd22", 1)):
+                mag = np.abs(self.sdd[k][:, i, i])
+                j = int(np.argmax(mag))
+                if mag[j] > best[0]:
+                    best = (float(mag[j]), term, k, float(self.freq[j]))
+        return best
+
+    def least_mu(self) -> Tuple[float, int, float]:
+        """The least mu: its value, code and frequency."""
+        k = min(self.codes, key=lambda c: float(np.min(self.mu[c])))
+        j = int(np.argmin(self.mu[k]))
+        return float(self.mu[k][j]), k, float(self.freq[j])
+
+
+def ports_codes(code: int) -> List[int]:
+    """The codes that the ports bench simulates: the trimmed code and code + 2."""
+    return sorted({code, min(code + 2, max(CODES))})
+
+
+def read_sdd(folder: Path, code: int, freq: np.ndarray) -> np.ndarray:
+    """Sdd at one code from the ports bench's four drive files (wrdata: the four port voltages)."""
+    volts = []
+    for p in touchstone.PORTS:
+        path = folder / f"drive_c{code}_{p}.txt"
+        text_of(path)
+        try:
+            volts.append(touchstone.read_drive(path, freq)[1])
+        except SimError as e:               # names the file
+            raise PlotError(f"{folder}: {e}") from None
+        except ValueError as e:             # float() of a garbled number
+            raise PlotError(f"{path}: a garbled number ({e})") from None
+    try:
+        return touchstone.sdd(touchstone.mixed_mode(freq, touchstone.s_from_drives(volts))).s
+    except SimError as e:
+        raise PlotError(f"{folder}, code {code}: {e}") from None
+
+
+def read_ports(ports_dir: Path) -> Ports:
+    """The ports bench's run at tt, checked against the figures that it printed."""
+    run = run_of(ports_dir, "ports", "tt")
+    code = printed_code(run.path)
+    freq = np.linspace(ports_bench.F_START, ports_bench.F_STOP, ports_bench.POINTS)
+    sdd = {k: read_sdd(run.path, k, freq) for k in ports_codes(code)}
+    try:
+        mu = {k: ports_bench.mu_factor(s) for k, s in sdd.items()}
+    except SimError as e:
+        raise PlotError(f"{run.path}: {e}") from None
+    if not all(np.all(np.isfinite(m)) for m in mu.values()):
+        raise PlotError(f"{run.path}: the mu factor is not a number at some frequency")
+    ports = Ports(run, code, freq, sdd, mu)
+    for name, value in (("reflection_max", ports.reflection()[0]), ("mu_min", ports.least_mu()[0])):
+        shown = printed_figure(run.path, name)
+        if not math.isclose(value, shown, rel_tol=1e-5):
+            raise PlotError(f"{run.path}: the drive files give {name} {value:.6g}, the run printed "
+                            f"{shown:.6g}")
+    return ports
+
+
 # ---------------------------------------------------------------------------------------------
 # the plots
 
@@ -396,6 +484,30 @@ def plot_model_vs_transistors(model: Model, out: Path) -> None:
     save(fig, out)
 
 
+def plot_ports(ports: Ports, out: Path) -> None:
+    fig, (top, bottom) = new_figure(2)
+    f = ports.freq / 1e9
+    for i, k in enumerate(ports.codes):
+        name = f"code {k}" + (" (trimmed)" if k == ports.code else "")
+        for term, j, ls in (("|Sdd11|", 0, "-"), ("|Sdd22|", 1, "--")):
+            top.plot(f, 20 * np.log10(np.abs(ports.sdd[k][:, j, j])), lw=1.2, ls=ls, color=f"C{i}",
+                     label=f"{term}, {name}")
+        bottom.plot(f, ports.mu[k], lw=1.2, color=f"C{i}", label=name)
+    top.axhline(0, color="0.4", ls=":", lw=1)
+    bottom.axhline(1, color="0.4", ls=":", lw=1)
+    mu, _, fm = ports.least_mu()
+    bottom.plot([fm / 1e9], [mu], "o", ms=6, mfc="none", color="0.3",
+                label=f"least {mu:.2f}, {fm / 1e9:.1f} GHz")
+    top.set_ylabel("Reflection (dB)")
+    top.set_title(f"Port reflection and stability factor mu, tt (run {ports.run.name})")
+    top.legend(loc="lower left", ncol=2)
+    bottom.set_ylabel("stability factor mu")
+    bottom.set_xlabel("Frequency (GHz)")
+    bottom.set_xlim(0, ports_bench.F_STOP / 1e9)
+    bottom.legend(loc="lower right")
+    save(fig, out)
+
+
 # ---------------------------------------------------------------------------------------------
 # the record
 
@@ -404,10 +516,12 @@ def listed(items: Sequence[str]) -> str:
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def record(corners: Sequence[Corner], ring: Ring, model: Model) -> str:
+def record(corners: Sequence[Corner], ring: Ring, model: Model, ports: Ports) -> str:
     trim_net = same_netlist([c.run for c in corners])
     codes = listed([f"{c.code} at {c.run.corner}" for c in corners])
     kicked = listed([str(k) for k in sorted(ring.q)])
+    rmax, rterm, rcode, rf = ports.reflection()
+    mu, mcode, mf = ports.least_mu()
     paragraphs = [
         "Datasheet plots. This file is generated by doc/plots.py from the runs named below, which "
         f"lie under {RUNS}/. Do not edit it by hand.",
@@ -429,6 +543,13 @@ def record(corners: Sequence[Corner], ring: Ring, model: Model) -> str:
         f"model_vs_transistors.png shows |S21| and the output noise density at the trimmed code "
         f"{model.code} at tt, the model against the transistors, from the model bench, run "
         f"{model.run.name}. The transistors' netlist is {model.run.netlist}.",
+
+        f"ports.png shows |Sdd11| and |Sdd22| in dB and the stability factor mu (Edwards and Sinsky) from "
+        f"{ports_bench.F_START / 1e9:g} to {ports_bench.F_STOP / 1e9:g} GHz at "
+        + listed([f"code {k}" + (" (trimmed)" if k == ports.code else "") for k in ports.codes])
+        + f" at tt, from the ports bench, run {ports.run.name}. The largest reflection is {rmax:.4f} "
+        f"({rterm} at code {rcode}, {rf / 1e9:g} GHz), and the least mu is {mu:.3f} (code {mcode}, "
+        f"{mf / 1e9:g} GHz). The netlist is {ports.run.netlist}.",
     ]
     if ring.unfitted:
         paragraphs[3] += " The ring was not fitted at " + listed(
@@ -451,6 +572,8 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
                    help="the ring bench's run at tt (default: %(default)s)")
     p.add_argument("--model", type=Path, default=ROOT / RUNS / "tsura.sim.model/spec/model/tt",
                    help="the model bench's run at tt (default: %(default)s)")
+    p.add_argument("--ports", type=Path, default=ROOT / RUNS / "tsura.sim.ports/spec/ports/tt",
+                   help="the ports bench's run at tt (default: %(default)s)")
     p.add_argument("--corners", default=",".join(CORNERS),
                    help="the trim's corners (default: %(default)s)")
     p.add_argument("--out", type=Path, default=ROOT / "doc", help="where the plots go (default: doc)")
@@ -467,21 +590,24 @@ def run(args: argparse.Namespace) -> List[Path]:
     code, q, unfitted = read_ring(ring_run.path / "ring.txt")
     ring = Ring(ring_run, code, q, unfitted)
     model = read_model(args.model)
-    for who, k in ((f"the ring run {ring_run.path}", ring.code), (f"the model run {model.run.path}", model.code)):
+    ports = read_ports(args.ports)
+    for who, k in ((f"the ring run {ring_run.path}", ring.code), (f"the model run {model.run.path}", model.code),
+                   (f"the ports run {ports.run.path}", ports.code)):
         if tt is not None and k != tt.code:
             raise PlotError(f"{who} trimmed code {k}, the trim run at tt code {tt.code}: "
                             f"the runs are of different designs (run `{MAKE}`)")
     if not args.out.is_dir():
         raise PlotError(f"missing output folder {args.out}")
 
-    text = record(corners, ring, model)
+    text = record(corners, ring, model, ports)
     paths = [args.out / n for n in ("s21_corners.png", "gain_code.png", "ring_q.png",
-                                    "model_vs_transistors.png", "plots.txt")]
+                                    "model_vs_transistors.png", "ports.png", "plots.txt")]
     plot_s21_corners(corners, paths[0])
     plot_gain_code(corners, paths[1])
     plot_ring_q(ring, model, paths[2])
     plot_model_vs_transistors(model, paths[3])
-    paths[4].write_text(text)
+    plot_ports(ports, paths[4])
+    paths[5].write_text(text)
     return paths
 
 

@@ -76,6 +76,18 @@ class CoreTable:
         """Noise of both pairs' Norton currents, shape (F, 2); never below zero."""
         return np.maximum(self._mix(self.noise, code, temp), 0.0)
 
+    def restricted(self, freqs: Sequence[float]) -> "CoreTable":
+        """The table on some of its own frequencies (the trim's grid out of the wide one)."""
+        freqs = np.asarray(freqs, dtype=float)
+        i = np.clip(np.searchsorted(self.freqs, freqs), 0, len(self.freqs) - 1)
+        j = np.clip(i - 1, 0, len(self.freqs) - 1)
+        pick = np.where(np.abs(self.freqs[j] - freqs) < np.abs(self.freqs[i] - freqs), j, i)
+        off = ~np.isclose(self.freqs[pick], freqs, rtol=1e-9, atol=0)
+        if np.any(off):
+            raise ModelError(f"core table: {freqs[off][0] / 1e9:g} GHz is not on its grid")
+        return CoreTable(self.temps, self.codes, self.freqs[pick], self.y[:, :, pick],
+                         self.noise[:, :, pick])
+
     def at_temp(self, temp: float) -> "CoreTable":
         """The table at one temperature (linear between the table's temperatures)."""
         y = sum(w * self.y[i] for i, w in self._temp_weights(temp))
@@ -125,7 +137,7 @@ def save(table: CoreTable, path: Path, comment: str = "") -> None:
         for ci, c in enumerate(table.codes):
             for fi, f in enumerate(table.freqs):
                 y = table.y[ti, ci, fi].ravel()
-                vals = [f"{t:g}", f"{int(c)}", f"{f:.6e}"]
+                vals = [f"{t:g}", f"{int(c)}", f"{f:.9e}"]
                 vals += [f"{x:.8e}" for z in y for x in (z.real, z.imag)]
                 vals += [f"{x:.6e}" for x in table.noise[ti, ci, fi]]
                 lines.append(" ".join(vals))

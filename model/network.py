@@ -147,6 +147,8 @@ class Filter:
         net = self.net
         self.core = [net.index[p] for p in CORE_PORTS]
         self.inner = [i for i in range(len(net.nodes)) if i not in self.core]
+        self.g, self.c, self.gamma = net.matrices()
+        self.pole_order = net.pole_order()
         y = net.admittance(2j * np.pi * self.freqs)
         self.y_full = y
         c, i = self.core, self.inner

@@ -72,29 +72,39 @@ class Network:
             y[:, ia, ib] -= val
             y[:, ib, ia] -= val
 
-    def admittance(self, s: Sequence[complex]) -> np.ndarray:
-        """Y(s), shape (len(s), n, n)."""
-        s = np.atleast_1d(np.asarray(s, dtype=complex))
+    def matrices(self) -> Tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """G, C and Gamma (n x n, real) with Y(s) = G + s C + Gamma / s."""
         n = len(self.nodes)
-        y = np.zeros((len(s), n, n), dtype=complex)
-        for a, b, c in self.caps:
-            self._stamp(y, a, b, s * c)
-        for a, b, g, _ in self.conductances:
-            self._stamp(y, a, b, np.full(len(s), g, dtype=complex))
+        g, c = np.zeros((1, n, n)), np.zeros((1, n, n))
+        for a, b, cap in self.caps:
+            self._stamp(c, a, b, np.array([cap]))
+        for a, b, cond, _ in self.conductances:
+            self._stamp(g, a, b, np.array([cond]))
+        gamma = np.zeros((n, n))
         if self.coils:
             m = len(self.coils)
             lm = np.diag([l for _, _, l in self.coils]).astype(float)
             for i, j, k in self.couplings:
                 lm[i, j] = lm[j, i] = k * np.sqrt(lm[i, i] * lm[j, j])
-            gamma = np.linalg.inv(lm)                       # inverse inductance matrix
             inc = np.zeros((n, m))                          # node-branch incidence
             for col, (a, b, _) in enumerate(self.coils):
                 if self.index.get(a, -1) >= 0:
                     inc[self.index[a], col] += 1
                 if self.index.get(b, -1) >= 0:
                     inc[self.index[b], col] -= 1
-            y += (inc @ gamma @ inc.T)[None, :, :] / s[:, None, None]
-        return y
+            gamma = inc @ np.linalg.inv(lm) @ inc.T         # inverse inductance matrix on the nodes
+        return g[0], c[0], gamma
+
+    def pole_order(self) -> int:
+        """The order of det Y's pole at s = 0: the rank of Gamma (independent inductive branches)."""
+        gamma = self.matrices()[2]
+        return int(np.linalg.matrix_rank(gamma)) if np.any(gamma) else 0
+
+    def admittance(self, s: Sequence[complex]) -> np.ndarray:
+        """Y(s), shape (len(s), n, n)."""
+        s = np.atleast_1d(np.asarray(s, dtype=complex))
+        g, c, gamma = self.matrices()
+        return g[None] + s[:, None, None] * c[None] + gamma[None] / s[:, None, None]
 
     def vector(self, pairs: Sequence[Tuple[str, float]]) -> np.ndarray:
         """A node vector with the given weights (for injections and output selections)."""

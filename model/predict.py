@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Dict, List, Mapping, Optional, Sequence, Tuple
+from typing import Callable, Dict, List, Mapping, Optional, Sequence, Tuple
 
 import numpy as np
 
@@ -18,8 +18,8 @@ from .values import ModelError
 GAIN_MIN, GAIN_MAX = -3.0, 1.0      # |S21| at centre after trim
 MODE_BAND = (5e9, 35e9)             # natural modes are looked for with their frequency in here
 MODE_STARTS = (8e9, 12e9, 14e9, 16e9, 18e9, 22e9, 28e9)
-TOLERANCE = 2e-4                    # Newton's last step over |s|: the core's table is a spline in f,
-                                    # whose kinks in its second derivative leave a cycle of 1e-4
+TOLERANCE = 1e-6                    # Newton's last step over |s|
+ITERATIONS = 60
 
 
 def db(x) -> np.ndarray:
@@ -48,30 +48,55 @@ def model_trim(b: Mapping[int, Optional[Band]]) -> TrimResult:
 # -----------------------------------------------------------------------------------------------
 # natural modes: zeros of det Y(s) of the whole network with the core in
 
-def core_at_s(table: CoreTable, code: float, temp: float, s: complex) -> np.ndarray:
-    """The core's Y at complex s = sigma + j w, from its table on the j w axis and its slope:
-    Y(s) = Y(j w) + sigma dY/ds, dY/ds = -j dY/dw (the core is analytic near the axis).  Y(j w) and
-    dY/dw come from one cubic (Catmull-Rom) through the four nearest points, so that Newton's method
-    meets no kink at the grid points."""
+def _slope(freqs: np.ndarray, y: np.ndarray, i: int) -> np.ndarray:
+    """dY/df at grid point i from three neighbouring points, exact for a quadratic on any spacing;
+    one-sided at the ends.  On an even grid it is (p[i+1] - p[i-1]) / 2h, Catmull-Rom's slope."""
+    n = len(freqs)
+    if n < 3:
+        return (y[1] - y[0]) / (freqs[1] - freqs[0])
+    j = int(np.clip(i, 1, n - 2))
+    h0, h1 = freqs[j] - freqs[j - 1], freqs[j + 1] - freqs[j]
+    pm, p0, pp = y[j - 1], y[j], y[j + 1]
+    if i == j:
+        return (h0 ** 2 * pp + (h1 ** 2 - h0 ** 2) * p0 - h1 ** 2 * pm) / (h0 * h1 * (h0 + h1))
+    if i < j:
+        return (-(2 * h0 + h1) / (h0 * (h0 + h1)) * pm + (h0 + h1) / (h0 * h1) * p0
+                - h0 / (h1 * (h0 + h1)) * pp)
+    return (h1 / (h0 * (h0 + h1)) * pm - (h0 + h1) / (h0 * h1) * p0
+            + (2 * h1 + h0) / (h1 * (h0 + h1)) * pp)
+
+
+def spline_at_s(freqs: np.ndarray, y: np.ndarray, s: complex) -> np.ndarray:
+    """A table Y(f) (F, ...) taken off the j w axis to first order: Y(s) = Y(j w) + sigma dY/ds,
+    dY/ds = -j dY/dw (the core is analytic near the axis).  Y(j w) and dY/dw come from one cubic
+    Hermite piece between the two nearest points, with the slopes of _slope, so that Newton's
+    method meets no kink at the grid points; the grid may be uneven."""
     f = s.imag / (2 * np.pi)
-    fr = table.freqs
-    if not fr[1] <= f <= fr[-2]:
+    fr = freqs
+    if not fr[0] * (1 - 1e-12) <= f <= fr[-1] * (1 + 1e-12):
         raise ModelError(f"a mode at {f / 1e9:.2f} GHz lies outside the core table")
-    y = table.at(code, temp)
-    i = int(np.clip(np.searchsorted(fr, f) - 1, 1, len(fr) - 3))
+    i = int(np.clip(np.searchsorted(fr, f) - 1, 0, len(fr) - 2))
     h = fr[i + 1] - fr[i]
     u = (f - fr[i]) / h
-    p0, p1, p2, p3 = y[i - 1], y[i], y[i + 1], y[i + 2]
-    a, b, c = -p0 + 3 * p1 - 3 * p2 + p3, 2 * p0 - 5 * p1 + 4 * p2 - p3, -p0 + p2
-    y_f = 0.5 * (a * u ** 3 + b * u ** 2 + c * u) + p1
-    slope = 0.5 * (3 * a * u ** 2 + 2 * b * u + c) / (2 * np.pi * h)       # dY/dw
+    p0, p1 = y[i], y[i + 1]
+    m0, m1 = h * _slope(fr, y, i), h * _slope(fr, y, i + 1)
+    y_f = ((2 * u ** 3 - 3 * u ** 2 + 1) * p0 + (u ** 3 - 2 * u ** 2 + u) * m0
+           + (-2 * u ** 3 + 3 * u ** 2) * p1 + (u ** 3 - u ** 2) * m1)
+    dy_du = ((6 * u ** 2 - 6 * u) * (p0 - p1) + (3 * u ** 2 - 4 * u + 1) * m0
+             + (3 * u ** 2 - 2 * u) * m1)
+    slope = dy_du / (2 * np.pi * h)                                         # dY/dw
     return y_f + s.real * (-1j) * slope
 
 
-def _logdet(filt: Filter, table: CoreTable, code: float, temp: float, s: complex) -> Tuple[complex, float]:
-    y = filt.net.admittance([s])[0]
+def core_at_s(table: CoreTable, code: float, temp: float, s: complex) -> np.ndarray:
+    """The core's Y at complex s = sigma + j w, from its table at one code and temperature."""
+    return spline_at_s(table.freqs, table.at(code, temp), s)
+
+
+def _logdet(filt: Filter, freqs: np.ndarray, y_core: np.ndarray, s: complex) -> Tuple[complex, float]:
+    y = filt.g + s * filt.c + filt.gamma / s
     c = np.array(filt.core)
-    y[c[:, None], c[None, :]] += core_at_s(table, code, temp, s)
+    y[c[:, None], c[None, :]] += spline_at_s(freqs, y_core, s)
     sign, logabs = np.linalg.slogdet(y)
     return sign, logabs
 
@@ -87,36 +112,52 @@ class Mode:
         return self.sigma < 0
 
 
-def modes(filt: Filter, table: CoreTable, code: float, temp: float,
-          starts: Sequence[float] = MODE_STARTS, iterations: int = 40) -> List[Mode]:
-    """Natural modes near the j w axis in MODE_BAND, by Newton's method on log det Y(s) from each
-    start frequency.  Distinct modes only; a start that does not converge adds none."""
+def newton_modes(logdet: Callable[[complex], Tuple[complex, float]], starts: Sequence[float],
+                 band: Tuple[float, float], pole_order: int = 0, start_qs: Sequence[float] = (20.0,),
+                 iterations: int = ITERATIONS) -> List[Mode]:
+    """Zeros of det Y(s) near the j w axis with their frequency in band, by Newton's method from
+    each start frequency; logdet gives numpy's slogdet of Y(s).  det Y has a pole of pole_order at
+    s = 0 (one order for each independent inductive branch), which is taken out:
+    D(s) = s^pole_order det Y(s).  The step -D / D' takes D' from D(s + h) and D(s - h) relative to
+    D(s).  Each start frequency is tried at each loaded Q of start_qs (a negative Q starts in the
+    right half-plane).  Distinct modes only; a start that does not converge adds none."""
+    def log_d(s):
+        sign, logabs = logdet(s)
+        return np.log(sign) + logabs + pole_order * np.log(s)
+
     found: List[complex] = []
-    for f0 in starts:
-        s = complex(-2 * np.pi * f0 / 40, 2 * np.pi * f0)        # start at a loaded Q of 20
+    h = 2 * np.pi * 1e6
+    for f0, q0 in ((f, q) for f in starts for q in start_qs):
+        s = complex(-2 * np.pi * f0 / (2 * q0), 2 * np.pi * f0)
         ok = False
         for _ in range(iterations):
-            h = 2 * np.pi * 1e6
             try:
-                sp, lp = _logdet(filt, table, code, temp, s + h)
-                sm, lm = _logdet(filt, table, code, temp, s - h)
+                d0 = log_d(s)
+                ratio = np.exp(log_d(s + h) - d0) - np.exp(log_d(s - h) - d0)     # 2 h D' / D
             except ModelError:
                 break
-            dlog = (np.log(sp / sm) + (lp - lm)) / (2 * h)              # d log det / ds
-            if dlog == 0 or not np.isfinite(dlog):
+            if ratio == 0 or not np.isfinite(ratio):
                 break
-            step = 1 / dlog
-            s = s - step
+            step = -2 * h / ratio
+            s = s + step
             if abs(step) < TOLERANCE * abs(s):
                 ok = True
                 break
         f = s.imag / (2 * np.pi)
-        if ok and MODE_BAND[0] <= f <= MODE_BAND[1]:
+        if ok and band[0] <= f <= band[1]:
             if all(abs(s - x) > 2 * np.pi * 20e6 for x in found):
                 found.append(s)
     out = [Mode(freq=s.imag / (2 * np.pi), sigma=s.real,
                 q=(abs(s) / (-2 * s.real) if s.real != 0 else math.inf)) for s in found]
     return sorted(out, key=lambda m: m.freq)
+
+
+def modes(filt: Filter, table: CoreTable, code: float, temp: float,
+          starts: Sequence[float] = MODE_STARTS, iterations: int = ITERATIONS) -> List[Mode]:
+    """Natural modes of the filter between 100-ohm ports near the j w axis in MODE_BAND."""
+    y_core = table.at(code, temp)
+    return newton_modes(lambda s: _logdet(filt, table.freqs, y_core, s), starts, MODE_BAND,
+                        pole_order=filt.pole_order, iterations=iterations)
 
 
 def least_damped(ms: Sequence[Mode]) -> Mode:

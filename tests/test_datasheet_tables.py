@@ -66,3 +66,38 @@ def test_markers(tmp_path):
         sys.argv = argv
     text = sheet.read_text()
     assert "STALE TABLE" not in text and "Source run: a canned run." in text and text.endswith("rest\n")
+
+
+def row_cells(text, start):
+    line = next(ln for ln in text.splitlines() if ln.startswith(start))
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
+
+
+def test_rows_of_the_ports_terminations_and_trim_once(tmp_path):
+    text = dt.table(canned(tmp_path))
+    cells = row_cells(text, "| Largest port reflection \\|Sdd11\\|, \\|Sdd22\\| |")
+    assert cells[1] == "0.1 to 40 GHz, trimmed code and code + 2"
+    assert cells[2:5] == ["10.0000", "10.0000", "14.0000"] and cells[6] == ", ".join(dt.CORNERS)
+    assert row_cells(text, "| Stability factor mu, least")[-1] == "extracted core, bench ports"
+    for port in ("in", "out", "both"):
+        assert f"bench terminations_{port} |" in text
+    once = [ln for ln in text.splitlines() if ln.endswith("bench trim_once |")]
+    assert len(once) == 5
+    assert "bench iip3" not in text
+
+
+def test_a_missing_figure_of_a_new_bench_fails(tmp_path):
+    with pytest.raises(dt.TableError, match="no run of bench ports printed mu_min"):
+        dt.table(canned(tmp_path, drop=("ports", "mu_min")))
+    other = tmp_path / "other"
+    other.mkdir()
+    with pytest.raises(dt.TableError, match="bench trim_once printed distance"):
+        dt.table(canned(other, drop=("trim_once", "distance")))
+
+
+def test_a_garbled_figure_of_a_new_bench_fails(tmp_path):
+    folder = canned(tmp_path)
+    log = folder / "terminations_both" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("decay_db = 12", "decay_db = nan"))
+    with pytest.raises(dt.TableError, match="terminations_both.decay_db has a value that is not a number"):
+        dt.table(folder)

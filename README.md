@@ -95,7 +95,8 @@ common-centroid mirror array, and the switch drivers and pins at the bottom (`ma
     make test     # the tests: pytest, the layout, then the whole sign-off of each configuration
 
 Other targets: one per bench (`make kick CORNER=ss_cold`, and `bias_op dac_op ngm_ac ngm_kick startup
-kick31 power compression model`), `make sim` (every bench at one corner), `make layout`, `make signoff`,
+kick31 power compression iip3 trim_once terminations_in terminations_out terminations_both ports
+model`), `make sim` (every bench at one corner), `make layout`, `make signoff`,
 `make lock`, and, outside CI, `make touchstone` (`doc/tsura_tt.s2p`), `make plots` (the datasheet's
 plots and `doc/plots.txt`) and `make datasheet RUN="..."` (the datasheet's table from the last
 sign-off run). CI is `.ci/run`: it runs `make test`, prints `signoff/pending` and the wall time, and

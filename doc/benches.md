@@ -32,7 +32,7 @@ The block benches check each block on its own at one corner. No row of the speci
 | iip3 | none | the trim, then two tones at the trimmed code, one run a pair with alterparam for the levels, trap with the step pinned at a fortieth of the highest tone's period: in band at f0 - 50 and f0 + 50 MHz (10 ns window, -50 to -35 dBm a tone), and above the band at f0 + 4 and f0 + 8 GHz, whose 2 f1 - f2 falls on f0 (4 ns window, -35 to -20 dBm); a DFT of the window after 4 ns of settling gives each tone and IM3 product; IIP3 where the 1:1 and 3:1 lines meet, in band the lower of the two sides, out of band with IM3 referred to the input by the AC gain at f0 |
 | trim_once | trim_once_gain, trim_once_kick | the trim sweep with the corner's process at 27 C and 1.2 V (the header's .temp and .param vdd= lines rewritten), whose code production sets, then the sweep at the corner's own supply and temperature; \|S21\| at f0, f0 and FBW of the code set at 27 C, both codes and their distance, and the kick of bench kick at min(code + 2, 31) |
 | kick31 | none | the kick alone at code 31 (stability at the highest current) |
-| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes) and of the resonator's kit devices; the model's prediction and its own trim; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
+| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes, 0.1 to 40 GHz) and of the resonator's kit devices; the model's prediction and its own trim on the trim's grid; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at the trimmed code + 2, the model's least damped mode over 83 port terminations (model_worst_q) and its Sdd11, Sdd22 and mu against a 4-port AC run of the macro from 0.1 to 40 GHz (sdd11_err); at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
 | ring | none | the trim, then the kick of bench kick at codes 0, 4, ..., 28, 31 and the trimmed code + 2, one run a code; writes ring.txt, the ring's frequency, loaded Q and time constant by code (`doc/ring_q.png`) |
 | touchstone | none | the trim, then the macro's single-ended 4-port S-parameters at the trimmed code (each port driven in turn), converted to mixed mode with scikit-rf; writes the differential-mode two-port at 100 ohm (`make touchstone` copies it to `doc/tsura_tt.s2p`) |
 

@@ -169,3 +169,24 @@ margin, because the trim picks its code from the measured gain. Raising RB moves
 the units to the cascodes, since both share about 0.2 V of tail voltage at ss_cold. The dac_op
 bench still feeds an ideal 10 uA, so its compliance figures overstate the macro's at the cold
 corners, as the section above shows.
+
+## After the terminations fix
+
+The core then gained the bridges between the resonators and a 39.8 fF Ce, and the coils were
+rescaled (`doc/notes/terminations.md`). Kick31 and the three terminations benches were run once at
+x_ff_hot_lv on commit c5d0c75 (extracted core, bias and resonator as schematics; `signoff sim` of a
+scratch configuration that adds that one corner to `signoff/tsura.toml` and drops its rows and
+faults, no mismatch). The following table gives the figures, late over early in dB.
+
+| Bench | Case | x_ff_hot_lv |
+|---|---|---|
+| trim (inside each bench) | trimmed code | 11 |
+| kick31 | code 31, 100-ohm ports | +162.9 (ring Q 54, 15.91 GHz): oscillates |
+| terminations_in | input open, shorted, 150 fF, 1 nH | -12.3, -12.8, -12.8, -12.8 |
+| terminations_out | output open, shorted, 150 fF, 1 nH | -12.5, -12.8, -12.8, -12.8 |
+| terminations_both | both open, shorted, 150 fF, 1 nH | -41.3, +154.6, -36.8, +163.5 |
+
+**Code 31 still oscillates at x_ff_hot_lv,** as before the fix; the trimmed code + 2 (13) is stable
+with 100-ohm ports and with each port alone open, shorted, 150 fF or 1 nH. With both ports shorted
+or both at 1 nH it oscillates here as at the five sign-off corners, which is the open row
+terminations_both. The datasheet states both limits.

@@ -19,16 +19,74 @@ The core enters as its 4 × 4 admittance matrix at x1p, x1n, x2p and x2n, measur
 feeds it (tsura_bias and the extracted tsura_core, no resonator). Each port is driven in turn by a
 1 A AC current, which gives the impedance matrix without touching the operating point, and Y = Z⁻¹.
 The block runs are at 0 C and 85 C, the ends of the specification's range, at codes 0, 4, 8, 12, 16,
-20, 24, 28 and 31, on the trim sweep's grid (5 to 35 GHz, 301 points). The table is interpolated
-linearly in temperature and with a Catmull-Rom cubic in code. The same runs give each pair's
+20, 24, 28 and 31, from 0.1 to 40 GHz in 0.1 GHz steps (400 points, one AC run a port). This grid
+holds the trim sweep's (5 to 35 GHz, 301 points), and the band figures, the noise and the yield use
+the table cut down to those points, so that they stay on the trim's own grid. The table is
+interpolated linearly in temperature and with a Catmull-Rom cubic in code. The same runs give each pair's
 open-circuit differential output noise, which, divided by the pair's differential impedance, is its
 Norton noise current.
 
 Natural modes are the zeros of det Y(s) of the whole network with the core in, found by Newton's
 method from seven start frequencies between 8 and 28 GHz. Off the jω axis the core is taken to first
-order, Y(σ + jω) = Y(jω) + σ dY/ds, with dY/ds = −j dY/dω from a cubic through the table. A mode
-with σ < 0 decays; its loaded Q is |s|/(−2σ). The model's stand-in for the kick is the least damped
-mode at the trimmed code plus two.
+order, Y(σ + jω) = Y(jω) + σ dY/ds, with dY/ds = −j dY/dω from a cubic Hermite piece between the two
+nearest table points. Its slopes come from three neighbouring points with the weights that are
+exact for a quadratic on any spacing (on an even grid, Catmull-Rom's slopes), and from one-sided
+three-point slopes at the table's ends, so the grid may be uneven. A mode with σ < 0 decays; its
+loaded Q is |s|/(−2σ). The model's stand-in for the kick is the least damped mode at the trimmed
+code plus two.
+
+Each Newton step is −D/D′ with D(s) = s^p det Y(s). D′/D is taken from D(s ± h), h = 2π × 1 MHz,
+relative to D(s), and p is the rank of the 1/s part of Y (the 16 coils, and two more for each port
+closed by an inductor). det Y has a pole of that order at s = 0, and D has none.
+
+## Terminations, wide-band modes and the ports' reflection
+
+`model/ports.py` closes the network of `network.py`, built without its port resistors, with a
+termination at each port. A termination is one element from each side of the port to ground, of one
+of these kinds:
+
+| Kind | Element on each side |
+|---|---|
+| open | 1 MΩ |
+| short | 1 Ω |
+| ports | 50 Ω, the benches' 2 × 50 Ω |
+| r, l, c | a resistor, an inductor or a capacitor of the given value (a SPICE number is taken) |
+
+An unknown kind, a value that is not a positive finite number, or a value given to open, short or
+ports raises ModelError. The nodal matrix with the core in is Y(s) = G + sC + Γ/s + Yt(s) + Yc(s),
+with G, C and Γ from the network once, Yt the terminations on the port nodes and Yc the core's table
+taken off the axis as above.
+
+The modes are looked for from 0.1 to 40 GHz, from start frequencies log-spaced from 0.12 to 4 GHz
+(ten) and every 2 GHz from 5 to 39 GHz, each at a loaded Q of 20 and of −3 (in the right half
+plane). The survey takes, at one code, both ports at 2 × 50 Ω, the twelve cases of the terminations
+bench (each port in turn and both together, open, shorted, 150 fF and 1 nH, the other port at
+2 × 50 Ω) and a grid at each port in turn: R from 1 Ω to 1 MΩ, L from 0.1 to 10 nH and C from 10 fF
+to 10 pF, at 1, 2.2 and 4.7 a decade (83 cases). The least damped mode of each case is kept, and the
+case whose mode has the largest σ/ω is the worst.
+
+For the reflection, the network without terminations is reduced to its four port nodes (inp, inn,
+outp, outn). At each frequency of the table, S = (I + Z0 Yp)⁻¹(I − Z0 Yp) at Z0 = 50 Ω, and the
+mixed-mode S (d1, d2, c1, c2, at 100 Ω and 25 Ω) is M S Mᵀ with d = (p − n)/√2 and c = (p + n)/√2,
+the order and references of scikit-rf's se2gmm that the Touchstone bench uses. From the
+differential two-port come |Sdd11|, |Sdd22| and μ = (1 − |S11|²)/(|S22 − S11* D| + |S12 S21|),
+D = S11 S22 − S12 S21 (the geometric stability factor of Edwards and Sinsky; Rollett's factor is K).
+μ is printed as a margin only, because a two-port whose |S21| exceeds 1 has μ below 1.
+
+The model bench runs the survey and the reflection at the transistors' trimmed code plus two
+(capped at 31), then the macro's 4-port on transistors at that code from 0.1 to 40 GHz with the
+Touchstone bench's deck, each port driven in turn, converted to mixed mode by that bench's
+functions. It prints the worst case (model_worst_q, model_worst_sigma in 1/ns, model_worst_ghz, and
+a log line naming the case), sdd11_max, sdd22_max and mu_min of the transistors, sdd11_model,
+sdd22_model and mu_model of the model, and sdd11_err, the absolute difference of the two largest
+|Sdd11|. The files model_terminations.txt and ports.txt in the run folder hold every case and every
+frequency. At tt these parts add about 30 CPU-seconds to the bench (the survey about 25 s, the
+4-port run 2 to 3 s), and the wider grid adds a few seconds to the core's block runs.
+
+On the design before the bridges between x1 and x2 (Ce = 99.7 fF, trimmed code 15, tt), the model
+gave |Sdd11| 1.0801 at 10.0 GHz at code 17, against 1.0786 at 10.0 GHz on transistors, and with the
+input open a growing mode at 1.27 GHz (σ = +1.4/ns), where the transistors oscillate near 1.2 GHz.
+With the input shorted or at 150 fF, the model's modes decay, as the transistors' do.
 
 The yield uses 40 mismatch block runs of the core and the kit devices at the bench's corner (seeds 1
 to 40, the kit's mismatch sections swapped into the corner's header), on a coarser grid (codes 0, 8,
@@ -67,10 +125,26 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   circuit before gmin stepping converges. `.option noopiter` goes straight to gmin stepping and cuts
   a mismatch block run from about 10 s to 7 s. The kit devices are now read in one AC run, not eleven.
 - **Newton's method cycled between two points 0.9 MHz apart.** With the core's table linear between
-  grid points, the slope jumps at each point. A cubic through four points removes the jump in the
-  slope, but the first-order extension off the axis still meets the jump in the second derivative.
-  Newton's method therefore stops when its step is under 2 × 10⁻⁴ of |s|. The mode test compares the
-  found modes with the eigenvalues of the network's state equations and agrees within 10⁻³.
+  grid points, the slope jumps at each point, and a cubic through four points removed that jump.
+  The cycle stayed, and it was first put down to the jump in the second derivative, with a stop at
+  a step under 2 × 10⁻⁴ of |s|. A C² spline and a two-dimensional Newton step (σ and ω apart) left
+  the cycle as it was: its size was the difference step h = 2π × 1 MHz. d log det/ds was a central
+  difference of log det, which is wrong once the iterate lies within about h of the zero, where
+  log det is singular. The step now takes D′/D from D(s ± h) relative to D(s), which is smooth
+  through the zero, and converges to 10⁻⁶ of |s| in a few steps. ring_q at tt moved from 9.6655 to
+  9.6684 on the same table, the old value having stopped inside its cycle.
+- **With the input open, the mode at 1.27 GHz was not found.** Newton's method from 1.2 GHz ran
+  off to the passband. det Y has a pole of order 16 at s = 0 (one for each coil), whose −16/s
+  dominates d log det/ds a gigahertz from the origin. The pole is now taken out, D(s) = s^p det Y(s),
+  with p the rank of Γ, and the growing mode is found from starts at 1.5 to 3 GHz.
+- **A growing mode far from the axis was missed.** With 10 nH at the input, at code 31 of the tt
+  table, the survey called the case decaying (18.9 GHz, Q 27), while a search from 150 start
+  frequencies at four loaded Q found a mode at 5.6 GHz growing with Q −2.75. Starts at a loaded Q of
+  20 alone do not reach it. Each start is now also tried at a Q of −3, and the survey then agrees
+  with the dense search on all 83 cases at codes 17 and 31 (the dense search takes 5 minutes a
+  code, the survey 25 s).
+- **A mode at the table's first frequency fell outside it.** 2π × 0.1 GHz divided by 2π came back
+  as 0.09999999 GHz, below the table. Frequencies within 10⁻¹² of the table's ends are taken.
 - **`ndarray == pytest.approx(ndarray)` passed unequal arrays.** With this pytest and numpy 2, a
   test that compared the network's noise with 4kT Re(Zout) still passed when the resistors' noise
   was changed to 2kT by hand. The model's tests compare arrays with `numpy.testing.assert_allclose`,
@@ -86,3 +160,16 @@ n. The transistors then trim to code 14, and at that code the model's |S21| at f
 transistors' (run: `signoff sim signoff/tsura.toml model --corner tt` on a working copy with the
 patch applied, extracted core). The model keeps C3 where the design puts it, so spec:model_agreement
 fails and the fault is caught.
+
+## The core's noise with bridges between x1 and x2
+
+The core's noise enters the model as two uncorrelated Norton currents, one across each pair,
+each from the open-circuit noise at its own pair. With the rppd bridges from x1p to x2p and from x1n
+to x2n in the core, this counts part of the noise twice. At 15 GHz, code 16, tt, the bridges give
+20 % of the open-circuit noise power at x1, and pair B's transistors and feeds 27 %, which the
+model also counts in pair B's own source. The bench at tt then gives noise_err_db = 1.49 dB (model 1.66 nV/√Hz,
+transistors 1.40 nV/√Hz), against 0.03 dB before the bridges. The fix is the cross-spectrum of the
+two open-circuit noise voltages: its real part from one more `.noise` run of v(x1) + v(x2), its
+imaginary part from a run of v(x1) plus v(x2) turned by 90° through a noiseless controlled source
+into a capacitor, and the Norton currents' correlation from the core's differential admittance.
+The table then needs two more noise columns.
