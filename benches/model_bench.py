@@ -83,9 +83,27 @@ def kit_lines(params):
     return lines
 
 
-def core_deck(head: Path, codes, freqs, noise: bool, kit: bool) -> str:
+NOISE_OUTPUTS = (("a", "v(x1p,x1n)"), ("b", "v(x2p,x2n)"), ("sum", "v(nsum)"), ("quad", "v(nquad)"))
+
+
+def noise_lines():
+    """Noiseless controlled sources that form vA + vB and vA + j b vB, b = w Cq Rq, for the .noise
+    runs of the cross-spectrum.  They load no port: E sources draw no input current."""
+    return [
+        "* the noise cross-spectrum: vA + vB, and vA + j b vB (vB through Cq into a transresistance)",
+        "Ensa   nsa    0      x1p x1n  1",
+        "Ensum  nsum   nsa    x2p x2n  1",
+        "Enq    nq     0      x2p x2n  1",
+        f"Cnq    nq     nqc    {coremod.QUAD_FARADS:.6g}",
+        "Vnq    nqc    0      0",
+        f"Hnq    nqh    0      Vnq  {coremod.QUAD_OHMS:.17g}",
+        "Enquad nquad  nsa    nqh 0    1",
+    ]
+
+
+def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "core") -> str:
     """Y of the core at its four ports, each driven in turn by a 1 A AC current (Z, then Y = Z^-1);
-    with noise, each pair's open-circuit differential output noise."""
+    with noise, the open-circuit noise of vA, vB, vA + vB and vA + j b vB (NOISE_OUTPUTS)."""
     n, f0, f1 = len(freqs), freqs[0], freqs[-1]
     params = subckt_params(ROOT / "cells" / "tsura_res.sp", "tsura_res")
     lines = [
@@ -100,12 +118,14 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool) -> str:
         *code_sources(),
         *[f"I{p} 0 {p} dc 0 ac 0" for p in CORE_PORTS],
         *(kit_lines(params) if kit else []),
+        *(noise_lines() if noise else []),
         "* Go straight to gmin stepping: the direct Newton run from zero fails on this circuit",
         "* at every operating point (each AC run makes one), and costs a third of the run time.",
         ".option noopiter",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=15",                # the cross-spectrum is a difference of densities
     ]
     # No save list: with one, ngspice runs no .noise ("no data saved for Noise analysis").  The kit
     # devices are separate one-ports with their far ends at AC ground: one AC run reads them all.
@@ -121,12 +141,12 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool) -> str:
             lines += [f"alter @I{p}[acmag]=1", f"ac lin {n} {f0:g} {f1:g}",
                       f"wrdata z_c{c}_{p}.txt {nodes}", f"alter @I{p}[acmag]=0"]
         if noise:
-            for pair, (a, b) in (("a", CORE_PORTS[:2]), ("b", CORE_PORTS[2:])):
+            for out_name, out in NOISE_OUTPUTS:
                 # an op first: .noise's own operating point fails where gmin stepping is needed
-                lines += [f"alter @I{a}[acmag]=1", "op", f"noise v({a},{b}) I{a} lin {n} {f0:g} {f1:g}",
+                lines += ["alter @Ix1p[acmag]=1", "op", f"noise {out} Ix1p lin {n} {f0:g} {f1:g}",
                           "setplot previous",           # the spectrum, made just before the totals
-                          f"wrdata noise_c{c}_{pair}.txt onoise_spectrum",
-                          f"alter @I{a}[acmag]=0"]
+                          f"wrdata {name}_noise_c{c}_{out_name}.txt onoise_spectrum",
+                          "alter @Ix1p[acmag]=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -140,7 +160,7 @@ def read_complex(path: Path, count: int):
 
 
 def read_core(codes, freqs, noise: bool, tag: str):
-    """Y (K, F, 4, 4) and noise (K, F, 2) from the files a core run wrote."""
+    """Y (K, F, 4, 4) and the Norton noise matrix N (K, F, 2, 2) from the files a core run wrote."""
     d = run_dir()
     ys, ns = [], []
     for c in codes:
@@ -153,16 +173,18 @@ def read_core(codes, freqs, noise: bool, tag: str):
         y = np.linalg.inv(z)
         ys.append(y)
         if noise:
-            n2 = []
-            for pair, (i, k) in (("a", (0, 1)), ("b", (2, 3))):
-                _, (f, v) = read_columns(d / f"noise_c{c}_{pair}.txt")
-                if len(v) != len(freqs):
-                    raise SimError(f"{tag}: noise_c{c}_{pair}.txt is not on the model's grid")
-                zd = z[:, i, i] - z[:, i, k] - z[:, k, i] + z[:, k, k]
-                n2.append(np.array(v) ** 2 / np.abs(zd) ** 2)        # Norton current, A^2/Hz
-            ns.append(np.stack(n2, -1))
+            density = {}
+            for name, _ in NOISE_OUTPUTS:
+                path = d / f"{tag}_noise_c{c}_{name}.txt"
+                _, (f, v) = read_columns(path)
+                if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
+                    raise SimError(f"{tag}: {path.name} is not on the model's grid")
+                density[name] = np.array(v) ** 2                     # V^2/Hz
+            sv = coremod.cross_spectrum(density["a"], density["b"], density["sum"], density["quad"],
+                                        coremod.quadrature_gain(freqs))
+            ns.append(coremod.norton(z, sv))
         else:
-            ns.append(np.zeros((len(freqs), 2)))
+            ns.append(np.zeros((len(freqs), 2, 2), dtype=complex))
         for p in CORE_PORTS:
             (d / f"z_c{c}_{p}.txt").unlink()
     return np.stack(ys), np.stack(ns)
@@ -181,7 +203,7 @@ def read_kit():
 
 def core_run(name, head, codes, freqs, noise=True, kit=True):
     t = time.time()
-    run_ngspice(core_deck(head, codes, freqs, noise, kit), name)
+    run_ngspice(core_deck(head, codes, freqs, noise, kit, name), name)
     y, n = read_core(codes, freqs, noise, name) if codes else (None, None)
     k = read_kit() if kit else {}
     log(f"{name}: {time.time() - t:.0f} s")
@@ -356,9 +378,13 @@ def bench():
 
     noise_tran, rppd_share = macro_noise(code)
     figure("rppd_noise_pct", rppd_share)
-    noise_model = filt.output_noise(table.at(code, corner_temp), table.noise_at(code, corner_temp), corner_temp)
+    core_noise = table.noise_at(code, corner_temp)
+    noise_model = filt.output_noise(table.at(code, corner_temp), core_noise, corner_temp)
     f0 = tb[code].f0
     nt, nm = at(FREQS, noise_tran, f0), at(FREQS, noise_model, f0)
+    apart = filt.output_noise(table.at(code, corner_temp), core_noise * np.eye(2), corner_temp)
+    log(f"model output noise at f0: {1e9 * math.sqrt(nm):.4f} nV/rtHz with the pairs' cross-spectrum, "
+        f"{1e9 * math.sqrt(at(FREQS, apart, f0)):.4f} without it")
     (run_dir() / "noise.txt").write_text(
         f"# output noise of v(outp, outn) at code {code}, V^2/Hz: the macro's .noise run and the model\n"
         "# freq_hz transistors model\n"

@@ -13,14 +13,33 @@ import numpy as np
 from .values import ModelError
 
 # The core (DAC and both pairs, with the bias that feeds it) enters the model as its 4 x 4
-# small-signal admittance matrix Y(f, code, T) at the ports x1p x1n x2p x2n, and as the noise of each
-# pair's differential Norton current, both taken from AC and .noise block runs of the core.  Between
-# the codes and temperatures of the runs the table is interpolated: cubic in code (the tail current,
-# and with it the pair's conductance, is nearly linear in code), linear in temperature.
+# small-signal admittance matrix Y(f, code, T) at the ports x1p x1n x2p x2n, and as the 2 x 2
+# cross-spectral matrix N of the two differential Norton currents jA (across x1p/x1n) and jB (across
+# x2p/x2n), N = E[j j^H], both taken from AC and .noise block runs of the core.  The bridges between
+# x1 and x2 make jA and jB strongly correlated, so that N is not diagonal.  Between the codes and
+# temperatures of the runs the table is interpolated: cubic in code (the tail current, and with it
+# the pair's conductance, is nearly linear in code), linear in temperature.
+#
+# The runs give the open-circuit noise of vA = v(x1p, x1n), vB = v(x2p, x2n), vA + vB and
+# vA + j b vB, with b = w Cq Rq from a noiseless controlled network in the bench's deck:
+#
+#   Sv_AA = S(vA),  Sv_BB = S(vB),  Re Sv_AB = (S(vA + vB) - Sv_AA - Sv_BB) / 2,
+#   Im Sv_AB = (S(vA + j b vB) - Sv_AA - b^2 Sv_BB) / (2 b),            Sv_AB = E[vA vB*]
+#
+# and with the pairs' differential impedance Zd = E^T Z E (2 x 2, E the columns (1 -1 0 0) and
+# (0 0 1 -1)), vd = Zd j, so N = Zd^-1 Sv Zd^-H.  For a core symmetric in p and n this is exact: the
+# common-mode noise currents give no differential voltage, and the network's output sees none.
 
 PORTS = ("x1p", "x1n", "x2p", "x2n")
-HEADER = "# tsura core table: temp_c code freq_hz, Y (row-major, re im, S), noise A and B (A^2/Hz)"
-COLUMNS = 3 + 32 + 2
+HEADER = ("# tsura core table: temp_c code freq_hz, Y (row-major, re im, S), "
+          "Norton noise AA BB, AB re im (A^2/Hz)")
+OLD_HEADER = "# tsura core table: temp_c code freq_hz, Y (row-major, re im, S), noise A and B (A^2/Hz)"
+COLUMNS = 3 + 32 + 4
+OLD_COLUMNS = 3 + 32 + 2            # the pairs' noise alone, without the cross-spectrum
+PAIRS = np.array([[1, 0], [-1, 0], [0, 1], [0, -1]], dtype=float)     # E: ports to pairs
+QUAD_FARADS = 1e-12                 # the quadrature network's Cq and Rq: b = 1 at 15 GHz
+QUAD_OHMS = 1 / (2 * math.pi * 15e9 * QUAD_FARADS)
+PSD_SLACK = 1e-6                    # |N_AB|^2 may exceed N_AA N_BB by this share (rounding)
 
 
 @dataclass(frozen=True)
@@ -29,11 +48,11 @@ class CoreTable:
     codes: np.ndarray       # (K,) rising
     freqs: np.ndarray       # (F,) Hz, rising
     y: np.ndarray           # (T, K, F, 4, 4) complex, S
-    noise: np.ndarray       # (T, K, F, 2) A^2/Hz: pair A's and pair B's differential Norton current
+    noise: np.ndarray       # (T, K, F, 2, 2) complex, A^2/Hz: N = E[j j^H] of the Norton currents jA, jB
 
     def __post_init__(self):
         t, k, f = len(self.temps), len(self.codes), len(self.freqs)
-        if self.y.shape != (t, k, f, 4, 4) or self.noise.shape != (t, k, f, 2):
+        if self.y.shape != (t, k, f, 4, 4) or self.noise.shape != (t, k, f, 2, 2):
             raise ModelError("core table: the arrays do not match the grid")
         for name, axis in (("temperatures", self.temps), ("codes", self.codes), ("frequencies", self.freqs)):
             if np.any(np.diff(axis) <= 0):
@@ -42,8 +61,14 @@ class CoreTable:
             raise ModelError("core table: needs at least two codes and two frequencies")
         if not (np.all(np.isfinite(self.y)) and np.all(np.isfinite(self.noise))):
             raise ModelError("core table: a value is not a finite number")
-        if np.any(self.noise < 0):
+        n = self.noise
+        aa, bb, ab = n[..., 0, 0], n[..., 1, 1], n[..., 0, 1]
+        if np.any(aa.imag != 0) or np.any(bb.imag != 0) or np.any(n[..., 1, 0] != np.conj(ab)):
+            raise ModelError("core table: a noise matrix is not Hermitian")
+        if np.any(aa.real < 0) or np.any(bb.real < 0):
             raise ModelError("core table: a noise density is negative")
+        if np.any(np.abs(ab) ** 2 > aa.real * bb.real * (1 + PSD_SLACK)):
+            raise ModelError("core table: a noise cross-spectrum exceeds its two densities")
 
     # -------------------------------------------------------------------------------------------
     def _temp_weights(self, temp: float):
@@ -73,8 +98,12 @@ class CoreTable:
         return self._mix(self.y, code, temp)
 
     def noise_at(self, code: float, temp: float) -> np.ndarray:
-        """Noise of both pairs' Norton currents, shape (F, 2); never below zero."""
-        return np.maximum(self._mix(self.noise, code, temp), 0.0)
+        """N of the pairs' Norton currents, shape (F, 2, 2).  The cubic in code can overshoot,
+        so the mix is taken back to the nearest positive semidefinite matrix (negative
+        eigenvalues set to zero)."""
+        n = self._mix(self.noise, code, temp)
+        lam, vec = np.linalg.eigh((n + np.conj(np.swapaxes(n, -1, -2))) / 2)
+        return np.einsum("...ik,...k,...jk->...ij", vec, np.maximum(lam, 0.0), np.conj(vec))
 
     def restricted(self, freqs: Sequence[float]) -> "CoreTable":
         """The table on some of its own frequencies (the trim's grid out of the wide one)."""
@@ -118,6 +147,35 @@ def code_weights(codes: Sequence[float], code: float) -> List[Tuple[int, float]]
     return list(out.items())
 
 
+def pair_impedance(z: np.ndarray) -> np.ndarray:
+    """Zd = E^T Z E, (..., 2, 2): the pairs' differential voltages from differential currents j
+    (+j into the p port, -j into the n port)."""
+    return np.einsum("ia,...ij,jb->...ab", PAIRS, z, PAIRS)
+
+
+def quadrature_gain(freqs: Sequence[float]) -> np.ndarray:
+    """b = w Cq Rq: the deck's vA + j b vB has vB through Cq into a transresistance Rq."""
+    return 2 * math.pi * np.asarray(freqs, dtype=float) * QUAD_FARADS * QUAD_OHMS
+
+
+def cross_spectrum(s_a, s_b, s_sum, s_quad, b) -> np.ndarray:
+    """The open-circuit voltage matrix Sv = E[v v^H] of (vA, vB), (F, 2, 2), from the densities
+    (V^2/Hz) of vA, vB, vA + vB and vA + j b vB."""
+    s_a, s_b, s_sum, s_quad, b = (np.asarray(x, dtype=float) for x in (s_a, s_b, s_sum, s_quad, b))
+    ab = (s_sum - s_a - s_b) / 2 + 1j * (s_quad - s_a - b ** 2 * s_b) / (2 * b)
+    return np.stack([np.stack([s_a + 0j, ab], -1), np.stack([np.conj(ab), s_b + 0j], -1)], -2)
+
+
+def norton(z: np.ndarray, sv: np.ndarray) -> np.ndarray:
+    """N = Zd^-1 Sv Zd^-H, (F, 2, 2), from the core's impedance matrix Z (F, 4, 4) and Sv."""
+    zi = np.linalg.inv(pair_impedance(z))
+    n = zi @ sv @ np.conj(np.swapaxes(zi, -1, -2))
+    n = (n + np.conj(np.swapaxes(n, -1, -2))) / 2                  # Hermitian to the last bit
+    n[..., 0, 0] = n[..., 0, 0].real
+    n[..., 1, 1] = n[..., 1, 1].real
+    return n
+
+
 def differential(y: np.ndarray) -> np.ndarray:
     """Each pair's differential admittance, (..., 2): Yd = (Y11 - Y12 - Y21 + Y22) / 4 for a
     differential voltage vp - vn and current (ip - in) / 2."""
@@ -139,7 +197,8 @@ def save(table: CoreTable, path: Path, comment: str = "") -> None:
                 y = table.y[ti, ci, fi].ravel()
                 vals = [f"{t:g}", f"{int(c)}", f"{f:.9e}"]
                 vals += [f"{x:.8e}" for z in y for x in (z.real, z.imag)]
-                vals += [f"{x:.6e}" for x in table.noise[ti, ci, fi]]
+                n = table.noise[ti, ci, fi]
+                vals += [f"{x:.8e}" for x in (n[0, 0].real, n[1, 1].real, n[0, 1].real, n[0, 1].imag)]
                 lines.append(" ".join(vals))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -149,11 +208,21 @@ def load(path: Path) -> CoreTable:
     path = Path(path)
     if not path.exists():
         raise ModelError(f"core table {path} does not exist")
+    text = path.read_text().splitlines()
+    first = text[0].strip() if text else ""
+    if first == OLD_HEADER:
+        raise ModelError(f"{path.name} is a core table of the old format, without the noise "
+                         "cross-spectrum: rerun the core's block runs")
+    if first != HEADER:
+        raise ModelError(f"{path.name} does not start with the core table's header")
     rows: List[List[float]] = []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
+    for n, line in enumerate(text, 1):
         if not line.strip() or line.startswith("#"):
             continue
         parts = line.split()
+        if len(parts) == OLD_COLUMNS:
+            raise ModelError(f"{path.name} line {n}: {OLD_COLUMNS} columns, the old format without "
+                             f"the noise cross-spectrum, not {COLUMNS}")
         if len(parts) != COLUMNS:
             raise ModelError(f"{path.name} line {n}: {len(parts)} columns, not {COLUMNS}")
         try:
@@ -176,5 +245,6 @@ def load(path: Path) -> CoreTable:
     if not np.array_equal(data[:, :3], key):
         raise ModelError(f"{path.name}: the grid is not whole (a point is doubled or missing)")
     y = (data[:, 3:35:2] + 1j * data[:, 4:35:2]).reshape(*shape, 4, 4)
-    noise = data[:, 35:37].reshape(*shape, 2)
+    aa, bb, ab = data[:, 35] + 0j, data[:, 36] + 0j, data[:, 37] + 1j * data[:, 38]
+    noise = np.stack([np.stack([aa, ab], -1), np.stack([np.conj(ab), bb], -1)], -2).reshape(*shape, 2, 2)
     return CoreTable(temps, codes.astype(int), freqs, y, noise)

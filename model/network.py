@@ -177,9 +177,9 @@ class Filter:
 
     def output_noise(self, y_core: np.ndarray, core_noise: np.ndarray, temp_c: float) -> np.ndarray:
         """Output noise density of v(outp, outn) in V^2/Hz: every resistor's thermal noise (the
-        coils' loss, Rn, the port terminations) and the core's noise, given as the PSD of each
-        pair's differential Norton current (core_noise, shape (F, 2), A^2/Hz, A across x1p/x1n and
-        B across x2p/x2n, uncorrelated)."""
+        coils' loss, Rn, the port terminations) and the core's noise, given as the cross-spectral
+        matrix N (F, 2, 2), A^2/Hz, of the differential Norton currents jA across x1p/x1n and jB
+        across x2p/x2n.  With t the transfer of each to the output, the core adds t^T N t*."""
         net = self.net
         y = self.full(y_core)
         e = net.vector([("outp", 1.0), ("outn", -1.0)])
@@ -190,9 +190,10 @@ class Filter:
         def transfer(a, b):
             ta = x[:, net.index[a]] if a != "0" else 0
             tb = x[:, net.index[b]] if b != "0" else 0
-            return np.abs(ta - tb) ** 2
+            return ta - tb
 
         for a, b, psd in net.thermal_sources(temp_c):
-            total += psd * transfer(a, b)
-        total += core_noise[:, 0] * transfer("x1p", "x1n") + core_noise[:, 1] * transfer("x2p", "x2n")
+            total += psd * np.abs(transfer(a, b)) ** 2
+        t = np.stack([transfer("x1p", "x1n"), transfer("x2p", "x2n")], -1)
+        total += np.einsum("fa,fab,fb->f", t, core_noise, np.conj(t)).real
         return total

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from model import core as coremod
-from model.core import CoreTable, differential
+from model.core import (CoreTable, cross_spectrum, differential, norton, pair_impedance,
+                        quadrature_gain)
 from model.network import Filter, build, read_values
 from model.nodal import BOLTZMANN, Network
 from model.predict import (Mode, Spread, agreement_db, bands, judge_sample, least_damped,
@@ -113,7 +114,8 @@ def table_of(g_per_code, c_diff=20e-15, g_cm=1e-3, codes=(0, 8, 16, 24, 31), tem
              freqs=FREQS, noise=0.0):
     y = np.stack([np.stack([core_matrix(g_per_code(c, t), c_diff, g_cm, freqs) for c in codes])
                   for t in temps])
-    n = np.full(y.shape[:3] + (2,), noise)
+    n = np.zeros(y.shape[:3] + (2, 2), complex)
+    n[..., 0, 0] = n[..., 1, 1] = noise
     return CoreTable(np.array(temps), np.array(codes), np.asarray(freqs), y, n)
 
 
@@ -133,7 +135,7 @@ def test_passive_noise_is_nyquist():
     v = read_values()
     filt = Filter(v, FREQS)
     yc = core_matrix(0.2e-3, 20e-15, 1e-3)
-    core_noise = np.zeros((len(FREQS), 2))
+    core_noise = np.zeros((len(FREQS), 2, 2))
     temp = 27.0
     got = filt.output_noise(yc, core_noise, temp)
     # the cores' own resistors, not in the network's list, make their share: add it
@@ -150,16 +152,126 @@ def test_passive_noise_is_nyquist():
     np.testing.assert_allclose(got + core_share, kt4 * zout.real, rtol=1e-9)
 
 
+def noise_matrix(aa, bb, ab=0.0):
+    return np.tile(np.array([[aa, ab], [np.conj(ab), bb]], complex), (len(FREQS), 1, 1))
+
+
 def test_core_noise_enters_through_its_pair():
     v = read_values()
     filt = Filter(v, FREQS)
     yc = core_matrix(-1e-3, 20e-15, 1e-3)
-    quiet = filt.output_noise(yc, np.zeros((len(FREQS), 2)), 27.0)
-    a_only = filt.output_noise(yc, np.tile([1e-22, 0.0], (len(FREQS), 1)), 27.0)
-    b_only = filt.output_noise(yc, np.tile([0.0, 1e-22], (len(FREQS), 1)), 27.0)
-    both = filt.output_noise(yc, np.tile([1e-22, 1e-22], (len(FREQS), 1)), 27.0)
+    quiet = filt.output_noise(yc, noise_matrix(0, 0), 27.0)
+    a_only = filt.output_noise(yc, noise_matrix(1e-22, 0), 27.0)
+    b_only = filt.output_noise(yc, noise_matrix(0, 1e-22), 27.0)
+    both = filt.output_noise(yc, noise_matrix(1e-22, 1e-22), 27.0)
     assert np.all(a_only > quiet) and np.all(b_only > quiet)
     np.testing.assert_allclose(both - quiet, (a_only - quiet) + (b_only - quiet), rtol=1e-9)
+    # one current in both pairs (jB = jA, then jB = -jA): |tA + tB|^2 and |tA - tB|^2 add to twice
+    # the uncorrelated sum, and differ from each other
+    same = filt.output_noise(yc, noise_matrix(1e-22, 1e-22, 1e-22), 27.0)
+    opposite = filt.output_noise(yc, noise_matrix(1e-22, 1e-22, -1e-22), 27.0)
+    np.testing.assert_allclose((same - quiet) + (opposite - quiet), 2 * (both - quiet), rtol=1e-9)
+    assert np.max(np.abs(same - opposite) / (both - quiet)) > 0.1
+
+
+# ---- the core's noise as a correlated Norton matrix -------------------------------------------
+
+E_PAIRS = np.array([[1, -1, 0, 0], [0, 0, 1, -1]], float)
+
+
+def measured_norton(z, sv4, freqs=FREQS, quadrature=True):
+    """The bench's measurement on a core with open-circuit noise matrix sv4 (4 x 4, V^2/Hz): the
+    densities of vA, vB, vA + vB and vA + j b vB, then cross_spectrum and norton."""
+    b = quadrature_gain(freqs)
+
+    def density(w):                                     # w (F, 4): the combination of port voltages
+        return np.einsum("fi,fij,fj->f", w, sv4, np.conj(w)).real
+    ea, eb = (np.broadcast_to(e, (len(freqs), 4)) for e in E_PAIRS)
+    s_a, s_b = density(ea), density(eb)
+    s_sum = density(ea + eb)
+    s_quad = density(ea + 1j * b[:, None] * eb) if quadrature else s_a + b ** 2 * s_b
+    return norton(z, cross_spectrum(s_a, s_b, s_sum, s_quad, b))
+
+
+def bridged_core(g_diff, g_bridge, c_diff, g_cm, freqs=FREQS):
+    """Two pairs of resistors and capacitors, with a bridge resistor from x1p to x2p and from x1n
+    to x2n."""
+    y = core_matrix(g_diff, c_diff, g_cm, freqs)
+    for a, b in ((0, 2), (1, 3)):
+        y[:, a, a] += g_bridge
+        y[:, b, b] += g_bridge
+        y[:, a, b] -= g_bridge
+        y[:, b, a] -= g_bridge
+    return y
+
+
+def test_quadrature_gain_and_cross_spectrum_by_hand():
+    np.testing.assert_allclose(quadrature_gain([15e9, 7.5e9]), [1.0, 0.5], rtol=1e-12)
+    # vA and vB with Sv_AB = 2 + 3j: S(vA + vB) = 4 + 9 + 2 * 2, S(vA + j vB) = 4 + 9 + 2 * 3
+    sv = cross_spectrum([4.0], [9.0], [17.0], [19.0], [1.0])
+    np.testing.assert_allclose(sv[0], [[4, 2 + 3j], [2 - 3j, 9]], rtol=1e-12)
+
+
+def test_bridged_passive_core_gives_nyquist_at_the_output():
+    """A passive network with a core of resistors across each pair and bridges between them: the
+    core's measured Norton matrix and the network's resistors give 4kT Re(Zout) at the output.
+    The pairs' noise taken as uncorrelated does not."""
+    v = read_values()
+    filt = Filter(v, FREQS)
+    temp = 27.0
+    kt4 = 4 * BOLTZMANN * (temp + 273.15)
+    yc = bridged_core(0.3e-3, 1 / 709, 20e-15, 1e-3)
+    z = np.linalg.inv(yc)
+    sv4 = kt4 * (z + np.conj(np.swapaxes(z, 1, 2))) / 2        # 4kT Re Z of the passive core
+    n = measured_norton(z, sv4)
+    got = filt.output_noise(yc, n, temp)
+    y = filt.full(yc)
+    e = filt.net.vector([("outp", 1.0), ("outn", -1.0)])
+    zout = np.einsum("i,fi->f", e, np.linalg.solve(y, np.broadcast_to(e, (len(FREQS), len(e)))[..., None])[..., 0])
+    np.testing.assert_allclose(got, kt4 * zout.real, rtol=1e-9)
+    # the old treatment: each pair's open-circuit noise over its own differential impedance
+    zd = pair_impedance(z)
+    s_pair = np.einsum("ai,fij,aj->fa", E_PAIRS, sv4, E_PAIRS).real
+    old = np.zeros_like(n)
+    old[:, 0, 0] = s_pair[:, 0] / np.abs(zd[:, 0, 0]) ** 2
+    old[:, 1, 1] = s_pair[:, 1] / np.abs(zd[:, 1, 1]) ** 2
+    wrong = filt.output_noise(yc, old, temp)
+    assert np.max(np.abs(wrong / (kt4 * zout.real) - 1)) > 0.05         # 6.6 % here
+
+
+def symmetric(m):
+    """m made symmetric in p and n of both pairs: (m + P m P) / 2."""
+    p = np.eye(4)[[1, 0, 3, 2]]
+    return (m + p @ m @ p) / 2
+
+
+def test_active_core_with_complex_correlation():
+    """A non-reciprocal core whose port noise currents are correlated with complex coefficients:
+    the measured 2 x 2 Norton matrix gives the same output noise as the 4 x 4 port currents
+    injected directly; without the quadrature run it does not."""
+    v = read_values()
+    filt = Filter(v, FREQS)
+    rng = np.random.default_rng(3)
+    w = 2 * np.pi * FREQS[:, None, None]
+    g = symmetric(1e-3 * (rng.standard_normal((4, 4)) + 1j * rng.standard_normal((4, 4))))
+    cap = symmetric(10e-15 * rng.standard_normal((4, 4)))
+    yc = bridged_core(-1.2e-3, 1 / 709, 20e-15, 1e-3) + g + 1j * w * cap
+    a = rng.standard_normal((4, 4)) + 1j * rng.standard_normal((4, 4))
+    ci = np.broadcast_to(1e-23 * symmetric(a @ np.conj(a.T)), (len(FREQS), 4, 4))   # Hermitian, complex
+    z = np.linalg.inv(yc)
+    sv4 = z @ ci @ np.conj(np.swapaxes(z, 1, 2))
+    quiet = filt.output_noise(yc, np.zeros((len(FREQS), 2, 2)), 27.0)
+    got = filt.output_noise(yc, measured_norton(z, sv4), 27.0) - quiet
+    y = filt.full(yc)
+    e = filt.net.vector([("outp", 1.0), ("outn", -1.0)])
+    x = np.linalg.solve(np.transpose(y, (0, 2, 1)), np.broadcast_to(e, (len(FREQS), len(e)))[..., None])[..., 0]
+    t = x[:, [filt.net.index[p] for p in ("x1p", "x1n", "x2p", "x2n")]]
+    want = np.einsum("fa,fab,fb->f", t, ci, np.conj(t)).real
+    np.testing.assert_allclose(got, want, rtol=1e-7)
+    sv_ab = np.einsum("i,fij,j->f", E_PAIRS[0], sv4, E_PAIRS[1])
+    assert np.min(np.abs(sv_ab.imag) / np.abs(sv_ab)) > 0.1
+    real_only = filt.output_noise(yc, measured_norton(z, sv4, quadrature=False), 27.0) - quiet
+    assert np.max(np.abs(real_only / want - 1)) > 0.01
 
 
 def network_modes_exact(values, g_diff, c_diff, g_cm):
@@ -257,11 +369,47 @@ def test_table_interpolation_is_exact_on_a_linear_core():
 
 def test_table_round_trip(tmp_path):
     table = table_of(lambda c, t: -1e-4 * c, freqs=FREQS[:5], noise=1e-23)
+    noise = table.noise.copy()
+    noise[..., 0, 1] = 3e-24 - 4e-24j
+    noise[..., 1, 0] = 3e-24 + 4e-24j
+    table = CoreTable(table.temps, table.codes, table.freqs, table.y, noise)
     path = tmp_path / "core.txt"
     coremod.save(table, path, "test")
     back = coremod.load(path)
-    assert np.allclose(back.y, table.y, rtol=1e-7, atol=1e-15)
+    np.testing.assert_allclose(back.y, table.y, rtol=1e-7, atol=1e-15)
+    np.testing.assert_allclose(back.noise, table.noise, rtol=1e-8, atol=0)
     assert np.array_equal(back.codes, table.codes) and np.array_equal(back.temps, table.temps)
+
+
+def test_table_noise_must_be_a_noise_matrix():
+    table = table_of(lambda c, t: -1e-3, noise=1e-23)
+    skew = table.noise.copy()
+    skew[..., 0, 1] = 1e-24j                            # N_BA left at 0: not Hermitian
+    with pytest.raises(ModelError, match="not Hermitian"):
+        CoreTable(table.temps, table.codes, table.freqs, table.y, skew)
+    over = table.noise.copy()
+    over[..., 0, 1] = over[..., 1, 0] = 2e-23           # |N_AB| above sqrt(N_AA N_BB)
+    with pytest.raises(ModelError, match="exceeds its two densities"):
+        CoreTable(table.temps, table.codes, table.freqs, table.y, over)
+    negative = table.noise.copy()
+    negative[..., 1, 1] = -1e-23
+    with pytest.raises(ModelError, match="negative"):
+        CoreTable(table.temps, table.codes, table.freqs, table.y, negative)
+
+
+def test_interpolated_noise_stays_a_noise_matrix():
+    """The cubic in code overshoots between a quiet code and a loud one; the mix is taken back
+    to a positive semidefinite matrix."""
+    table = table_of(lambda c, t: -1e-3, temps=(27.0,))
+    noise = table.noise.copy()
+    noise[0, 2] = [[1e-22, 0.99e-22], [0.99e-22, 1e-22]]       # code 16: nearly one current
+    noise[0, 3] = [[1e-22, -0.99e-22], [-0.99e-22, 1e-22]]     # code 24: nearly opposite
+    table = CoreTable(table.temps, table.codes, table.freqs, table.y, noise)
+    for code in np.linspace(0, 31, 63):
+        n = table.noise_at(code, 27.0)
+        assert np.all(np.linalg.eigvalsh(n) >= -1e-12 * np.max(np.abs(n)) - 1e-40)
+        np.testing.assert_allclose(n, np.conj(np.swapaxes(n, 1, 2)), rtol=0, atol=1e-40)
+    np.testing.assert_allclose(table.noise_at(16, 27.0), noise[0, 2], rtol=1e-9)
 
 
 def test_table_outside_its_range():
@@ -277,10 +425,23 @@ def test_table_outside_its_range():
     ("core_table_short_line.txt", "columns"),
     ("core_table_incomplete.txt", "grid is not whole"),
     ("core_table_empty.txt", "holds no data"),
+    ("core_table_old_format.txt", "old format, without the noise cross-spectrum"),
 ])
 def test_bad_table_files(name, message):
     with pytest.raises(ModelError, match=message):
         coremod.load(CASES / name)
+
+
+def test_old_lines_under_the_new_header_fail(tmp_path):
+    """A table of the old format with the new header in front still fails, on its columns."""
+    old = (CASES / "core_table_old_format.txt").read_text().splitlines()
+    path = tmp_path / "core.txt"
+    path.write_text("\n".join([coremod.HEADER] + old[1:]) + "\n")
+    with pytest.raises(ModelError, match="37 columns, the old format"):
+        coremod.load(path)
+    path.write_text("\n".join(old[2:]) + "\n")
+    with pytest.raises(ModelError, match="does not start with the core table's header"):
+        coremod.load(path)
 
 
 def test_missing_table_file():

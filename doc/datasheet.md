@@ -97,49 +97,106 @@ The trimmed responses at the five corners are shown in the next figure (`doc/s21
 ## 5. Stability
 
 At the trimmed code plus two steps, a 1 mV differential kick decays at every corner and every
-mismatch sample, and at that code the ring's loaded Q stays between about 8 and 13, at 15.9 to
-16.6 GHz (table above). The
-loaded Q rises with the code, since each code cancels more of the coils' loss. The figure below
-gives it at tt against code, from kicks of the transistors and from the model's least damped natural
-mode (`doc/ring_q.png`).
+mismatch sample, and at that code the ring's loaded Q is given in the table above. The loaded Q rises
+with the code, since each code cancels more of the coils' loss. The figure below gives it at tt
+against code, from kicks of the transistors and from the model's least damped natural mode
+(`doc/ring_q.png`).
 
 <img src="ring_q.png" alt="ring's loaded Q against code" width="560">
 
+**Port terminations.** The macro is also kicked (20 µA for 20 ps across x1p/x1n) at the trimmed code
+plus two with each port in turn, and with both together, left open (1 MΩ to ground each side),
+shorted (1 Ω), loaded by 150 fF or by 1 nH, the other port at 100 ohm (benches terminations_in,
+terminations_out and terminations_both). The following table gives the worst late-over-early
+amplitude over the five corners of the sign-off run; a positive figure is an oscillation.
+
+| Termination | Input port alone | Output port alone | Both ports |
+|---|---|---|---|
+| open | -9.2 dB | -9.4 dB | -21.9 dB |
+| shorted | -9.6 dB | -9.6 dB | +155.6 dB, oscillates at every corner |
+| 150 fF | -9.6 dB | -9.6 dB | +79.4 dB at ss_cold, oscillates; -25.8 dB at the other corners |
+| 1 nH | -9.6 dB | -9.6 dB | +164.7 dB, oscillates at every corner |
+
+Two rppd bridges of about 709 Ω, from x1p to x2p and from x1n to x2n, damp every mode of the
+network below the passband, and Ce of 39.8 fF keeps the pairs' low-frequency negative capacitance
+under the node capacitance that remains with a port open. Neither port therefore reflects more than
+it receives: from 0.1 to 40 GHz, at the trimmed code and code + 2, the largest |Sdd11| and |Sdd22|
+are 0.998 to 0.999, reached at 0.1 GHz, where Cp leaves the ports nearly open (bench ports, five
+corners). With the other port at 100 ohm, any passive source or load at one port is therefore
+stable. The stability factor mu of Edwards and Sinsky is printed as a margin and gates nothing: it
+falls to 0.43 to 0.59 (6.5 GHz at the slow corners, 15.2 to 15.6 GHz at tt and the fast corners),
+since a reciprocal two-port whose |S21| exceeds 0 dB, as it does at code + 2, has mu < 1. The next
+figure shows the reflection and mu at tt (`doc/ports.png`).
+
+<img src="ports.png" alt="port reflection and mu against frequency" width="560">
+
 Note the following limits of the stability shown here:
 
+- **Both ports reactive at once.** With both ports shorted, or both loaded by 1 nH, the macro
+  oscillates near 16.5 GHz and 14.2 GHz. With both ports reactive nothing outside the macro damps
+  the resonators, and the trimmed pairs then exceed the coils' own loss at these modes' frequencies;
+  with both ports at 1 nH it oscillates from code 8 up at tt (`doc/notes/terminations.md`). At least
+  one port must therefore see a resistive termination near 100 ohm from 12 to 18 GHz, as the
+  driving or loading stage of a receiver does.
 - **Codes far above the trimmed code.** At code 31 the kick decays at the five sign-off corners
-  (bench kick31, extracted core), but at the fast corners the ring's loaded Q reaches 55. At 85 C,
-  1.08 V and the fast corner, which the sign-off corners do not include, code 31 oscillates at
-  16.3 GHz while the trimmed code (14) is stable (`doc/notes/crossings.md`). Codes more than two
-  steps above the trimmed code are therefore not guaranteed stable, and the code pins must not be
-  set above it in operation.
-- **Port terminations.** Stability is shown with 100-ohm terminations. Below the passband the ports
-  show negative resistance: |Sdd11| and |Sdd22| exceed 1 from 1.2 to 12 GHz, with a largest value
-  of 1.065 at 9.4 GHz (`doc/tsura_tt.s2p`, tt, trimmed code 15). A source or load whose reflection
-  at those frequencies is large enough that its product with the port's reaches 1 can oscillate,
-  so the driving and loading stages must present close to 100 ohm from 1 to 12 GHz.
+  (bench kick31, extracted core), but at the fast corners the ring's loaded Q reaches about 630.
+  At 85 C, 1.08 V and the fast corner, which the sign-off corners do not include, code 31
+  oscillates at 15.9 GHz while the trimmed code + 2 is stable (`doc/notes/crossings.md`). Codes
+  more than two steps above the trimmed code are therefore not guaranteed stable, and the code
+  pins must not be set above it in operation.
 
-## 6. Compression, noise and dynamic range
+## 6. Production trim once
 
-At tt and the trimmed code, the input 1 dB compression point is -18.8 dBm of available power at f0
-(bench compression). The output noise density at f0 is 1.36 nV/√Hz across the 100-ohm load, a noise
-figure of 7.6 dB from a 100-ohm source, and the input-referred noise in the 3 dB band is -70.6 dBm
-(bench model, from the macro's `.noise` run at the trimmed code). In that run the twelve rppd
-resistors make thermal noise, 3.9 % of the output noise integrated from 5 to 35 GHz (figure
-rppd_noise_pct); the bench fails when they make none. The dynamic range from the in-band noise
-floor to the input P1dB is therefore -18.8 - (-70.6) = 51.8 dB at tt. These figures come from the
-sign-off run named in Section 3. The model predicts the output noise density within 0.03 dB of the
-transistors' (table above). The next figure compares the model with the transistors at tt
-(`doc/model_vs_transistors.png`).
+Production trims each part once, at 27 C and 1.2 V, and the part then works at its own supply and
+temperature with that code. The bench trim_once trims at 27 C and 1.2 V with each corner's process
+and judges that code at the corner's own supply and temperature, with a kick at that code plus two.
+The following table gives its figures in the sign-off run. The distance is the code trimmed once
+less the corner's own trimmed code.
+
+| Corner | Code trimmed once | Own trimmed code | Distance | \|S21\| at f0 | f0 | FBW | Kick at code + 2 |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 14 | 0 | -1.19 dB | 15.00 GHz | 19.0 % | -11.2 dB |
+| ss_cold | 17 | 18 | -1 | -1.29 dB | 14.67 GHz | 20.5 % | -9.8 dB |
+| ss_hot | 17 | 18 | -1 | -1.30 dB | 14.64 GHz | 20.5 % | -9.6 dB |
+| ff_cold | 11 | 11 | 0 | -1.13 dB | 15.43 GHz | 16.6 % | -13.0 dB |
+| ff_hot | 11 | 10 | +1 | -0.73 dB | 15.49 GHz | 15.5 % | -12.8 dB |
+
+Rows 2 and 5 of the specification hold at the code trimmed once at every corner. The reference's
+current is proportional to absolute temperature, so a code set at 27 C stays within one step of
+the code that each corner would choose itself.
+
+## 7. Compression, linearity, noise and dynamic range
+
+At tt and the trimmed code, the input 1 dB compression point is -20.8 dBm of available power at f0
+(bench compression), which misses the specification's stretch goal of -20 dBm by 0.8 dB; the
+bridges of Section 5 cost about 1.5 dB of it (`doc/notes/terminations.md`). Two-tone IIP3 at the
+trimmed code, measured as in "A Q-enhanced coupled-resonator bandpass filter at 5 GHz in 0.13 um
+CMOS" (Section IV), is -14.0 dBm in band (tones at f0 ∓ 50 MHz) and +17.4 dBm out of band (tones at
+f0 + 4 GHz and f0 + 8 GHz, whose third-order product falls on f0), per tone at the input (bench
+iip3, tt, `signoff sim` on commit c5d0c75, extracted core; it runs outside the sign-off and gates
+nothing; `doc/notes/iip3-trim-once.md`).
+
+The output noise density at f0 is 1.40 nV/√Hz across the 100-ohm load, a noise figure of 7.9 dB
+from a 100-ohm source, and the input-referred noise in the 3 dB band is -71.5 dBm (bench model, from
+the macro's `.noise` run at the trimmed code, tt). In that run the rppd resistors make 5.5 % of the
+output noise integrated from 5 to 35 GHz (figure rppd_noise_pct); the bench fails when they make
+none. The model predicts the output noise density at f0 within 0.04 dB of the transistors' (table
+above); since the bridges make the two pairs' noise correlated, the model carries the core's noise
+as a correlated 2 × 2 matrix (`doc/notes/model.md`).
+
+The dynamic range from the noise floor to the input P1dB, both referred to the input at tt, is
+-20.8 - (-71.5) = 50.7 dB in the 3 dB band. In a 1 MHz bandwidth at f0 the input-referred floor is
+kT·F·1 MHz = -173.8 + 7.9 + 60.0 = -105.9 dBm, and the dynamic range is 85.1 dB. The next figure
+compares the model with the transistors at tt (`doc/model_vs_transistors.png`).
 
 <img src="model_vs_transistors.png" alt="model against transistors" width="560">
 
-## 7. Power
+## 8. Power
 
 At code 31, which bounds every trimmed code, the macro draws 0.632 mW from 1.2 V at 27 C (bench
 power, average over 200 to 250 ns of a transient with idle ports).
 
-## 8. Yield
+## 9. Yield
 
 The model estimates the share of parts that meet the gain after trim and the kick's decay at the
 trimmed code plus two, under the conditions of ss_cold (1.08 V, slow, 0 C). It draws 1000 samples
@@ -151,7 +208,7 @@ measurement; the transistors' own 40 samples at ss_cold (bench kick) all pass, w
 to 19. The model does not cover the reference's start-up, which the transistors show on every
 sample.
 
-## 9. The model
+## 10. The model
 
 `model/` implements the resonance equations of the coupled-inductor resonator (the odd- and
 even-mode resonances f1 and f2 and the Cp-shifted f0' of "Miniaturized on-chip resonators using
@@ -164,7 +221,7 @@ f0 is within 0.03 dB of the transistors', and its f0 within 0.08 % (bench model)
 (`tests/test_model.py`) check the known answer of the specification and hand-worked values.
 `doc/notes/model.md` says how the model is built.
 
-## 10. Layout
+## 11. Layout
 
 The drawn core (DAC, tails and both pairs) measures 103 × 259 µm (26,703 µm²). The four HBTs form
 one 2 × 2 cross-quad at the top, the tail cascodes sit under the pairs, and the DAC's units form a
@@ -173,7 +230,7 @@ The coils are not drawn; the resonator's capacitors and the bias are schematics.
 
 <img src="tsura_core.png" alt="layout of the drawn core" width="240">
 
-## 11. Views
+## 12. Views
 
 The macro is delivered with these views:
 
@@ -184,7 +241,7 @@ The macro is delivered with these views:
 | Differential S-parameters of the trimmed filter at tt, 100-ohm reference | `doc/tsura_tt.s2p` (`make touchstone`) |
 | Python model | `model/` |
 
-## 12. What is not met
+## 13. What is not met
 
 Every row of the specification is met in the sign-off run, on the extracted core with the bias and
 the resonator network as schematics. The following items stay open:

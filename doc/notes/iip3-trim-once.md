@@ -14,8 +14,10 @@ The first run of iip3 set `option method=trap` once, before the loop of `alterpa
 reltol=1e-4`, so every level ran with gear. A small LC deck shows it. After 20 ns its amplitude is
 0.586 with no option and with trap set before `reset`, and 0.991 with trap set after `reset`.
 
-The fix sets `option method=trap trtol=1e4` after each `reset`. Note that
-`benches/compression.py` sets trap in the same place, so its levels run with gear.
+The fix sets `option method=trap trtol=1e4` after each `reset`. `benches/compression.py` had set
+trap in the same place, so its levels ran with gear; it now sets trap after each `reset` too. On
+the design of commit a2137d5 that moves the input P1dB at tt from -18.8 dBm (gear) to -18.5 dBm
+(trap), on a working copy of a2137d5 with only compression.py changed.
 
 ## Steps cut by the truncation-error control
 

@@ -22,9 +22,46 @@ The block runs are at 0 C and 85 C, the ends of the specification's range, at co
 20, 24, 28 and 31, from 0.1 to 40 GHz in 0.1 GHz steps (400 points, one AC run a port). This grid
 holds the trim sweep's (5 to 35 GHz, 301 points), and the band figures, the noise and the yield use
 the table cut down to those points, so that they stay on the trim's own grid. The table is
-interpolated linearly in temperature and with a Catmull-Rom cubic in code. The same runs give each pair's
-open-circuit differential output noise, which, divided by the pair's differential impedance, is its
-Norton noise current.
+interpolated linearly in temperature and with a Catmull-Rom cubic in code.
+
+The core's noise enters as the 2 × 2 Hermitian cross-spectral matrix N = E[j jᴴ] of the two
+differential Norton currents, jA across x1p/x1n and jB across x2p/x2n. The bridges between x1 and x2
+make jA and jB correlated, so N has an off-diagonal term. The same block runs measure the
+open-circuit noise of four voltages, each in one `.noise` run at each code:
+
+| Output | Gives |
+|---|---|
+| vA = v(x1p, x1n) | Sv_AA |
+| vB = v(x2p, x2n) | Sv_BB |
+| vA + vB | Re Sv_AB = (S − Sv_AA − Sv_BB) / 2 |
+| vA + j b vB | Im Sv_AB = (S − Sv_AA − b² Sv_BB) / (2b) |
+
+Here Sv_AB = E[vA vB*], and b = ω Cq Rq. The two sums are formed in the bench's deck only, by
+noiseless controlled sources: E sources add vA and vB, and for the fourth output vB drives
+Cq = 1 pF into a zero-volt source whose current an H source of Rq = 10.6 Ω turns back into a voltage,
+so that b = 1 at 15 GHz. The E sources draw no current, so they do not load the core. The densities
+are written with 15 digits (`set numdgt=15`), because the cross-spectrum is a difference of
+densities. With the pairs' differential impedance Zd = Eᵀ Z E, where E has the columns
+(1, −1, 0, 0) and (0, 0, 1, −1), the differential voltages are vd = Zd j, and N = Zd⁻¹ Sv Zd⁻ᴴ. For
+a core that is symmetric in p and n this is exact, because its common-mode noise currents make no
+differential voltage and the network's differential output sees none of them. The filter's output
+noise from the core is tᵀ N t*, with t the transfer of jA and jB to v(outp, outn).
+
+The core table's text file holds one line a (temperature, code, frequency): the temperature, the
+code, the frequency, the 16 entries of Y (real and imaginary parts, row by row), then N_AA, N_BB,
+Re N_AB and Im N_AB in A²/Hz, 39 columns in all. Its first line is its header. A file of the earlier
+format (37 columns, the pairs' densities alone, with the earlier header) fails to load with a
+message that names the old format. The table checks that N is Hermitian, that its densities are not
+negative and that |N_AB|² does not exceed N_AA N_BB. Between codes the cubic can overshoot, so the
+interpolated N is taken back to the nearest positive semidefinite matrix.
+
+At tt, code 16 and 15 GHz, the correlation coefficient of vA and vB is −0.28 + 0.01j at 0 °C and
+−0.29 + 0.01j at 85 °C, so the imaginary part is 5 % of the real part. Without it the model's
+noise at f0 (code 14) rises from 1.4040 to 1.4047 nV/√Hz (computed from the densities and the core
+table that the bench's run leaves in its folder, with Im Sv_AB set to zero). The imaginary part is
+small, but it is measured and kept. The bench logs the model's noise at f0 with and without N_AB
+(1.404 and 1.503 nV/√Hz at tt). The two sums add two `.noise` runs to each code: the core's block runs take
+28 s at 0 °C and 21 s at 85 °C, and the bench takes 1 min 45 s at tt.
 
 Natural modes are the zeros of det Y(s) of the whole network with the core in, found by Newton's
 method from seven start frequencies between 8 and 28 GHz. Off the jω axis the core is taken to first
@@ -150,6 +187,18 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   was changed to 2kT by hand. The model's tests compare arrays with `numpy.testing.assert_allclose`,
   and each of 14 such hand-made changes to the model (a factor of 2, a sign, a swapped port, a wrong
   worst pick) now fails at least one test. The changes were made to a working copy and undone.
+- **The bridges between x1 and x2 made the model count part of the core's noise twice.** The core's
+  noise entered as two uncorrelated Norton currents, each the open-circuit noise at its own pair
+  divided by the pair's differential impedance. With the rppd bridges from x1p to x2p and from x1n to
+  x2n, the noises at x1 and x2 are correlated (at 15 GHz, code 16, tt, the bridges give 20 % of the
+  open-circuit noise power at x1, and pair B's transistors and feeds 27 %), and the model counted
+  that part in both sources. The bench at tt gave noise_err_db = 1.49 dB (model 1.66 nV/√Hz,
+  transistors 1.40 nV/√Hz), against 0.03 dB before the bridges. The core's noise is now the
+  cross-spectral matrix N of the two Norton currents, measured as described above, and the bench at
+  tt gives noise_err_db = 0.036 dB (model 1.404 nV/√Hz, transistors 1.398 nV/√Hz). The earlier
+  treatment, computed from the same run's densities and table, gives 1.489 dB again. A test with a passive core of resistors
+  across each pair and bridges between them gives 4kT Re Zout at the output, and the uncorrelated
+  treatment misses it by 6.6 %.
 - **A bench named `model.py` in `benches/` hid the package `model`.** The bench is
   `benches/model_bench.py`.
 
@@ -160,16 +209,3 @@ n. The transistors then trim to code 14, and at that code the model's |S21| at f
 transistors' (run: `signoff sim signoff/tsura.toml model --corner tt` on a working copy with the
 patch applied, extracted core). The model keeps C3 where the design puts it, so spec:model_agreement
 fails and the fault is caught.
-
-## The core's noise with bridges between x1 and x2
-
-The core's noise enters the model as two uncorrelated Norton currents, one across each pair,
-each from the open-circuit noise at its own pair. With the rppd bridges from x1p to x2p and from x1n
-to x2n in the core, this counts part of the noise twice. At 15 GHz, code 16, tt, the bridges give
-20 % of the open-circuit noise power at x1, and pair B's transistors and feeds 27 %, which the
-model also counts in pair B's own source. The bench at tt then gives noise_err_db = 1.49 dB (model 1.66 nV/√Hz,
-transistors 1.40 nV/√Hz), against 0.03 dB before the bridges. The fix is the cross-spectrum of the
-two open-circuit noise voltages: its real part from one more `.noise` run of v(x1) + v(x2), its
-imaginary part from a run of v(x1) plus v(x2) turned by 90° through a noiseless controlled source
-into a capacitor, and the Norton currents' correlation from the core's differential admittance.
-The table then needs two more noise columns.

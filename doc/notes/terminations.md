@@ -65,6 +65,43 @@ swing alike, which both ports open excite, hence the smaller Ce as well.
   rejection better than more c2x would (model: 34.6 dB against 33.2 dB with c2x = 14 fF). Bench
   trim at tt then gives code 14, f0 14.999 GHz, -1.19 dB, FBW 19.0 % and rejection 34.6 dB.
 
+## What the fix costs
+
+**Code 31 at the fast corners.** The smaller Ce raises the pair's gain at code 31: the kick31 ring's
+loaded Q at ff_cold and ff_hot rose from about 55 to 628 and 625 (bench kick31 at the five
+corners, commit c5d0c75, extracted core; it still decays, -7.6 and -7.7 dB). A sweep of Ce on that
+extracted netlist (its two Ce instances edited in a copy of the netlist; kicks of kick.py and
+terminations.py run on it by a scratch script) shows a narrow window:
+
+| Ce (cmim side) | kick31 ring Q, ff_cold | both ports open at code + 2, tt / ss_cold |
+|---|---|---|
+| 39.8 fF (5.1 um), taken | 628 | -43.7 / -54.0 dB (bench terminations_both) |
+| 45.9 fF (5.5 um) | 282 | -42.1 / -17.3 dB |
+| 51.1 fF (5.8 um) | 199 | -11.9 / +148.7 dB: oscillates |
+| 60.1 fF (6.25 um) | 139 | +154.8 / +156.9 dB |
+| 76.4 fF (7.1 um) | 90 | +159.4 / +160.0 dB |
+
+Ce stays at 39.8 fF, which keeps the margin where the trimmed code works; code 31 is not a code of
+operation, and the datasheet says that codes more than two steps above the trim are not guaranteed
+stable. On the schematic core (no extracted wiring) code 31 oscillates at ff_cold with every Ce,
+the design before this change included (Q -269), so only the extracted core judges this margin.
+
+**Input P1dB.** With the compression bench's trap kept after each reset, the input P1dB at tt is
+-20.84 dBm on the extracted core (commit c5d0c75), against -18.5 dBm for the design before (trap,
+a2137d5). The bridges cause it: on the schematic core -21.7 dBm with them and -20.3 dBm without
+(Ce 39.8 fF in both); Ce 99.7 fF with the bridges gives -21.8 dBm. Three attempts to recover it, on
+the schematic core at tt, did not: Re of about 97 and 123 ohm a side (-22.2 and -21.7 dBm), and
+bridges of about 890 and 1100 ohm (-22.2 and -21.5 dBm; at 1100 ohm |Sdd11| is 1.010). The stretch
+row stays unmet in `signoff/pending`. The port reflection and the stability into any single-port
+termination were judged worth more to an integrator than 0.8 dB of compression.
+
+**The band and the trim step.** The bridges couple the resonators resistively, so the band narrows
+and the gain rises faster with the code near the trim. On commit c5d0c75 (bench trim at the five
+corners, extracted core) FBW is 16.6 to 20.2 % (it was 23.3 to 24.8 %), rejection at 30 GHz is
+33.7 to 35.1 dB (35.6 to 42.3 dB), and the largest step of |S21| for one code is 0.20 dB at the
+slow corners, 0.33 dB at tt and 0.67 to 0.72 dB at the fast corners, over the design budget of
+0.4 dB and within the specification's 2 dB.
+
 ## What stays open: both ports reactive at once
 
 With both ports shorted or both loaded by 1 nH, the macro at the trimmed code + 2 oscillates at
