@@ -196,6 +196,22 @@ and every fault caught but the listed miss ``no_startup``.
        trimmed code are not guaranteed stable.
      - kick31 and the three terminations benches at x_ff_hot_lv after the fix of T1, commit c5d0c75:
        code 31 still oscillates (+162.9 dB, ring Q 54 at 15.9 GHz); ``doc/notes/crossings.md``.
+   * - C1
+     - One mismatch sample at ss_cold (seed 7) failed row kick_decays_mismatch (+72.8 dB): with
+       reltol 1e-4 its transient left the operating point ringing 6 µV, over the 0.1 µV rest
+       check, and settled slowly through the early and late windows.
+     - high
+     - The kick's and the terminations' transients run with reltol 1e-6; windows and limits
+       unchanged. A later kick did not fix it and was dropped (``doc/notes/kick-at-rest.md``).
+     - Row kick_decays_mismatch in the sign-off run; sample 7 by hand: -9.7 dB, at rest within
+       3e-8 µV.
+   * - C2
+     - With the bridges, fault ``c3_wrong_line`` is absorbed by the trim: the model's \|S21\| at
+       f0 differs by 0.12 dB at the transistors' code (f0 5.3 % off), under the 0.5 dB row.
+     - medium
+     - None: the fault stays in as a listed miss (``signoff/pending``); the model row judges
+       \|S21\| only, as the specification states it.
+     - The fault's run in the sign-off run.
    * - M1
      - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
        1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.

@@ -5,8 +5,10 @@ Tsura is a trimmed, Q-enhanced second-order bandpass filter at 15 GHz: a hard ma
 inverting-coupled resonator (MICR) filter sets the passband between 100-ohm differential ports; one
 cross-coupled npn13G2 pair per resonator cancels its coil loss; a 5-bit current DAC, fed by a PTAT
 beta-multiplier reference, sets the pairs' tail currents; production trim picks the code that brings
-the insertion loss to about 0 dB (|S21| at f0 just under -1 dB, then one step back). The DAC, the
-tails and both pairs are the drawn core, laid out in common centroid. The datasheet is
+the insertion loss to about 0 dB (|S21| at f0 just under -1 dB, then one step back). Two resistor
+bridges between the resonators' open ends keep either port from reflecting more than it receives,
+so the macro stays stable when a neighbour leaves one port open, shorted or reactive. The DAC, the
+tails, both pairs and the bridges are the drawn core, laid out in common centroid. The datasheet is
 [`doc/datasheet.md`](doc/datasheet.md).
 
 ```
@@ -15,7 +17,7 @@ tails and both pairs are the drawn core, laid out in common centroid. The datash
  inp ─Cp─┐  ┌────┴────────────────────┐      │     ┌────────────────────┴──┐      │
  inn ─Cp─┴──┤ resonator 1 (MICR, + −) ├──── N ────┤ resonator 2 (MICR, + −)├──Cp─ outp
             └──────x1p/x1n────────────┘   Ck     └──────x2p/x2n──────────┘ └─Cp─ outn
-                      │                                 │
+                      │───── Rb (x1p–x2p, x1n–x2n) ─────│
                ┌──────┴──────┐                   ┌──────┴──────┐   cross-coupled npn13G2,
                │   ngm A     │ Rf to vdd          │   ngm B     │   split tails joined by Re–Ce,
                └─tap────tan──┘                   └─tbp────tbn──┘   rppd collector feed Rf

@@ -8,13 +8,15 @@ inverting-coupled resonators (coupled-inductor lines with a mid-line capacitor C
 and coupled through Ck) set the passband. One cross-coupled npn13G2 pair across each resonator's open
 end cancels the coils' loss. A 5-bit current DAC, fed by a PTAT beta-multiplier reference, sets the
 pairs' tail currents, and production trim picks the code that brings the insertion loss to about
-0 dB. The coils stay a lumped model with Q = 10 outside the drawn core.
+0 dB. Two rppd bridges of about 709 Ω between the resonators' open ends damp every mode below the
+passband, so that neither port reflects more than it receives. The coils stay a lumped model with
+Q = 10 outside the drawn core.
 
 ```
  inp ─Cp─┐  ┌─────────────────────────┐       ┌─────────────────────────┐ ┌─Cp─ outp
  inn ─Cp─┴──┤ resonator 1 (MICR, + −) ├── N ──┤ resonator 2 (MICR, + −) ├─┴─Cp─ outn
             └──────x1p/x1n────────────┘  Ck   └──────x2p/x2n────────────┘
-                      │                                 │
+                      │───── Rb (x1p–x2p, x1n–x2n) ─────│
                ┌──────┴──────┐                   ┌──────┴──────┐
                │ pair A      │                   │ pair B      │   cross-coupled npn13G2,
                └─tap────tan──┘                   └─tbp────tbn──┘   Re–Ce between the emitters
@@ -215,16 +217,23 @@ even-mode resonances f1 and f2 and the Cp-shifted f0' of "Miniaturized on-chip r
 coupled inductors, and bandpass filters built on them", Sections II.B and IV.C) and a nodal solution
 of the whole differential network for S21 between 100-ohm ports. Its element values come from the
 parameters of `cells/tsura_res.sp`, and its kit devices are read in a block run at each corner. The
-core enters as its complex 4 × 4 admittance and the noise of each pair, from AC and `.noise` block
-runs of the bias and the extracted core at 0 C and 85 C and nine codes. At tt the model's |S21| at
-f0 is within 0.03 dB of the transistors', and its f0 within 0.08 % (bench model). The model's tests
-(`tests/test_model.py`) check the known answer of the specification and hand-worked values.
+core enters as its complex 4 × 4 admittance from 0.1 to 40 GHz and the correlated noise of the two
+pairs, from AC and `.noise` block runs of the bias and the extracted core at 0 C and 85 C and nine
+codes. The model also takes any termination at each port (open, short, R, L or C), finds the least
+damped natural mode over 0.1 to 40 GHz, and predicts the ports' reflection. At tt the model's |S21|
+at f0 is within 0.06 dB of the transistors', its f0 within 0.14 %, and its largest |Sdd11| equals the
+transistors' 0.998 (bench model). Over its grid of 83 port terminations it finds the least damped
+mode with both ports at 1 nH, growing at 13.6 GHz, where the transistors oscillate at 14.2 GHz
+(Section 5). The model's
+tests (`tests/test_model.py`, `tests/test_ports_model.py`) check the known answer of the
+specification, a passive network that never reflects more than it receives, and hand-worked values.
 `doc/notes/model.md` says how the model is built.
 
 ## 11. Layout
 
-The drawn core (DAC, tails and both pairs) measures 103 × 259 µm (26,703 µm²). The four HBTs form
-one 2 × 2 cross-quad at the top, the tail cascodes sit under the pairs, and the DAC's units form a
+The drawn core (DAC, tails, both pairs and the two bridges) measures 103 × 259 µm (26,703 µm²). The
+four HBTs form one 2 × 2 cross-quad at the top, with the bridges on its axis between the two
+resonators' nets, the tail cascodes sit under the pairs, and the DAC's units form a
 9 × 17 common-centroid array with a ring of dummies. DRC and LVS are clean (`signoff/tsura_core.toml`).
 The coils are not drawn; the resonator's capacitors and the bias are schematics.
 
@@ -244,11 +253,15 @@ The macro is delivered with these views:
 ## 13. What is not met
 
 Every row of the specification is met in the sign-off run, on the extracted core with the bias and
-the resonator network as schematics. The following items stay open:
+the resonator network as schematics, except the stretch goal on compression. The following items
+stay open (`signoff/pending`):
 
+- The input P1dB is -20.8 dBm against the stretch goal of -20 dBm (Section 7).
+- With both ports shorted, both loaded by 1 nH, or (at ss_cold) both loaded by 150 fF, the macro
+  oscillates (Section 5); each port alone is stable with any of these terminations.
 - The planted fault that removes the reference's start-up device is not caught: with this kit's
-  models the reference starts from both supply ramps without it (`signoff/pending`).
+  models the reference starts from both supply ramps without it. The planted fault that adds an
+  ideal -0.5 mS across one resonator is not caught either: the trim absorbs it with a lower code.
 - The coils, the resonator's capacitors and the bias are not drawn, so rows stated on the extracted
   layout rest on the extracted core and on estimated wire loads for the rest.
-- Codes far above the trimmed code and port terminations far from 100 ohm are not guaranteed stable
-  (Section 5).
+- Codes more than two steps above the trimmed code are not guaranteed stable (Section 5).
