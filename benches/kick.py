@@ -36,7 +36,7 @@ def kick_deck(code: int) -> str:
     ports = [f"Vsp sp 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} 0.5m)",
              f"Vsn sn 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} -0.5m)"]
     control = [
-        "option method=trap reltol=1e-6",     # reltol 1e-4 left one sample ringing off its op
+        "option method=trap vntol=1e-10",    # 1 uV of vntol left samples ringing off their op
         "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
         f"tran 1p {T_END:g} 0 2p",
         f"print {BIAS_DRAW}",

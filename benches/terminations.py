@@ -52,7 +52,7 @@ def deck(code: int, terminated) -> str:
              "* the kick: a current pulse into x1p, out of x1n",
              f"Ikick xdut.x1n xdut.x1p dc 0 {pulse}"]
     control = [
-        "option method=trap reltol=1e-6",     # reltol 1e-4 left one sample ringing off its op
+        "option method=trap vntol=1e-10",    # 1 uV of vntol left samples ringing off their op
         "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
         f"tran 1p {kick.T_END:g} 0 2p",
         "let vd1 = v(xdut.x1p)-v(xdut.x1n)",

@@ -5,12 +5,15 @@ Each finding of the design reviews, with the case that fails, its severity, the 
 for none, and the test or run that covers it. R1 to R9 are the findings of the first design review,
 D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
 review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
-the specification's ranges found, and M1 to M5 what the model and the views found. Severity: high, a
-row or the silicon fails; medium, a check could pass a failing design or a margin is lost; low, the
-files or their reading. A run named "sign-off run" is the CI run (``.ci/run``) on a clean clone of
-commit 0bc14ac (extracted core, bias and resonator as schematics): SIGNOFF PASS for
-``signoff/tsura_core.toml``; for ``signoff/tsura.toml`` every row met, the stretch rows included,
-and every fault caught but the listed miss ``no_startup``.
+the specification's ranges found, M1 to M5 what the model and the views found, T1 the case that
+opened the work on port terminations, D8 and D10 the findings of the review of the plan beyond the
+specification (D5 to D7 and D9 belong to the power-down work), and C1 and C2 what the CI runs of
+the bridged design found. Severity: high, a row or the silicon fails; medium, a check could pass a
+failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
+the CI run (``.ci/run``) on a clean clone of commit f11f443 (extracted core, bias and resonator as
+schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for ``signoff/tsura.toml``,
+with every row of the specification met and, open in ``signoff/pending``, the design row
+terminations_both, the stretch row on compression and three faults that are listed misses.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +43,8 @@ and every fault caught but the listed miss ``no_startup``.
      - Kick from the operating point at min(code + 2, 31), trap, 2 ps step; peak of \|vd − vd0\|;
        quiet pre-kick window; windows 8–10 and 18–20 ns; end within 1 mV; 20 ns.
      - ``tests/test_kick_bench.py`` (growing, oscillating, latched); fault
-       ``negative_conductance``, caught at ss_cold and ss_hot in the sign-off run.
+       ``negative_conductance`` is a listed miss since the bridges: the trim absorbs the ideal
+       −0.5 mS with a code four to seven steps lower (``signoff/pending``).
    * - R4
      - The start-up check could pass a dead reference.
      - high
@@ -64,13 +68,15 @@ and every fault caught but the listed miss ``no_startup``.
      - medium
      - The model reads the core's complex 4 × 4 admittance against frequency, code and
        temperature from AC block runs of the bias and the extracted core.
-     - Row model_agreement: 0.025 dB at tt in the sign-off run; fault ``c3_wrong_line`` moves it
-       to 1.20 dB and is caught.
+     - Row model_agreement: 0.058 dB at tt in the sign-off run; fault ``c3_wrong_line``, caught
+       before the bridges (1.20 dB), is a listed miss since (C2).
    * - R8
      - The P1dB stretch row was out of reach at the first design's current.
      - medium
      - Re = 2 × 64 Ω degeneration.
-     - Bench compression: −18.8 dBm at tt in the sign-off run.
+     - Bench compression: −20.8 dBm at tt in the sign-off run, after the bridges of T1 (−18.5 dBm
+       before them, with trap kept after each reset); the stretch row is pending after three
+       recorded attempts (``doc/notes/terminations.md``).
    * - R9
      - No run-time budget; the kick as first written would take hours.
      - medium
@@ -81,7 +87,8 @@ and every fault caught but the listed miss ``no_startup``.
      - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.
      - high
      - One 2 × 2 cross-quad, one npn13G2 a place; x1 tracks cross both x2 nets alike, vss between.
-     - Row x1_x2_uncancelled of ``signoff/tsura_core.toml``: 0.025 fF against 0.2 fF; LVS match.
+     - Row x1_x2_uncancelled of ``signoff/tsura_core.toml``: 0.051 fF against 0.2 fF with the
+       bridges drawn; LVS match.
    * - D2
      - The configuration could not resolve the drawn core's schematic.
      - high
@@ -97,8 +104,8 @@ and every fault caught but the listed miss ``no_startup``.
      - The x-node budget counted the partner coupling once.
      - medium
      - Budget: ground plus twice the partner coupling, at most 12 fF, from the extracted netlist.
-     - Row x_wire of ``signoff/tsura_core.toml``: 9.43 fF at worst; rejection at 30 GHz 35.6 dB at
-       ss_hot after re-centring (``doc/notes/drawn-core.md``).
+     - Row x_wire of ``signoff/tsura_core.toml``: 9.99 fF at worst; rejection at 30 GHz 33.7 dB at
+       ss_hot after re-centring by the coils (``doc/notes/terminations.md``).
    * - T1
      - With the input port open (a driver powered down or disconnected), the macro at tt, trimmed
        code + 2, oscillated near 1.2 GHz (+161 dB late over early), and with both ports open too.
@@ -197,14 +204,15 @@ and every fault caught but the listed miss ``no_startup``.
      - kick31 and the three terminations benches at x_ff_hot_lv after the fix of T1, commit c5d0c75:
        code 31 still oscillates (+162.9 dB, ring Q 54 at 15.9 GHz); ``doc/notes/crossings.md``.
    * - C1
-     - One mismatch sample at ss_cold (seed 7) failed row kick_decays_mismatch (+72.8 dB): with
-       reltol 1e-4 its transient left the operating point ringing 6 µV, over the 0.1 µV rest
-       check, and settled slowly through the early and late windows.
+     - One mismatch sample at ss_cold (seed 7, then seed 12) failed row kick_decays_mismatch
+       (+72.8 dB): with ngspice's vntol of 1 µV its transient left the operating point ringing
+       6 µV, over the 0.1 µV rest check, and settled slowly through the early and late windows.
      - high
-     - The kick's and the terminations' transients run with reltol 1e-6; windows and limits
-       unchanged. A later kick did not fix it and was dropped (``doc/notes/kick-at-rest.md``).
-     - Row kick_decays_mismatch in the sign-off run; sample 7 by hand: -9.7 dB, at rest within
-       3e-8 µV.
+     - The kick's and the terminations' transients run with vntol 1e-10 V; windows and limits
+       unchanged. A later kick and reltol 1e-6 were tried and dropped
+       (``doc/notes/kick-at-rest.md``).
+     - Row kick_decays_mismatch in the sign-off run; samples 7 and 12 by hand: -9.7 and -9.8 dB, at
+       rest within 1e-5 µV.
    * - C2
      - With the bridges, fault ``c3_wrong_line`` is absorbed by the trim: the model's \|S21\| at
        f0 differs by 0.12 dB at the transistors' code (f0 5.3 % off), under the 0.5 dB row.
@@ -225,7 +233,8 @@ and every fault caught but the listed miss ``no_startup``.
      - medium
      - No save list in the model bench's noise decks, and an ``op`` before each ``noise``; any
        "Error" line voids the run.
-     - Bench model: output noise at f0 1.36 nV/√Hz, model within 0.03 dB (tt).
+     - Bench model: output noise at f0 1.40 nV/√Hz, model within 0.04 dB with the pairs' noise
+       correlated (tt).
    * - M3
      - ``ndarray == pytest.approx(ndarray)`` passes unequal arrays with this pytest and numpy: the
        test of the network's thermal noise passed with 2kT in place of 4kT.

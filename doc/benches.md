@@ -3,7 +3,8 @@
 Every bench runs through `signoff` (`signoff sim signoff/tsura.toml BENCH --corner C` while
 designing, `signoff run signoff/tsura.toml` for the sign-off). Each feeds the supply from `{vdd}`,
 drives the ports from a 100-ohm differential source (2 x 50 ohm) and loads them with 2 x 50 ohm,
-and saves only what it measures. The command benches (trim, kick, kick31, compression, iip3, trim_once, model, touchstone, ring) include
+and saves only what it measures. The command benches (trim, kick, kick31, terminations_in, terminations_out, terminations_both,
+ports, compression, iip3, trim_once, model, touchstone, ring) include
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of their own, place the macro as the first
 instance, and compute every figure in Python from raw data that ngspice writes with `wrdata`, so
 that nothing from one code or run can stand in for a missing one. A run whose log shows an error, a
@@ -25,8 +26,10 @@ The block benches check each block on its own at one corner. No row of the speci
 | Bench | Rows | What it does |
 |---|---|---|
 | trim | 1 to 4, trim step | one ngspice run sweeps all 32 codes (alterparam, reset, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band and runs the production trim |
-| kick | 5, 6 | the trim sweep, then a transient of the whole macro from its operating point at min(code + 2, 31), with trap and a 2 ps step; a 1 mV differential step of the port source with a 10 ps edge at 2 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
+| kick | 5, 6 | the trim sweep, then a transient of the whole macro from its operating point at min(code + 2, 31), with trap, vntol 1e-10 V (`doc/notes/kick-at-rest.md`) and a 2 ps step; a 1 mV differential step of the port source with a 10 ps edge at 2 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
 | startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
+| terminations_in, terminations_out, terminations_both | terminations_in, terminations_out, terminations_both | the trim, then at min(code + 2, 31) a 20 uA, 20 ps current kick across x1p/x1n at 2 ns with the input port, the output port, or both, open (1 Mohm to ground each side), shorted (1 ohm), 150 fF (with 1 Gohm for DC) or 1 nH, the other port at 2 x 50 ohm; one transient a case (trap, vntol 1e-10 V), judged like the kick; decay_db is the worst case, each case printed |
+| ports | port_reflection | the trim, then the macro's single-ended 4-port at the trimmed code and code + 2 from 0.1 to 40 GHz in 0.1 GHz steps (each port driven in turn, as touchstone), converted to Sdd with scikit-rf; the largest \|Sdd11\| and \|Sdd22\| (reflection_max) and the least stability factor mu of Edwards and Sinsky, each with its frequency; mu gates nothing |
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
 | compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
 | iip3 | none | the trim, then two tones at the trimmed code, one run a pair with alterparam for the levels, trap with the step pinned at a fortieth of the highest tone's period: in band at f0 - 50 and f0 + 50 MHz (10 ns window, -50 to -35 dBm a tone), and above the band at f0 + 4 and f0 + 8 GHz, whose 2 f1 - f2 falls on f0 (4 ns window, -35 to -20 dBm); a DFT of the window after 4 ns of settling gives each tone and IM3 product; IIP3 where the 1:1 and 3:1 lines meet, in band the lower of the two sides, out of band with IM3 referred to the input by the AC gain at f0 |

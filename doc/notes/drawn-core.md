@@ -56,7 +56,7 @@ following offsets, in unit pitches (x, y) from the array's centre.
 The bench `wire_budget` of `signoff/tsura_core.toml` reads the extracted netlist and prints the
 budget's figures, which that configuration judges as rows. The following table gives them (signoff
 run of `signoff/tsura_core.toml` on the redrawn core with the 5.1 um Ce and both bridge resistors,
-extracted core). Each figure counts every extracted capacitor on the net, to ground and to every
+extracted core; the same figures in the CI run on a clean clone of commit f11f443). Each figure counts every extracted capacitor on the net, to ground and to every
 other net, and no device capacitance.
 
 | Figure | Value | Budget |
@@ -113,6 +113,11 @@ code stays 15 at tt. Over the five corners, rejection at 30 GHz is least at ss_h
 run of commit 387a35b), against 35.1 dB at ss_hot on the schematic core in the first cut. The core's
 differential conductance at code 31 was -1.217 mS on the extracted core against -1.182 mS on its
 schematic, and its differential capacitance 8.8 fF against 4.3 fF (bench core_ac, tt).
+
+On the redrawn core with the bridges, f0 rose to 15.36 GHz at tt with c2x = 2 fF (bench trim, tt).
+It was re-centred by the coils, not by c2x: L2 and L3 went from 591 and 131 pH to 621 and 138 pH,
+which gives 14.999 GHz at code 14 and keeps rejection at 30 GHz at 34.6 dB at tt, 33.7 dB at ss_hot
+(bench trim at the five corners, commit c5d0c75; `doc/notes/terminations.md`).
 
 ## Failures on the way, with cause and fix
 

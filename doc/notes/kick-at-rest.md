@@ -1,4 +1,4 @@
-# The kick must start at rest: reltol of the kick's transient
+# The kick must start at rest: vntol of the kick's transient
 
 ## What failed
 
@@ -10,20 +10,27 @@ samples moved by 1e-5 uV or less.
 
 ## Cause
 
-The transient of that sample did not start at rest. With the header's reltol of 1e-4, its first
-step off the operating point left about 6 uV of 15 GHz ring, decaying with the ring's time constant
-of 0.18 ns (-5.9 uV at 0.1 ns, -2.6 uV at 0.5 ns, 0.004 uV at 2 ns), and under it a settling of
-about 0.1 uV with a time constant near 10 ns, the N island's (kick.txt of that sample).
+The transient of that sample did not start at rest. Its first step off the operating point left
+about 6 uV of 15 GHz ring, decaying with the ring's time constant of 0.18 ns (-5.9 uV at 0.1 ns,
+-2.6 uV at 0.5 ns, 0.004 uV at 2 ns), and under it a settling of about 0.1 uV with a time constant
+near 10 ns, the N island's (kick.txt of that sample). ngspice's default vntol, 1 uV, lets the
+operating point stop that far from the circuit's equilibrium; the bridges between the resonators,
+with the samples' offsets of about 1 mV across each pair, make that error show in some samples.
 
-A first fix moved the kick to 4 ns and the quiet window to 2.5 to 4 ns. It passed the rest check
-(0.048 uV), but the slow settling still ran through the early and late windows, measured against a
-vd0 taken while it settled: late 0.076 uV against early 0.046 uV, decay_db +4.4 dB, pass = 0
-(bench kick.py run by hand on that sample's header and netlist). It was not kept.
+Two fixes were tried first and dropped:
+
+1. The kick at 4 ns and the quiet window at 2.5 to 4 ns. Sample 7 then passed the rest check
+   (0.048 uV), but the slow settling ran through the early and late windows, measured against a
+   vd0 taken while it settled: decay_db +4.4 dB, pass = 0 (bench kick.py run by hand on that
+   sample's header and netlist).
+2. reltol 1e-6 for the kick's transient. Sample 7 then passed (-9.7 dB), but in the CI run on a
+   clean clone of commit f11f443 sample 12 failed in the same way (+64.2 dB, 1.6 uV before the
+   kick), and the sign-off's spec phase took 1480 s against 894 s.
 
 ## Fix
 
-The kick's transient runs with reltol 1e-6 (`option method=trap reltol=1e-6` in the kick's and
-the terminations bench's decks). On sample 7 it then starts at rest (pre 3e-8 uV), and decay_db is
--9.7 dB (early 0.021 uV, late 0.0068 uV), with the same ring, in 31 s against 40 s before (bench
-kick.py run by hand on that sample's header and netlist, ss_cold). The windows, the 0.1 uV rest
-limit and the 1 mV latch limit are unchanged.
+The kick's and the terminations' transients run with vntol 1e-10 V (`option method=trap
+vntol=1e-10`), the header's reltol of 1e-4 kept. Samples 7 and 12 then start at rest (5e-6 to
+9e-6 uV before the kick) and decay (-9.7 and -9.8 dB), in 32 and 34 s a run (bench kick.py run by
+hand on each sample's header and netlist from the CI runs). The windows, the 0.1 uV rest limit and
+the 1 mV latch limit are unchanged.
