@@ -10,7 +10,7 @@ opened the work on port terminations, D8 and D10 the findings of the review of t
 specification (D5 to D7 and D9 belong to the power-down work), and C1 and C2 what the CI runs of
 the bridged design found. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
-the CI run (``.ci/run``) on a clean clone of commit f11f443 (extracted core, bias and resonator as
+the CI run (``.ci/run``) on a clean clone of commit 16d69c5 (extracted core, bias and resonator as
 schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for ``signoff/tsura.toml``,
 with every row of the specification met and, open in ``signoff/pending``, the design row
 terminations_both, the stretch row on compression and three faults that are listed misses.
@@ -81,8 +81,9 @@ terminations_both, the stretch row on compression and three faults that are list
      - No run-time budget; the kick as first written would take hours.
      - medium
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
-     - CI prints the wall time: the sign-off run's ``make test`` took 22 min 20 s on 8 cores, the
-       model bench (40 mismatch block runs and 1000 model samples at ss_cold) included.
+     - CI prints the wall time: the sign-off run's ``make test`` took 22 min 13 s on 8 cores, the
+       model bench (40 mismatch block runs and 1000 model samples at ss_cold) and the twelve
+       termination kicks a corner included.
    * - D1
      - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.
      - high
@@ -124,7 +125,7 @@ terminations_both, the stretch row on compression and three faults that are list
      - The terminations run as three benches a corner (input, output, both ports; four kicks
        each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
        The power-down part belongs to the power-down work.
-     - ``.ci/run``'s printed wall time in the sign-off run.
+     - ``.ci/run``'s printed wall time in the sign-off run: 22 min 13 s on 8 cores.
    * - D10
      - μ ≥ 1 cannot hold at code + 2: the macro is reciprocal and its peak \|S21\| there exceeds
        0 dB.

@@ -30,54 +30,72 @@ tails, both pairs and the bridges are the drawn core, laid out in common centroi
 ## Results
 
 The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
-run (`.ci/run`) on a clean clone of commit 0bc14ac: five corners from 1.08 V / 0 C slow to
-1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails and pairs) is
-the extracted layout of `layout/tsura_core.py`; the bias and the resonator network stay schematics
-with estimated wire loads, which is why signoff writes "on the schematic" after each status. Every
-row is met, the stretch rows included. The model row compares the Python model with the transistors
-at tt, and the model's yield is an estimate over 1000 model samples at ss_cold (`doc/notes/model.md`).
-The verdict of that configuration is SIGNOFF OPEN, not SIGNOFF PASS: one planted fault, which
-removes the reference's start-up device, is a listed miss (`signoff/pending`). The other four faults,
-`c3_wrong_line` against the model row among them, are caught. The core's own configuration,
+run (`.ci/run`) on a clean clone of commit 16d69c5: five corners from 1.08 V / 0 C slow to
+1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails, pairs and
+the bridges between the resonators) is the extracted layout of `layout/tsura_core.py`; the bias and
+the resonator network stay schematics with estimated wire loads, which is why signoff writes "on
+the schematic" after each status. Every row of the specification is met. The model row compares
+the Python model with the transistors at tt, and the model's yield is an estimate over 1000 model
+samples at ss_cold (`doc/notes/model.md`). The last six rows are the project's own design rows
+beyond the specification: stability with each port, and with both, open, shorted, 150 fF or 1 nH,
+no port reflecting more than it receives, and the code trimmed once at 27 C and 1.2 V judged at each
+corner (`doc/notes/terminations.md`).
+
+The verdict of that configuration is SIGNOFF OPEN, not SIGNOFF PASS. What stays open is listed in
+`signoff/pending`: with both ports shorted or both at 1 nH the macro oscillates (row
+terminations_both, after three recorded attempts); the input P1dB misses its stretch goal by
+0.8 dB, which signoff prints and does not gate; and three planted faults are listed misses
+(`no_startup`, and `negative_conductance` and `c3_wrong_line`, which the trim absorbs since the
+bridges). The other two faults are caught. The core's own configuration,
 `signoff/tsura_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match,
 and its rows met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1. Centre frequency after trim | at least 14, at most 16 | 15.32 | GHz | ff_cold | 14.734 | 15.32 | met on the schematic |
-| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.221 | dB | ff_hot | -1.221 | -1.0023 | met on the schematic |
-| \|S21\| at centre after trim, typical | at least -3, at most 1 | -1.166 | dB | tt | -1.166 | -1.166 | met on the schematic |
-| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 24.761 | % | ss_hot | 23.28 | 24.761 | met on the schematic |
-| 4. Rejection at 30 GHz below the peak | at least 25 | 35.625 | dB | ss_hot | 35.625 | 42.323 | met on the schematic |
-| Change of \|S21\| for one code step near the trim point | at most 2 | 0.24278 | dB | ff_cold | 0.13663 | 0.24278 | met on the schematic |
-| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.1824 | dB | ss_hot | -12.917 | -9.1824 | met on the schematic |
-| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6275 | dB | ss_cold sample 13 | -9.7845 | -9.6275 | met on the schematic |
+| 1. Centre frequency after trim | at least 14, at most 16 | 15.433 | GHz | ff_cold | 14.656 | 15.433 | met on the schematic |
+| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.2805 | dB | ff_hot | -1.2805 | -1.1005 | met on the schematic |
+| \|S21\| at centre after trim, typical | at least -3, at most 1 | -1.1913 | dB | tt | -1.1913 | -1.1913 | met on the schematic |
+| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 16.638 | % | ff_cold | 16.638 | 20.167 | met on the schematic |
+| 4. Rejection at 30 GHz below the peak | at least 25 | 33.658 | dB | ss_hot | 33.658 | 35.119 | met on the schematic |
+| Change of \|S21\| for one code step near the trim point | at most 2 | 0.7204 | dB | ff_cold | 0.19694 | 0.7204 | met on the schematic |
+| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.5966 | dB | ss_hot | -13.038 | -9.5966 | met on the schematic |
+| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6712 | dB | ss_cold sample 16 | -9.8185 | -9.6712 | met on the schematic |
 | 5. Reference current after a supply ramp over its operating point | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
 | 7. Supply power at code 31, which bounds every trimmed code | at most 3 | 0.63181 | mW | tt | 0.63181 | 0.63181 | met on the schematic |
-| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.025115 | dB | tt | 0.025115 | 0.025115 | met on the schematic |
-| Input 1 dB compression point (stretch) | at least -20 | -18.831 | dBm | tt | -18.831 | -18.831 | met on the schematic (stretch) |
+| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.058079 | dB | tt | 0.058079 | 0.058079 | met on the schematic |
+| Input 1 dB compression point (stretch) | at least -20 | -20.837 | dBm | tt | -20.837 | -20.837 | missed on the schematic (stretch) |
 | Model-predicted yield over 1000 samples (stretch) | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) |
+| Kick at trimmed code + 2, input open, shorted, 150 fF or 1 nH, output 100 ohm: worst late over early | at most 0 | -9.2322 | dB | ss_hot | -12.539 | -9.2322 | met on the schematic |
+| Kick at trimmed code + 2, output open, shorted, 150 fF or 1 nH, input 100 ohm: worst late over early | at most 0 | -9.3878 | dB | ss_hot | -12.755 | -9.3878 | met on the schematic |
+| Kick at trimmed code + 2, both ports open, shorted, 150 fF or 1 nH: worst late over early | at most 0 | 164.67 | dB | ss_hot | 161.48 | 164.67 | missed on the schematic |
+| Largest \|Sdd11\|, \|Sdd22\| from 0.1 to 40 GHz, trimmed code and code + 2 | at most 1 | 0.99887 |  | ff_cold | 0.99791 | 0.99887 | met on the schematic |
+| 2. \|S21\| at centre, code trimmed once at 27 C and 1.2 V, at the corner's supply and temperature | at least -3, at most 1 | -1.2959 | dB | ss_hot | -1.2959 | -0.72537 | met on the schematic |
+| 5. Kick at the once-trimmed code + 2, at the corner's supply and temperature: late over early | at most 0 | -9.5964 | dB | ss_hot | -13.038 | -9.5964 | met on the schematic |
 
 The core's own rows in the same run are given in the next table (`signoff/tsura_core.toml`, extracted
 core; the wire budget does not depend on the corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Core: differential conductance across each pair at 15 GHz, code 31 (the -1 dB crossing needs about -0.65 mS) | at most -0.8 | -0.99483 | mS | ss_hot | -1.3751 | -0.99483 | met |
-| Core: wiring at each x node, to ground plus twice its partner coupling, the worst | at most 12 | 9.432 | fF | tt | 9.432 | 9.432 | met |
-| Core: uncancelled differential coupling between the x1 and x2 nets | at most 0.2 | 0.02466 | fF | tt | 0.02466 | 0.02466 | met |
-| Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.24 | fF | tt | 15.24 | 15.24 | met |
+| Core: differential conductance across each pair at 15 GHz, code 31 (the -1 dB crossing needs about -0.65 mS) | at most -0.8 | -1.0351 | mS | ss_hot | -1.3984 | -1.0351 | met |
+| Core: wiring at each x node, to ground plus twice its partner coupling, the worst | at most 12 | 9.994 | fF | tt | 9.994 | 9.994 | met |
+| Core: uncancelled differential coupling between the x1 and x2 nets | at most 0.2 | 0.05073 | fF | tt | 0.05073 | 0.05073 | met |
+| Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.11 | fF | tt | 15.11 | 15.11 | met |
 
-Trimmed codes in that run: 15 at tt, 19 at ss_cold, 18 at ss_hot, 13 at ff_cold, 12 at ff_hot. The
-whole of `make test` (pytest, the layout and both configurations) took 22 min 20 s on 8 cores. The kick at code 31 decays at the five corners (bench kick31, commit 387a35b,
-extracted core, once a corner: -9.7 dB at ss_cold to -41.1 dB at ss_hot), with the 15 GHz ring's
-loaded Q from 10.6 (slow corners) to 55 (fast corners). At the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31
-oscillates while the trimmed code is stable (`doc/notes/crossings.md`).
+Trimmed codes in that run: 14 at tt, 18 at ss_cold and ss_hot, 11 at ff_cold, 10 at ff_hot. The
+whole of `make test` (pytest, the layout and both configurations) took 22 min 13 s on 8 cores. The
+kick at code 31 decays at the five corners (bench kick31, `signoff sim` once a corner on the cells
+and layout of commit c5d0c75, which later commits keep, extracted core: -7.6 dB at ff_cold to
+-13.4 dB at ss_hot), but its ring's loaded Q reaches about 630
+at the fast corners; at the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include,
+code 31 oscillates while the trimmed code + 2 is stable (`doc/notes/crossings.md`). Two-tone IIP3
+at tt is -14.0 dBm in band and +17.4 dBm out of band (bench iip3; datasheet Section 7).
 
-The drawn core, 103 x 259 um: the pair quad at the top, the tail cascodes under it, the
-common-centroid mirror array, and the switch drivers and pins at the bottom (`make layout`).
+The drawn core, 103 x 259 um: the pair quad at the top with the two bridges on its axis, the tail
+cascodes under it, the common-centroid mirror array, and the switch drivers and pins at the bottom
+(`make layout`).
 
 <img src="doc/tsura_core.png" alt="layout of tsura_core" width="240">
 
@@ -112,12 +130,12 @@ fails unless each configuration ends in SIGNOFF PASS or OPEN.
 | `cells/tsura_dac.sp` | 5-bit binary-weighted tail DAC, low-voltage cascode mirror, units switched at their gates |
 | `cells/tsura_ngm.sp` | cross-coupled npn13G2 pair, split tails joined by Re–Ce, rppd feeds |
 | `cells/tsura_res.sp` | differential MICR network: lumped coils (Q = 10), cmim Cp, Ck, C3, Rn, wire loads |
-| `cells/tsura_core.sp`, `cells/tsura.sp` | the levels above: the core (DAC + pairs) and the macro |
+| `cells/tsura_core.sp`, `cells/tsura.sp` | the levels above: the core (DAC, pairs and the bridges between the resonators) and the macro |
 | `layout/tsura_core.py` | the drawn core (klayout.db and the kit's PCells); `make layout` writes `build/layout/tsura_core.gds` and `doc/tsura_core.png` |
-| `benches/` | ngspice decks and the command benches (`trim_search.py`, `kick.py`, `compression.py`, `wire_budget.py`, `model_bench.py`, `touchstone.py`, `ring.py`); `doc/benches.md` says what each does |
+| `benches/` | ngspice decks and the command benches (`trim_search.py`, `kick.py`, `terminations.py`, `ports.py`, `trim_once.py`, `compression.py`, `iip3.py`, `wire_budget.py`, `model_bench.py`, `touchstone.py`, `ring.py`); `doc/benches.md` says what each does |
 | `trim/procedure.py` | the production trim procedure and the band figures |
-| `model/` | the Python model: the resonance equations, the nodal solution of the differential network, the core's admittance and noise tables, natural modes, trim, noise and yield (`doc/notes/model.md`) |
-| `tests/` | pytest: the trim procedure, the kick bench, the wire budget, the model, the Touchstone conversion, the plots; `tests/cases/`: inputs written for the tests; `tests/faults/`: planted faults (patches) |
+| `model/` | the Python model: the resonance equations, the nodal solution of the differential network, the core's admittance and noise tables, natural modes with any port termination, the ports' reflection, trim, noise and yield (`doc/notes/model.md`) |
+| `tests/` | pytest: the trim procedure, the kick bench, the wire budget, the model and its port terminations, IIP3, trim once, the Touchstone conversion, the plots; `tests/cases/`: inputs written for the tests; `tests/faults/`: planted faults (patches) |
 | `signoff/` | `tsura.toml` (the macro), `tsura_core.toml` (the drawn core), `tsura.limits.toml` (the locked limits), `pending` |
 | `doc/datasheet.md` | the datasheet; its table is written by `doc/datasheet_tables.py`, its plots by `doc/plots.py` (record in `doc/plots.txt`) |
 | `doc/tsura_tt.s2p` | Touchstone view: differential-mode S-parameters of the trimmed filter at tt, 100-ohm reference (generated by `benches/touchstone.py`) |

@@ -56,7 +56,7 @@ following offsets, in unit pitches (x, y) from the array's centre.
 The bench `wire_budget` of `signoff/tsura_core.toml` reads the extracted netlist and prints the
 budget's figures, which that configuration judges as rows. The following table gives them (signoff
 run of `signoff/tsura_core.toml` on the redrawn core with the 5.1 um Ce and both bridge resistors,
-extracted core; the same figures in the CI run on a clean clone of commit f11f443). Each figure counts every extracted capacitor on the net, to ground and to every
+extracted core; the same figures in the CI run on a clean clone of commit 16d69c5). Each figure counts every extracted capacitor on the net, to ground and to every
 other net, and no device capacitance.
 
 | Figure | Value | Budget |
