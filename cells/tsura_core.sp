@@ -1,5 +1,5 @@
 *-----------------------------------------------------------------------------------------------
-* tsura_core.sp           tail DAC and the two negative-gm pairs
+* tsura_core.sp           tail DAC, negative-gm pairs, resonator bridges
 *-----------------------------------------------------------------------------------------------
 .subckt tsura_core x1p x1n x2p x2n iin code4 code3 code2 code1 code0 vdd vss
 

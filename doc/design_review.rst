@@ -6,7 +6,7 @@ for none, and the test or run that covers it. R1 to R9 are the findings of the f
 D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
 review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
 the specification's ranges found, M1 to M5 what the model and the views found, T1 the case that
-opened the work on port terminations, D8 and D10 the findings of the review of the plan beyond the
+opened the work on port terminations, D8 and D10 the findings of the review of the design beyond the
 specification (D5 to D7 and D9 belong to the power-down work), and C1 and C2 what the CI runs of
 the bridged design found. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is

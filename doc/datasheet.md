@@ -134,8 +134,8 @@ network below the passband, and Ce of 39.8 fF keeps the pairs' low-frequency neg
 under the node capacitance that remains with a port open. Neither port therefore reflects more than
 it receives: from 0.1 to 40 GHz, at the trimmed code and code + 2, the largest |Sdd11| and |Sdd22|
 are 0.998 to 0.999, reached at 0.1 GHz, where Cp leaves the ports nearly open (bench ports, five
-corners). With the other port at 100 ohm, any passive source or load at one port is therefore
-stable. The stability factor mu of Edwards and Sinsky is printed as a margin and gates nothing: it
+corners). A passive source or load at one port, the other at 100 ohm, therefore meets no negative
+resistance, and the four terminations above confirm it on transistors. The stability factor mu of Edwards and Sinsky is printed as a margin and gates nothing: it
 falls to 0.43 to 0.59 (6.5 GHz at the slow corners, 15.2 to 15.6 GHz at tt and the fast corners),
 since a reciprocal two-port whose |S21| exceeds 0 dB, as it does at code + 2, has mu < 1. The next
 figure shows the reflection and mu at tt (`doc/ports.png`).
