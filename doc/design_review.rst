@@ -7,7 +7,7 @@ D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of 
 review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
 the specification's ranges found, M1 to M5 what the model and the views found, T1 the case that
 opened the work on port terminations, D8 and D10 the findings of the review of the design beyond the
-specification (D5 to D7 and D9 belong to the power-down work), and C1 and C2 what the CI runs of
+specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias and resonator), and C1 and C2 what the CI runs of
 the bridged design found. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
 the CI run (``.ci/run``) on a clean clone of commit 16d69c5 (extracted core, bias and resonator as
@@ -118,6 +118,25 @@ terminations_both, the stretch row on compression and three faults that are list
        terminations_both is pending (``doc/notes/terminations.md``).
      - Rows terminations_in, terminations_out (met) and terminations_both (pending) at the five
        corners in the sign-off run; kicks of ``benches/terminations.py`` before and after.
+   * - D5
+     - In power-down the start-up device would inject about 92 µA from pb into nb, fighting the
+       switches that hold the loop off.
+     - high
+     - Open: the power-down mode is not built yet; its design opens the start-up's injection path
+       with a series switch while pd is high.
+     - None yet.
+   * - D6
+     - Leakage alone (xm2 2.7 µA at ff_hot, the DAC's units) exceeds 1 µA of power-down current.
+     - medium
+     - Open: the power-down mode is not built yet; its budget is 1 µA at tt and 10 µA at every
+       corner, with no held-off branch keeping a drain path from vdd.
+     - None yet.
+   * - D7
+     - In power-down the HBTs carry near-zero current, where the kit's self-heating model can stall.
+     - medium
+     - Open: the power-down mode is not built yet; its operating point is to be run at ss_cold
+       first.
+     - None yet.
    * - D8
      - The terminations and the power-down transitions, as first planned, did not fit CI's 30
        minutes: twelve kicks in series a corner, and a 2 ps step over 1 µs.
@@ -126,6 +145,13 @@ terminations_both, the stretch row on compression and three faults that are list
        each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
        The power-down part belongs to the power-down work.
      - ``.ci/run``'s printed wall time in the sign-off run: 22 min 13 s on 8 cores.
+   * - D9
+     - Once the bias and the resonator are drawn, faults that patch their schematics no longer reach
+       the simulated netlist.
+     - medium
+     - Open: the bias and the resonator's capacitors are not drawn yet, so the faults
+       ``bias_resistor_open``, ``no_startup`` and ``c3_wrong_line`` still patch what is simulated.
+     - The faults' runs in the sign-off run.
    * - D10
      - μ ≥ 1 cannot hold at code + 2: the macro is reciprocal and its peak \|S21\| there exceeds
        0 dB.

@@ -15,3 +15,26 @@ def load_bench(name):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def hand_stamps(net):
+    """The network's conductance and capacitance matrices stamped by hand, apart from the model's
+    own code, and the stamp that adds more: (g, c, stamp(matrix, a, b, value))."""
+    import numpy as np
+    n = len(net.nodes)
+    g, c = np.zeros((n, n)), np.zeros((n, n))
+
+    def stamp(mat, a, b, val):
+        ia, ib = net.index.get(a, -1), net.index.get(b, -1)
+        if ia >= 0:
+            mat[ia, ia] += val
+        if ib >= 0:
+            mat[ib, ib] += val
+        if ia >= 0 and ib >= 0:
+            mat[ia, ib] -= val
+            mat[ib, ia] -= val
+    for a, b, cap in net.caps:
+        stamp(c, a, b, cap)
+    for a, b, cond, _ in net.conductances:
+        stamp(g, a, b, cond)
+    return g, c, stamp

@@ -16,6 +16,7 @@ from model.predict import (Mode, Spread, agreement_db, bands, judge_sample, leas
                            model_trim, modes)
 from model.resonator import f0_shifted, f1, f2, q_factor, s21_resonator
 from model.values import ModelError, evaluate, spice_number, subckt_params
+from conftest import hand_stamps  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 L1, C1, C2 = 1000e-12, 30e-15, 10e-15          # the specification's known answer
@@ -279,21 +280,7 @@ def network_modes_exact(values, g_diff, c_diff, g_cm):
     eigenvalues of its state equations: (M0 + s M1) x = 0, x = (node voltages, coil currents)."""
     net = build(values)
     n, m = len(net.nodes), len(net.coils)
-    g, c = np.zeros((n, n)), np.zeros((n, n))       # conductances and capacitances by hand
-
-    def stamp(mat, a, b, val):
-        ia, ib = net.index.get(a, -1), net.index.get(b, -1)
-        if ia >= 0:
-            mat[ia, ia] += val
-        if ib >= 0:
-            mat[ib, ib] += val
-        if ia >= 0 and ib >= 0:
-            mat[ia, ib] -= val
-            mat[ib, ia] -= val
-    for a, b, cap in net.caps:
-        stamp(c, a, b, cap)
-    for a, b, cond, _ in net.conductances:
-        stamp(g, a, b, cond)
+    g, c, stamp = hand_stamps(net)                  # conductances and capacitances by hand
     for p, q in (("x1p", "x1n"), ("x2p", "x2n")):
         stamp(g, p, q, g_diff)
         stamp(c, p, q, c_diff)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import load_bench
+from conftest import load_bench, hand_stamps
 from model import core as coremod
 from model.network import build, read_values
 from model.ports import (GRID_C, GRID_L, GRID_R, START_QS, CaseMode, PortNetwork, Termination,
@@ -178,21 +178,7 @@ def exact_modes(values, terms, g_diff, c_diff, g_cm, band=(0.1e9, 40e9)):
             else:
                 coils.append((node, "0", t.value))
     n, m = len(net.nodes), len(coils)
-    g, c = np.zeros((n, n)), np.zeros((n, n))
-
-    def stamp(mat, a, b, val):
-        ia, ib = net.index.get(a, -1), net.index.get(b, -1)
-        if ia >= 0:
-            mat[ia, ia] += val
-        if ib >= 0:
-            mat[ib, ib] += val
-        if ia >= 0 and ib >= 0:
-            mat[ia, ib] -= val
-            mat[ib, ia] -= val
-    for a, b, cap in net.caps:
-        stamp(c, a, b, cap)
-    for a, b, cond, _ in net.conductances:
-        stamp(g, a, b, cond)
+    g, c, stamp = hand_stamps(net)
     for node, val in g_extra:
         stamp(g, node, "0", val)
     for node, val in c_extra:
