@@ -1,9 +1,11 @@
 #-----------------------------------------------------------------------------------------------
-# conftest.py             loads a bench script as a module
+# conftest.py             bench loader, hand-stamped nodal matrices
 #-----------------------------------------------------------------------------------------------
 import importlib.util
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,7 +22,6 @@ def load_bench(name):
 def hand_stamps(net):
     """The network's conductance and capacitance matrices stamped by hand, apart from the model's
     own code, and the stamp that adds more: (g, c, stamp(matrix, a, b, value))."""
-    import numpy as np
     n = len(net.nodes)
     g, c = np.zeros((n, n)), np.zeros((n, n))
 

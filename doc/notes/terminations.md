@@ -51,7 +51,8 @@ equations, the trim on the model's own |S21|), then the taken ones on transistor
 The bridges work because x1 and x2 differ below the passband, where the bridge then carries
 current, while near f0 the two resonators' voltages are close in amplitude; they cost rejection
 and bandwidth, since they couple the resonators resistively. The model's sweep of the bridge with
-Ce = 39.8 fF gave at code + 2: 0.998 to 0.999 at 400 to 800 ohm, 1.009 at 1 kohm and 1.023 at 1.2 kohm; rejection at 30 GHz 30.8 dB at 400 ohm, 33.6 dB at 600 ohm and 35.3 dB at 800 ohm,
+Ce = 39.8 fF gave at code + 2: 0.998 to 0.999 at 400 to 800 ohm, 1.009 at 1 kohm and 1.023 at 1.2
+kohm; rejection at 30 GHz 30.8 dB at 400 ohm, 33.6 dB at 600 ohm and 35.3 dB at 800 ohm,
 against 38.7 dB without bridges. A bridge alone does not damp the mode in which both resonators
 swing alike, which both ports open excite, hence the smaller Ce as well.
 
