@@ -3,27 +3,48 @@
 #-----------------------------------------------------------------------------------------------
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional, Sequence, Tuple
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsura_bench import (ROOT, SimError, TrimError, env, figure, log, macro_deck, main,  # noqa: E402
-                         printed, read_columns, run_dir, run_ngspice, run_trim, trim_sweep)
+from tsura_bench import (ROOT, PORT_LOADS, SimError, TrimError, env, figure, log,  # noqa: E402
+                         macro_deck, main, printed, read_columns, run_dir, run_ngspice, run_trim,
+                         trim_sweep)
 
-KICK_AT = 2e-9          # the kick's time; 0.5 ns to KICK_AT is the quiet window
+# two transient runs from the operating point: a fine one for the ring, a coarse one for the rest
+KICK_AT = 1e-9          # the kick's time; QUIET_FROM to KICK_AT is the quiet window
+QUIET_FROM = 0.5e-9
 EDGE = 10e-12           # the kick's rise time
-WINDOWS = ((8e-9, 10e-9), (18e-9, 20e-9))   # early and late, after the kick: past the 15 GHz ring
-T_END = KICK_AT + 20e-9
-FLOOR = 1e-9            # V: amplitudes below count as decayed: 1e-6 of the kick, and some 1e4
-                        # above the numerical rest level (0.2 pV before the kick, kick bench, tt)
-QUIET = 1e-7            # V: more before the kick means the run was not at rest
+FINE_END = KICK_AT + 1.6e-9
+FINE_STEP = 2e-12       # 33 steps a period at 15 GHz, trap: no numerical damping
+COARSE_END = KICK_AT + 40e-9
+COARSE_STEP = 20e-12    # 40 steps a period at 1.2 GHz, the slowest mode seen with open ports
+
+# the ring: its envelope after the kick's edge, early against late
+EARLY = (0.1e-9, 0.3e-9)
+LATE = (1.0e-9, 1.2e-9)
+RING_FLOOR = 1e-4       # late under this share of early counts as rung out: -80 dB at most
+FLOOR = 1e-9            # V: a kick whose ring starts under this left nothing to judge
+
+# the coarse run, against the operating point
+MIDDLE_C = (10e-9, 20e-9)   # after the kick
+LATE_C = (30e-9, 40e-9)
+RESPONSE = 1e-9        # the kick's response: the peak of |vd - vd0| over this long after the kick
+REST_SHARE = 1e-2       # drift before the kick: at most 1 % of the kick's response
+GROW_SHARE = 1e-4       # growth is judged above this share of the kick's response
 LATCH = 1e-3            # V: the end must lie within 1 mV of the operating point
+
 S21_MIN, S21_MAX = -3.0, 1.0        # row 2
 IREF_MIN, IREF_MAX = 0.9, 1.1       # row 5, reference_starts
 RING_FROM = 0.1e-9      # the ring's envelope fit: from this long after the kick's edge
-RING_SPAN = 3e-9        # for at most this long
+RING_SPAN = 1.4e-9      # for at most this long
 RING_DROP = 1e-2        # and while the envelope stays above this share of its first value
 RING_BAND = (8e9, 25e9) # where the ring's frequency is looked for
 RING_STEP = 0.05e9
+RING_DT = 1e-12         # the grid that the records are resampled on
 
 # one mismatch draw of the reference and one of pair A
 BIAS_DRAW = "@n.xdut.xbias.xm1.nsg13_lv_nmos[delvto]"
@@ -31,122 +52,245 @@ PAIR_DRAW = "@q.xdut.xcore.xa_xq1.qnpn13g2[area]"           # the extracted core
 STARTUP_BIAS_DRAW = "@n.xb.xm1.nsg13_lv_nmos[delvto]"
 
 
-def kick_deck(code: int) -> str:
+RUNS = {"fine": (FINE_STEP, FINE_END), "coarse": (COARSE_STEP, COARSE_END)}
+
+
+def transient(run: str, probes: Sequence[str] = ()) -> list:
+    """Control lines of one of the two runs, writing vd of both resonators to kick_RUN.txt.
+
+    The runs are separate ngspice runs: a second tran in one session ran three times slower here
+    and, after the longer run, crashed ngspice (doc/notes/kick-fine-coarse.md)."""
+    step, end = RUNS[run]
+    return ["option method=trap vntol=1e-10",   # 1 uV of vntol left samples ringing off their op
+            "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
+            f"tran {min(step, 1e-12):g} {end:g} 0 {step:g}",
+            *[f"print {p}" for p in probes],
+            "let vd1 = v(xdut.x1p)-v(xdut.x1n)",
+            "let vd2 = v(xdut.x2p)-v(xdut.x2n)",
+            f"wrdata kick_{run}.txt vd1 vd2"]
+
+
+def kick_deck(code: int, run: str) -> str:
     tk, te = KICK_AT, KICK_AT + EDGE
     ports = [f"Vsp sp 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} 0.5m)",
              f"Vsn sn 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} -0.5m)"]
-    control = [
-        "option method=trap vntol=1e-10",    # 1 uV of vntol left samples ringing off their op
-        "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
-        f"tran 1p {T_END:g} 0 2p",
-        f"print {BIAS_DRAW}",
-        f"print {PAIR_DRAW}",
-        "let vd1 = v(xdut.x1p)-v(xdut.x1n)",
-        "let vd2 = v(xdut.x2p)-v(xdut.x2n)",
-        "wrdata kick.txt vd1 vd2",
-    ]
-    return macro_deck(f"Tsura kick at code {code}", ports, control, code=code)
+    return macro_deck(f"Tsura kick at code {code}, {run} run", ports, transient(run, [BIAS_DRAW, PAIR_DRAW]),
+                      code=code)
 
 
-def peak(t, v, t0, t1, ref):
-    vals = [abs(x - ref) for ti, x in zip(t, v) if t0 <= ti <= t1]
-    if not vals:
-        raise SimError(f"no time points between {t0:g} and {t1:g} s")
-    return max(vals)
+def run_both(deck_of, tag: str = "kick") -> Tuple[list, str]:
+    """Both runs of one kick, deck_of(run) giving each deck: (records, both logs).
+
+    records holds, for each resonator, (fine (t, vd), coarse (t, vd)); the files are kept as
+    TAG_fine.txt and TAG_coarse.txt, so that no later run can read them."""
+    cols, logs = {}, []
+    for run in RUNS:
+        path = run_dir() / f"kick_{run}.txt"
+        path.unlink(missing_ok=True)
+        logs.append(run_ngspice(deck_of(run), f"{tag}_{run}"))
+        _, (t, vd1, vd2) = read_columns(path)
+        if tag != "kick":
+            path.rename(run_dir() / f"{tag}_{run}.txt")
+        cols[run] = (np.array(t), np.array(vd1), np.array(vd2))
+    (tf, f1, f2), (tc, c1, c2) = cols["fine"], cols["coarse"]
+    return [((tf, f1), (tc, c1)), ((tf, f2), (tc, c2))], "\n".join(logs)
 
 
-def decay_of(t, v) -> float:
-    quiet = [x for ti, x in zip(t, v) if 0.5e-9 <= ti <= KICK_AT]
-    if not quiet:
-        raise SimError("no time points in the quiet window")
-    vd0 = sum(quiet) / len(quiet)
-    pre = peak(t, v, 0.5e-9, KICK_AT, vd0)
-    early = peak(t, v, KICK_AT + WINDOWS[0][0], KICK_AT + WINDOWS[0][1], vd0)
-    late = peak(t, v, KICK_AT + WINDOWS[1][0], KICK_AT + WINDOWS[1][1], vd0)
-    end = abs(v[-1] - vd0)
-    log(f"  vd0 {vd0 * 1e3:.3f} mV, pre {pre * 1e6:.3g} uV, early {early * 1e6:.3g} uV, "
-        f"late {late * 1e6:.3g} uV, end {end * 1e6:.3g} uV")
-    if pre > QUIET or late >= LATCH or end >= LATCH:
-        worst = max(pre, late, end)
-        log("  not at rest before the kick, or not back within 1 mV at the end (latch/oscillation)")
-        return 20 * math.log10(worst / FLOOR)
-    return 20 * math.log10(max(late, FLOOR) / max(early, FLOOR))
-
+# ---------------------------------------------------------------------------------------------
+# the ring, from the fine run
 
 def resample(t, v, t0, dt, n):
     """v on the grid t0 + k dt, k < n, linear between the simulator's points."""
-    out, j = [], 0
-    for k in range(n):
-        x = t0 + k * dt
-        while j < len(t) - 2 and t[j + 1] < x:
-            j += 1
-        h = t[j + 1] - t[j]
-        out.append(v[j] + (v[j + 1] - v[j]) * (x - t[j]) / h if h > 0 else v[j])
-    return out
+    return np.interp(t0 + dt * np.arange(n), t, v)
+
+
+def ring_frequency(t, v) -> float:
+    """The peak of a Hann-windowed DFT of the ring between RING_BAND's ends."""
+    t0 = KICK_AT + EDGE + RING_FROM
+    n = int(min(RING_SPAN, t[-1] - t0) / RING_DT)
+    if n < 200:
+        raise SimError("the run ends before the ring's window")
+    x = resample(t, v, t0, RING_DT, n)
+    x = (x - x.mean()) * np.hanning(n)
+    grid = np.arange(RING_BAND[0], RING_BAND[1] + RING_STEP / 2, RING_STEP)
+    p = np.abs(np.exp(-2j * np.pi * np.outer(grid, np.arange(n)) * RING_DT) @ x) ** 2
+    i = int(np.argmax(p))
+    if not 2 <= i <= len(grid) - 3:
+        raise SimError(f"no ring between {RING_BAND[0] / 1e9:g} and {RING_BAND[1] / 1e9:g} GHz after the kick")
+    den = p[i - 1] - 2 * p[i] + p[i + 1]
+    return grid[i] + (0.5 * (p[i - 1] - p[i + 1]) / den * RING_STEP if den else 0.0)
+
+
+def highpassed(t, v, freq):
+    """(times, vd less its one-period moving average) from the kick's edge on: the ring without
+    the settling or slow modes under it."""
+    m = round(1 / (freq * RING_DT))                 # one period, in samples
+    dt = 1 / (freq * m)                             # a whole period on the grid
+    t0 = KICK_AT + EDGE
+    n = int((t[-1] - t0) / dt)
+    x = resample(t, v, t0, dt, n)
+    slow = np.convolve(x, np.ones(m) / m, mode="valid")            # slow[k]: mean of x[k:k+m]
+    times = t0 + dt * (np.arange(len(slow)) + m // 2)
+    return times, x[m // 2:m // 2 + len(slow)] - slow, m, dt
+
+
+def peak_in(times, x, window, after):
+    sel = (times >= after + window[0]) & (times <= after + window[1])
+    if not sel.any():
+        raise SimError(f"no time points from {window[0] * 1e9:g} to {window[1] * 1e9:g} ns after the kick")
+    return float(np.max(np.abs(x[sel])))
 
 
 def ring_of(t, v):
     """The ring just after the kick: (frequency, loaded Q, envelope time constant).
 
-    The frequency is the peak of a Hann-windowed DFT between RING_BAND's ends. Less its moving
-    average over one period (the slow settling under the ring), demodulated at that frequency and
-    averaged over one period, vd gives the ring's envelope; a least-squares line through its
-    logarithm gives the rate s, and Q = pi f / s. A growing ring gives a negative Q and tau.
+    vd less its moving average over one period, demodulated at the ring's frequency and averaged
+    over one period, gives the ring's envelope; a least-squares line through its logarithm gives the
+    rate s, and Q = pi f / s.  A growing ring gives a negative Q and tau.
     """
-    dt = 1e-12
-    t0 = KICK_AT + EDGE + RING_FROM
-    if t[-1] < t0 + RING_SPAN:
-        raise SimError("the run ends before the ring's window")
-    n = int(RING_SPAN / dt)
-    x = resample(t, v, t0, dt, n)
-    mean = sum(x) / n
-    x = [xi - mean for xi in x]
-    hann = [0.5 - 0.5 * math.cos(2 * math.pi * k / (n - 1)) for k in range(n)]
-
-    def power(f):
-        w = 2 * math.pi * f * dt
-        re = sum(h * xi * math.cos(w * k) for k, (h, xi) in enumerate(zip(hann, x)))
-        im = sum(h * xi * math.sin(w * k) for k, (h, xi) in enumerate(zip(hann, x)))
-        return re * re + im * im
-
-    grid = [RING_BAND[0] + i * RING_STEP for i in range(int((RING_BAND[1] - RING_BAND[0]) / RING_STEP) + 1)]
-    p = [power(f) for f in grid]
-    i = max(range(len(grid)), key=lambda k: p[k])
-    if not 2 <= i <= len(grid) - 3:
-        raise SimError(f"no ring between {RING_BAND[0] / 1e9:g} and {RING_BAND[1] / 1e9:g} GHz after the kick")
-    den = p[i - 1] - 2 * p[i] + p[i + 1]
-    freq = grid[i] + (0.5 * (p[i - 1] - p[i + 1]) / den * RING_STEP if den else 0.0)
-
-    m = round(1 / (freq * dt))                      # one period, in samples
-    dt = 1 / (freq * m)                             # a whole period on the grid
-    x = resample(t, v, t0, dt, n)
-    slow = [sum(x[k:k + m]) / m for k in range(n - m)]            # the settling under the ring
-    x = [x[k + m // 2] - slow[k] for k in range(n - m)]
-    w = 2 * math.pi / m
-    zr = [xi * math.cos(w * k) for k, xi in enumerate(x)]
-    zi = [xi * math.sin(w * k) for k, xi in enumerate(x)]
-    env = []
-    sr, si = sum(zr[:m]), sum(zi[:m])
-    for k in range(len(x) - m):
-        env.append((t0 + (k + m - 1) * dt, 2 * math.hypot(sr, si) / m))
-        sr += zr[k + m] - zr[k]
-        si += zi[k + m] - zi[k]
-    keep = []
-    for te, a in env:
-        if a < RING_DROP * env[0][1] or a < 10 * FLOOR:
-            break
-        keep.append((te, a))
-    if len(keep) < 3 * m:
+    freq = ring_frequency(t, v)
+    times, x, m, dt = highpassed(t, v, freq)
+    start = KICK_AT + EDGE + RING_FROM
+    keep = (times >= start) & (times <= start + RING_SPAN)
+    times, x = times[keep], x[keep]
+    z = x * np.exp(-2j * np.pi * np.arange(len(x)) / m)
+    env = 2 * np.abs(np.convolve(z, np.ones(m) / m, mode="valid"))
+    te = times[m - 1:m - 1 + len(env)]
+    if len(env) == 0:
         raise SimError("the ring died within three periods: no envelope to fit")
-    nk = len(keep)
-    mx = sum(te for te, _ in keep) / nk
-    my = sum(math.log(a) for _, a in keep) / nk
-    sxx = sum((te - mx) ** 2 for te, _ in keep)
-    rate = -sum((te - mx) * (math.log(a) - my) for te, a in keep) / sxx
+    alive = (env >= RING_DROP * env[0]) & (env >= 10 * FLOOR)
+    n = len(env) if alive.all() else int(np.argmin(alive))
+    if n < 3 * m:
+        raise SimError("the ring died within three periods: no envelope to fit")
+    rate = -np.polyfit(te[:n], np.log(env[:n]), 1)[0]
     if rate == 0:
         raise SimError("the ring's envelope is flat: no time constant")
     return freq, math.pi * freq / rate, 1 / rate
 
+
+# ---------------------------------------------------------------------------------------------
+# the verdict of one resonator: the ring from the fine run, rest, latch and growth from the coarse
+
+@dataclass(frozen=True)
+class Verdict:
+    decay_db: float         # late over early of the ring, or how far a failed check went past its limit
+    response: float         # V, the peak of the kick's response
+    failed: str             # the checks that failed, or ''
+
+
+def quiet_level(t, v):
+    """(the mean over the quiet window, the largest deviation from it there)."""
+    sel = (t >= QUIET_FROM) & (t <= KICK_AT)
+    if not sel.any():
+        raise SimError("no time points in the quiet window")
+    vd0 = float(v[sel].mean())
+    return vd0, float(np.max(np.abs(v[sel] - vd0)))
+
+
+def swing_in(t, v, window):
+    """The largest deviation of v from its least-squares line over a window after the kick: a mode's
+    amplitude there, without the slow settling of the operating point."""
+    sel = (t >= KICK_AT + window[0]) & (t <= KICK_AT + window[1])
+    if sel.sum() < 3:
+        raise SimError(f"fewer than 3 time points from {window[0] * 1e9:g} to {window[1] * 1e9:g} ns after the kick")
+    ts, vs = t[sel] - KICK_AT, v[sel]
+    return float(np.max(np.abs(vs - np.polyval(np.polyfit(ts * 1e9, vs, 1), ts * 1e9))))
+
+
+def judge(fine, coarse) -> Verdict:
+    (tf, vf), (tc, vc) = fine, coarse
+    freq = ring_frequency(tf, vf)
+    times, x, _, _ = highpassed(tf, vf, freq)
+    early = peak_in(times, x, EARLY, KICK_AT + EDGE)
+    late = peak_in(times, x, LATE, KICK_AT + EDGE)
+    if early < FLOOR:
+        raise SimError(f"the kick left a ring of {early:.3g} V: nothing to judge")
+    ring_db = 20 * math.log10(max(late, RING_FLOOR * early) / early)
+
+    # the operating point's level and rest from the fine run alone: at the coarse run's 20 ps step
+    # the ring that a sample's operating-point error leaves before the kick is barely resolved,
+    # and trap lets it die at half its rate (15 uV against 1.9 uV in one sample at ss_cold)
+    vd0, pre = quiet_level(tf, vf)
+    response = peak_in(tf, vf - vd0, (0.0, RESPONSE), KICK_AT)
+    middle = swing_in(tc, vc, MIDDLE_C)
+    late_c = swing_in(tc, vc, LATE_C)
+    away = peak_in(tc, vc - vd0, LATE_C, KICK_AT)
+    sel = (tc >= KICK_AT + LATE_C[0]) & (tc <= KICK_AT + LATE_C[1])
+    settled = abs(float(vc[sel].mean()) - vd0)
+    end = abs(vc[-1] - vd0)
+    log(f"  vd0 {vd0 * 1e3:.4f} mV, response {response * 1e6:.4g} uV; ring at {freq / 1e9:.2f} GHz: early {early * 1e6:.4g} uV, "
+        f"late {late * 1e6:.4g} uV; before the kick {pre * 1e6:.3g} uV; "
+        f"coarse swing {MIDDLE_C[0] * 1e9:g}-{MIDDLE_C[1] * 1e9:g} ns {middle * 1e6:.3g} uV, "
+        f"{LATE_C[0] * 1e9:g}-{LATE_C[1] * 1e9:g} ns {late_c * 1e6:.3g} uV; off the operating point "
+        f"{settled * 1e6:.3g} uV on average and {away * 1e6:.3g} uV at most late, {end * 1e6:.3g} uV at the end")
+
+    past = {}                                           # failed check: its value over its limit
+    rest = pre / (REST_SHARE * response)
+    if rest > 1:
+        past["not at rest before the kick"] = rest
+    back = settled / (REST_SHARE * response)
+    if back > 1:
+        past["not back at rest after the kick"] = back
+    latch = max(away, end) / LATCH
+    if latch >= 1:
+        past["not back within 1 mV of the operating point (latch or oscillation)"] = latch
+    grow = late_c / max(middle, GROW_SHARE * response)
+    if grow > 1:
+        past["growing in the coarse run"] = grow
+    if past:
+        for what, r in past.items():
+            log(f"  fails: {what} ({20 * math.log10(r):+.1f} dB past its limit)")
+        return Verdict(20 * math.log10(max(past.values())), response, "; ".join(past))
+    return Verdict(ring_db, response, "")
+
+
+@dataclass(frozen=True)
+class Kick:
+    """One kick, both resonators: the worse decay_db and the ring of higher |Q| (or None)."""
+    decay_db: float
+    ring: Optional[Tuple[float, float, float]]      # (Q, tau, frequency)
+    log: str = ""
+    unfitted: str = ""                              # why no ring was fitted, when none was
+
+
+def judge_records(records, label: str = "") -> Kick:
+    decays, rings, why = [], [], []
+    for name, (fine, coarse) in zip(("resonator 1 (x1p - x1n)", "resonator 2 (x2p - x2n)"), records):
+        log(f"{label}{name}:")
+        decays.append(judge(fine, coarse).decay_db)
+        try:
+            f, q, tau = ring_of(*fine)
+        except SimError as e:
+            log(f"  ring not fitted: {e}")
+            why.append(str(e))
+            continue
+        log(f"  ring {f / 1e9:.2f} GHz, loaded Q {q:.3g}, envelope time constant {tau * 1e9:.3g} ns, "
+            f"{-20 / math.log(10) / (tau * 1e9):+.1f} dB/ns")
+        rings.append((q, tau, f))
+    worst = max(rings, key=lambda r: (r[0] < 0, abs(r[0]))) if rings else None
+    return Kick(max(decays), worst, unfitted="" if rings else "; ".join(dict.fromkeys(why)))
+
+
+def kick_run(code: int, tag: str = "kick") -> Kick:
+    """The kick at one code (bench kick's decks)."""
+    records, text = run_both(lambda run: kick_deck(code, run), tag)
+    k = judge_records(records)
+    return Kick(k.decay_db, k.ring, text, k.unfitted)
+
+
+def ring_figures(ring, suffix: str = ""):
+    if ring is None:
+        log("no ring figures: neither resonator's ring was fitted")
+        return
+    q, tau, f = ring
+    figure(f"ring_q{suffix}", q)
+    figure(f"ring_tau_ns{suffix}", tau * 1e9)
+    figure(f"ring_db_ns{suffix}", -20 / math.log(10) / (tau * 1e9))
+    figure(f"ring_ghz{suffix}", f / 1e9)
+
+
+# ---------------------------------------------------------------------------------------------
+# the reference's supply ramp, and the bench
 
 def ramp_run():
     """benches/startup.sp on tsura_bias alone, with this sample's header: (ratio, draw)."""
@@ -178,42 +322,11 @@ def same(name, *runs):
     return vals[0]
 
 
-def kick_run(code: int):
-    """The kick at one code: the worse resonator's decay_db and ring (Q, tau, f), and the log."""
-    text = run_ngspice(kick_deck(code), "kick")
-    _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-    decays, rings = [], []
-    for name, vd in (("resonator 1 (x1p - x1n)", vd1), ("resonator 2 (x2p - x2n)", vd2)):
-        log(name + ":")
-        decays.append(decay_of(t, vd))
-        try:
-            f, q, tau = ring_of(t, vd)
-        except SimError as e:
-            if decays[-1] <= 0:
-                raise
-            log(f"  ring not fitted, and not needed: the kick already fails ({e})")
-            continue
-        log(f"  ring {f / 1e9:.2f} GHz, loaded Q {q:.3g}, envelope time constant {tau * 1e9:.3g} ns")
-        rings.append((q, tau, f))
-    worst = max(rings, key=lambda r: (r[0] < 0, abs(r[0]))) if rings else None
-    return max(decays), worst, text
-
-
-def ring_figures(ring):
-    if ring is None:
-        log("no ring figures: neither resonator's ring was fitted")
-        return
-    q, tau, f = ring
-    figure("ring_q", q)
-    figure("ring_tau_ns", tau * 1e9)
-    figure("ring_ghz", f / 1e9)
-
-
 def body(args=()):
     if len(args) == 2 and args[0] == "--code":
-        decay, ring, _ = kick_run(int(args[1]))            # the kick alone at a fixed code
-        figure("decay_db", decay)
-        ring_figures(ring)
+        k = kick_run(int(args[1]))                          # the kick alone at a fixed code
+        figure("decay_db", k.decay_db)
+        ring_figures(k.ring)
         return
     if args:
         raise SimError(f"usage: kick.py [--code N], not {list(args)}")
@@ -228,21 +341,21 @@ def body(args=()):
         trimmed, gain, kicked = None, None, 31
         log(f"the trim failed ({e}): pass = 0; kicking code 31")
 
-    decay, ring, kick_log = kick_run(kicked)
+    k = kick_run(kicked)
 
     ratio, ramp_draw = ramp_run()
-    bias = same("of the reference", printed(sweep_log, BIAS_DRAW), printed(kick_log, BIAS_DRAW), ramp_draw)
-    pair = same("of pair A", printed(sweep_log, PAIR_DRAW), printed(kick_log, PAIR_DRAW))
+    bias = same("of the reference", printed(sweep_log, BIAS_DRAW), printed(k.log, BIAS_DRAW), ramp_draw)
+    pair = same("of pair A", printed(sweep_log, PAIR_DRAW), printed(k.log, PAIR_DRAW))
     log(f"mismatch draws, identical in every run: reference {bias:.6g}, pair A {pair:.6g}")
 
-    ok = (trimmed is not None and S21_MIN <= gain <= S21_MAX and decay <= 0.0
+    ok = (trimmed is not None and S21_MIN <= gain <= S21_MAX and k.decay_db <= 0.0
           and IREF_MIN <= ratio <= IREF_MAX)
-    figure("decay_db", decay)
+    figure("decay_db", k.decay_db)
     if trimmed is not None:
         figure("s21_db", gain)
         figure("code", trimmed)
     figure("iref_ratio", ratio)
-    ring_figures(ring)
+    ring_figures(k.ring)
     figure("pass", 1 if ok else 0)
 
 

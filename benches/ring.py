@@ -7,10 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kick  # noqa: E402
-from tsura_bench import SimError, figure, log, main, read_columns, run_dir, trimmed  # noqa: E402
+from tsura_bench import figure, log, main, trimmed  # noqa: E402
 
 CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-KICK_FILES = ("kick.sp", "kick.log", "kick.txt")
 
 
 def kicked_codes(code):
@@ -18,41 +17,11 @@ def kicked_codes(code):
     return sorted(set(CODES) | {min(code + 2, 31)})
 
 
-def raised_in(error, function):
-    """True when `error` was raised inside `function`."""
-    tb = error.__traceback__
-    while tb is not None:
-        if tb.tb_frame.f_code is function.__code__:
-            return True
-        tb = tb.tb_next
-    return False
-
-
-def keep_files(code):
-    """The kick's deck, log and waveforms as kick_cN.*, so that the next code cannot read them."""
-    for name in KICK_FILES:
-        path = run_dir() / name
-        if path.exists():
-            path.rename(path.with_name(name.replace("kick", f"kick_c{code}", 1)))
-
-
 def ring_at(code):
-    """One kick: (ring (q, tau, f) or None, decay_db, why the ring was not fitted)."""
-    (run_dir() / "kick.txt").unlink(missing_ok=True)
-    try:
-        decay, ring, _ = kick.kick_run(code)
-        if ring is None:
-            return None, decay, "neither resonator's ring was fitted"
-        return ring, decay, ""
-    except SimError as e:
-        # a failed fit of a decaying kick is a result here; any other error voids the run
-        if not raised_in(e, kick.ring_of):
-            raise
-        _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-        log("  decay of both resonators, for ring.txt:")
-        return None, max(kick.decay_of(t, vd1), kick.decay_of(t, vd2)), str(e)
-    finally:
-        keep_files(code)
+    """One kick: (ring (q, tau, f) or None, decay_db, why no ring was fitted); its records are kept
+    as kick_cN_fine.txt and kick_cN_coarse.txt."""
+    k = kick.kick_run(code, f"kick_c{code}")
+    return k.ring, k.decay_db, k.unfitted
 
 
 def body():

@@ -6,8 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kick  # noqa: E402
-from tsura_bench import (PORT_LOADS, SimError, figure, log, macro_deck, main,  # noqa: E402
-                         read_columns, run_dir, run_ngspice, trimmed)
+from tsura_bench import PORT_LOADS, SimError, figure, log, macro_deck, main, trimmed  # noqa: E402
 
 # Each side of a port to ground.  A node with a capacitor alone would have no DC path: 1 Gohm
 # gives it one (1 nS against 14 mS of 150 fF at 15 GHz).
@@ -43,7 +42,7 @@ def loads(terminated) -> list:
     return out
 
 
-def deck(code: int, terminated) -> str:
+def deck(code: int, terminated, run: str) -> str:
     tk, tw = kick.KICK_AT, KICK_WIDTH
     edge = 2e-12
     pulse = (f"pwl(0 0 {tk:g} 0 {tk + edge:g} {KICK_AMPS:g} {tk + tw:g} {KICK_AMPS:g} "
@@ -51,31 +50,16 @@ def deck(code: int, terminated) -> str:
     ports = ["Vsp sp 0 dc 0", "Vsn sn 0 dc 0",
              "* the kick: a current pulse into x1p, out of x1n",
              f"Ikick xdut.x1n xdut.x1p dc 0 {pulse}"]
-    control = [
-        "option method=trap vntol=1e-10",    # 1 uV of vntol left samples ringing off their op
-        "save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
-        f"tran 1p {kick.T_END:g} 0 2p",
-        "let vd1 = v(xdut.x1p)-v(xdut.x1n)",
-        "let vd2 = v(xdut.x2p)-v(xdut.x2n)",
-        "wrdata kick.txt vd1 vd2",
-    ]
-    return macro_deck(f"Tsura kick at code {code} with terminations {terminated}", ports, control,
+    return macro_deck(f"Tsura kick at code {code} with terminations {terminated}, {run} run", ports,
+                      kick.transient(run),
                       code=code, loads=loads(terminated))
 
 
-def kick_case(code: int, name: str, terminated) -> float:
-    """One case: the worse resonator's late over early amplitude, in dB."""
-    tag = name.replace(" ", "_")
-    (run_dir() / "kick.txt").unlink(missing_ok=True)
-    run_ngspice(deck(code, terminated), f"kick_{tag}")
-    path = run_dir() / "kick.txt"
-    _, (t, vd1, vd2) = read_columns(path)
-    path.rename(run_dir() / f"kick_{tag}.txt")
-    decays = []
-    for label, vd in (("resonator 1", vd1), ("resonator 2", vd2)):
-        log(f"{name}, {label}:")
-        decays.append(kick.decay_of(t, vd))
-    return max(decays)
+def kick_case(code: int, name: str, terminated) -> kick.Kick:
+    """One case: the worse resonator's late over early amplitude, in dB, and the ring."""
+    tag = "kick_" + name.replace(" ", "_")
+    records, _ = kick.run_both(lambda run: deck(code, terminated, run), tag)
+    return kick.judge_records(records, f"{name}, ")
 
 
 def body(args):
@@ -87,14 +71,16 @@ def body(args):
     log(f"trimmed code {r.code}; kicking code {code} across x1p/x1n")
     results = []
     for name, terminated in todo:
-        d = kick_case(code, name, terminated)
-        log(f"  {name}: late over early {d:+.2f} dB")
-        results.append((d, name))
-    worst, worst_name = max(results)
+        k = kick_case(code, name, terminated)
+        log(f"  {name}: late over early {k.decay_db:+.2f} dB")
+        results.append((k.decay_db, name, k.ring))
+    worst, worst_name, _ = max(results, key=lambda r: r[0])
     log(f"worst case: {worst_name}, {worst:+.2f} dB")
     figure("code", r.code)
-    for d, name in results:
-        figure(f"decay_{name.split()[1]}_db", d)
+    for d, name, ring in results:
+        kind = name.split()[1]
+        figure(f"decay_{kind}_db", d)
+        kick.ring_figures(ring, f"_{kind}")
     figure("decay_db", worst)
 
 

@@ -6,9 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kick  # noqa: E402
-from ring import raised_in  # noqa: E402
-from tsura_bench import (SimError, TrimError, figure, header_at, log, main, read_columns,  # noqa: E402
-                         run_dir, run_trim, trim_sweep, trim_sweep_under)
+from tsura_bench import (SimError, TrimError, figure, header_at, log, main, run_trim,  # noqa: E402
+                         trim_sweep, trim_sweep_under)
 
 TRIM_TEMP = 27.0            # production trims each part once, here
 TRIM_VDD = 1.2
@@ -23,16 +22,7 @@ def trimmed_code(bands, where: str) -> int:
 
 def decay_at(code: int) -> float:
     """decay_db of the kick at one code, at the corner's own supply and temperature."""
-    (run_dir() / "kick.txt").unlink(missing_ok=True)
-    try:
-        decay, _, _ = kick.kick_run(code)
-        return decay
-    except SimError as e:
-        # the ring's fit is a margin, not needed here: decay_db stands on the waveforms alone
-        if not raised_in(e, kick.ring_of):
-            raise
-        _, (t, vd1, vd2) = read_columns(run_dir() / "kick.txt")
-        return max(kick.decay_of(t, vd1), kick.decay_of(t, vd2))
+    return kick.kick_run(code).decay_db
 
 
 def body():

@@ -160,14 +160,21 @@ def printed(text: str, name: str) -> List[float]:
 
 
 # ---------------------------------------------------------------------------------------------
-# The trim sweep: one ngspice run, all 32 codes (alterparam + reset keep the sample's mismatch).
+# The trim sweep: one ngspice run, all 32 codes.  Each code's pins are set by alter, not by
+# alterparam and reset: a reset rebuilds the circuit and cost 0.7 s a code, 60 % of the sweep, and
+# alter leaves the sample's mismatch and every other value as they are (|S21| identical to
+# alterparam and reset at every code, doc/notes/kick-fine-coarse.md).
+
+def code_alters(code: int) -> List[str]:
+    """alter lines that set the code pins to `code` at the supply's level (vector `level`)."""
+    return [f"alter vc{b} dc = level*{(code >> b) & 1}" for b in range(5)]
+
 
 def sweep_deck(codes: Sequence[int], probes: Sequence[str] = ()) -> str:
-    control = ["save v(outp) v(outn)"]
+    control = ["save v(outp) v(outn)", "let level = @vdd[dc]"]
     for c in codes:
         control += [
-            f"alterparam code={c}",
-            "reset",
+            *code_alters(c),
             f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
             "let s21 = 2*(v(outp)-v(outn))",
             f"wrdata s21_c{c}.txt real(s21) imag(s21)",

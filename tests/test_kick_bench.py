@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from conftest import load_bench
@@ -18,15 +19,13 @@ def canned_bands(gain_of):
                     gain_db=gain_of(c), fbw_pct=24.0, rej30_db=38.0) for c in range(32)}
 
 
-def write_ring(path, amp0=0.6e-3, tau=0.3e-9):
-    """A kick that rings down: quiet before 2 ns, then amp0*exp(-t/tau)*sin(w t)."""
-    lines = ["time vd1 vd2"]
-    t = 0.0
-    while t <= 22e-9 + 1e-15:
-        v = 0.0 if t < 2e-9 else amp0 * math.exp(-(t - 2e-9) / tau) * math.sin(2 * math.pi * 15e9 * (t - 2e-9))
-        lines.append(f"{t:.6e} {v:.6e} {v:.6e}")
-        t += 2e-12
-    path.write_text("\n".join(lines) + "\n")
+def write_records(folder, mod, deck):
+    """A kick that rings down: quiet before the kick, then 0.6 mV exp(-t / 0.3 ns) sin(w t), in the
+    file of the run that the deck asks for."""
+    run = "fine" if "fine run" in deck.split("\n")[0] else "coarse"
+    (t, v), = [r[0 if run == "fine" else 1] for r in [records(mod, [ring(0.6e-3, 0.3e-9)])]]
+    lines = ["time vd1 vd2"] + [f"{a:.6e} {b:.6e} {b:.6e}" for a, b in zip(t, v)]
+    (folder / f"kick_{run}.txt").write_text("\n".join(lines) + "\n")
 
 
 @pytest.fixture
@@ -40,7 +39,7 @@ def kick(tmp_path, monkeypatch):
 
     def fake_run(deck, name, minutes=0):
         decks.append(deck)
-        write_ring(tmp_path / "kick.txt")
+        write_records(tmp_path, mod, deck)
         return draws
 
     monkeypatch.setattr(mod, "run_ngspice", fake_run)
@@ -89,29 +88,30 @@ def test_draws_that_differ_between_runs_fail_the_run(kick, monkeypatch, capsys):
     assert "pass" not in capsys.readouterr().out
 
 
-# ---- the decay figure on synthetic waveforms -------------------------------------------------
+# ---- the decay figure on synthetic records ---------------------------------------------------
 
 W = 2 * math.pi * 15e9
 
 
-def waveform(parts, t_end=22e-9, dt=2e-12, offset=1.3e-3):
-    """vd(t) = offset + sum of the parts, each a function of the time after the kick (0 before it)."""
-    t, v = [], []
-    x = 0.0
-    while x <= t_end + 1e-15:
-        tk = x - 2e-9
-        t.append(x)
-        v.append(offset + (sum(p(tk) for p in parts) if tk >= 0 else 0.0))
-        x += dt
-    return t, v
+def records(mod, parts, before=(), offset=1.3e-3):
+    """The fine and coarse records of vd = offset + the parts after the kick (0 before it) + the
+    parts `before`, which run from t = 0; each part is a function of its own time."""
+    out = []
+    for step, end in (mod.RUNS["fine"], mod.RUNS["coarse"]):
+        t = np.arange(0.0, end + step / 2, step)
+        tk = t - mod.KICK_AT
+        v = offset + sum((np.where(tk >= 0, p(np.maximum(tk, 0.0)), 0.0) for p in parts), np.zeros_like(t))
+        v = v + sum((p(t) for p in before), np.zeros_like(t))
+        out.append((t, v))
+    return tuple(out)
 
 
-def ring(amp, tau):
-    return lambda tk: amp * math.exp(-tk / tau) * math.sin(W * tk)
+def ring(amp, tau, w=W):
+    return lambda tk: amp * np.exp(-tk / tau) * np.sin(w * tk)
 
 
-def grow(amp, tau):
-    return lambda tk: amp * math.exp(tk / tau) * math.sin(W * tk + 0.3)
+def grow(amp, tau, w=W):
+    return lambda tk: amp * np.exp(tk / tau) * np.sin(w * tk + 0.3)
 
 
 @pytest.fixture
@@ -120,36 +120,85 @@ def bench(tmp_path, monkeypatch):
     return load_kick()
 
 
-def test_a_ring_that_dies_decays(bench):
-    t, v = waveform([ring(0.6e-3, 0.3e-9)])
-    assert bench.decay_of(t, v) <= 0
+def test_a_ring_that_dies_reads_its_decay(bench):
+    # late (1.0 to 1.2 ns after the edge) over early (0.1 to 0.3 ns): exp(-0.9 ns / 0.3 ns)
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)]))
+    assert not v.failed
+    assert v.decay_db == pytest.approx(20 * math.log10(math.exp(-0.9 / 0.3)), abs=1.0)
 
 
-def test_a_slow_decay_reads_negative(bench):
-    t, v = waveform([ring(0.6e-3, 0.3e-9), ring(20e-9, 9e-9)])
-    assert bench.decay_of(t, v) == pytest.approx(20 * math.log10(math.exp(-10 / 9)), abs=0.5)
+def test_a_fast_ring_stops_at_the_floor(bench):
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.05e-9)]))
+    assert v.decay_db == pytest.approx(20 * math.log10(bench.RING_FLOOR), abs=0.01)
 
 
-def test_a_mode_still_growing_fails(bench):
-    # The kick puts 0.6 mV on the resonator, dying through Rf, and an unstable mode starts at
-    # 0.1 mV and grows with a 12 ns time constant.  A ratio of the last 2 ns over the first 2 ns
-    # would read about -3 dB and pass; the bench's windows must fail it.
-    t, v = waveform([ring(0.6e-3, 0.3e-9), grow(0.1e-3, 12e-9)])
-    first = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 2e-9 <= ti <= 4e-9)
-    last = max(abs(x - 1.3e-3) for ti, x in zip(t, v) if 20e-9 <= ti <= 22e-9)
-    assert 20 * math.log10(last / first) < 0          # the old figure passes it
-    assert bench.decay_of(t, v) > 0                   # the bench fails it
+def test_a_growing_ring_fails(bench):
+    v = bench.judge(*records(bench, [grow(20e-6, 3e-9)]))
+    assert v.decay_db > 0
 
 
-def test_an_oscillation_already_running_fails(bench):
-    t, v = waveform([])
-    v = [x + 50e-3 * math.sin(W * ti) for ti, x in zip(t, v)]
-    assert bench.decay_of(t, v) > 0
+def test_a_mode_still_growing_under_the_ring_fails(bench):
+    # The kick puts 0.6 mV on the resonator, dying in 0.3 ns, and an unstable mode at the same
+    # frequency starts at 10 uV and grows with a 12 ns time constant.  The fine run alone reads a
+    # decay; the coarse run must fail it, before it reaches the latch check's 1 mV.
+    fine, coarse = records(bench, [ring(0.6e-3, 0.3e-9), grow(10e-6, 12e-9)])
+    plain = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)]))
+    assert plain.decay_db < 0
+    v = bench.judge(fine, coarse)
+    assert v.decay_db > 0 and v.failed == "growing in the coarse run"
+
+
+def test_a_slowly_growing_low_frequency_mode_fails(bench):
+    # the open-port mode near 1.2 GHz, 5 uV after the kick, growing with a 15 ns time constant
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9), grow(5e-6, 15e-9, w=2 * math.pi * 1.2e9)]))
+    assert v.decay_db > 0 and v.failed == "growing in the coarse run"
+
+
+def test_a_slow_real_pole_that_grows_fails(bench):
+    # no oscillation: an offset that runs away from the operating point, 2 uV times exp(t / 10 ns)
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9), lambda tk: 2e-6 * np.exp(tk / 10e-9)]))
+    assert v.decay_db > 0 and "growing" in v.failed
 
 
 def test_a_latch_fails(bench):
-    t, v = waveform([lambda tk: 0.13 * (1 - math.exp(-tk / 0.5e-9))])
-    assert bench.decay_of(t, v) > 0
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9), lambda tk: 0.13 * (1 - np.exp(-tk / 0.5e-9))]))
+    assert v.decay_db > 0 and "latch" in v.failed
+
+
+def test_an_oscillation_already_running_fails(bench):
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)], before=[lambda t: 50e-3 * np.sin(W * t)]))
+    assert v.decay_db > 0 and "not at rest" in v.failed
+
+
+def test_a_run_not_at_rest_fails(bench):
+    # 30 uV of drift before the kick (5 % of the kick's response, over the 1 % allowed), and on
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)], before=[lambda t: 30e-6 * t / 0.5e-9]))
+    assert v.decay_db > 0 and "not at rest before the kick" in v.failed
+
+
+def test_a_run_that_drifts_away_slowly_fails(bench):
+    # 3 uV a ns: quiet enough before the kick, 120 uV off the operating point 40 ns later
+    v = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)], before=[lambda t: 3e-6 * t / 1e-9]))
+    assert v.decay_db > 0 and v.failed == "not back at rest after the kick"
+
+
+def test_a_decaying_ring_with_a_drift_under_it_passes(bench):
+    # The operating point's error: a ring of its own from t = 0 and a settling with 10 ns, which
+    # move vd by about 2 uV before the kick and failed the former 0.1 uV rest check; the kick's
+    # ring is judged as without them.
+    drift = [ring(25e-6, 0.2e-9, w=2 * math.pi * 15.8e9), lambda t: 0.5e-6 * np.exp(-t / 10e-9)]
+    fine, coarse = records(bench, [ring(0.6e-3, 0.3e-9)], before=drift)
+    sel = (fine[0] >= bench.QUIET_FROM) & (fine[0] <= bench.KICK_AT)
+    assert np.ptp(fine[1][sel]) > 1e-7
+    v = bench.judge(fine, coarse)
+    plain = bench.judge(*records(bench, [ring(0.6e-3, 0.3e-9)]))
+    assert not v.failed
+    assert v.decay_db == pytest.approx(plain.decay_db, abs=0.5)
+
+
+def test_no_ring_voids_the_run(bench):
+    with pytest.raises(bench.SimError):
+        bench.judge(*records(bench, [lambda tk: 1e-6 * np.exp(-tk / 1e-9)]))
 
 
 # ---- the ring's loaded Q on synthetic rings ---------------------------------------------------
@@ -157,17 +206,20 @@ def test_a_latch_fails(bench):
 def q_ring(amp, q, f=15e9):
     """A ring of loaded Q at f: envelope time constant Q / (pi f)."""
     tau = q / (math.pi * f)
-    return lambda tk: amp * math.exp(-tk / tau) * math.sin(2 * math.pi * f * tk + 0.4)
+    return lambda tk: amp * np.exp(-tk / tau) * np.sin(2 * math.pi * f * tk + 0.4)
 
 
 def settling(amp, tau):
-    return lambda tk: amp * math.exp(-tk / tau)
+    return lambda tk: amp * np.exp(-tk / tau)
+
+
+def fine(bench, parts):
+    return records(bench, parts)[0]
 
 
 @pytest.mark.parametrize("q", [3.0, 12.0, 40.0])
 def test_ring_q_of_a_known_ring(bench, q):
-    t, v = waveform([q_ring(37e-6 * math.exp(0.3 * math.pi * 15 / q), q)])
-    f, got, tau = bench.ring_of(t, v)
+    f, got, tau = bench.ring_of(*fine(bench, [q_ring(37e-6 * math.exp(0.3 * math.pi * 15 / q), q)]))
     assert f == pytest.approx(15e9, rel=0.01)
     assert got == pytest.approx(q, rel=0.03)
     assert tau == pytest.approx(q / (math.pi * 15e9), rel=0.03)
@@ -175,30 +227,27 @@ def test_ring_q_of_a_known_ring(bench, q):
 
 def test_ring_q_under_a_slow_settling(bench):
     # the kick bench at tt: a 15 GHz ring of Q 12 over an RC settling of 7.7 ns
-    t, v = waveform([q_ring(60e-6, 12.0), settling(2e-6, 7.7e-9)])
-    assert bench.ring_of(t, v)[1] == pytest.approx(12.0, rel=0.05)
+    assert bench.ring_of(*fine(bench, [q_ring(60e-6, 12.0), settling(2e-6, 7.7e-9)]))[1] == \
+        pytest.approx(12.0, rel=0.05)
 
 
 def test_ring_q_at_another_frequency(bench):
-    t, v = waveform([q_ring(50e-6, 8.0, f=13.1e9)])
-    f, q, _ = bench.ring_of(t, v)
+    f, q, _ = bench.ring_of(*fine(bench, [q_ring(50e-6, 8.0, f=13.1e9)]))
     assert f == pytest.approx(13.1e9, rel=0.01)
     assert q == pytest.approx(8.0, rel=0.03)
 
 
 def test_a_factor_of_two_in_q_is_seen(bench):
-    t, v = waveform([q_ring(50e-6, 12.0)])
-    t2, v2 = waveform([q_ring(50e-6, 24.0)])
-    assert bench.ring_of(t2, v2)[1] / bench.ring_of(t, v)[1] == pytest.approx(2.0, rel=0.05)
+    q1 = bench.ring_of(*fine(bench, [q_ring(50e-6, 12.0)]))[1]
+    q2 = bench.ring_of(*fine(bench, [q_ring(50e-6, 24.0)]))[1]
+    assert q2 / q1 == pytest.approx(2.0, rel=0.05)
 
 
 def test_a_growing_ring_reads_a_negative_q(bench):
-    t, v = waveform([grow(1e-6, 2e-9)])
-    _, q, tau = bench.ring_of(t, v)
+    _, q, tau = bench.ring_of(*fine(bench, [grow(1e-6, 2e-9)]))
     assert q < 0 and tau < 0
 
 
-def test_no_ring_fails_the_run(bench):
-    t, v = waveform([settling(1e-6, 1e-9)])
+def test_no_ring_fails_the_fit(bench):
     with pytest.raises(bench.SimError):
-        bench.ring_of(t, v)
+        bench.ring_of(*fine(bench, [settling(1e-6, 1e-9)]))

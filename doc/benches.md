@@ -26,9 +26,9 @@ The block benches check each block on its own at one corner. No row of the speci
 | Bench | Rows | What it does |
 |---|---|---|
 | trim | 1 to 4, trim step | one ngspice run sweeps all 32 codes (alterparam, reset, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band and runs the production trim |
-| kick | 5, 6 | the trim sweep, then a transient of the whole macro from its operating point at min(code + 2, 31), with trap, vntol 1e-10 V (`doc/notes/kick-at-rest.md`) and a 2 ps step; a 1 mV differential step of the port source with a 10 ps edge at 2 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
+| kick | 5, 6 | the trim sweep, then two transients of the whole macro from its operating point at min(code + 2, 31), each a run of its own, with trap and vntol 1e-10 V (`doc/notes/kick-at-rest.md`): a fine run to 1.6 ns after the kick with a 2 ps step, for the ring, and a coarse run to 40 ns after it with a 20 ps step, for rest, latch and growth; the kick is a 1 mV differential step of the port source with a 10 ps edge at 1 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
 | startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
-| terminations_in, terminations_out, terminations_both | terminations_in, terminations_out, terminations_both | the trim, then at min(code + 2, 31) a 20 uA, 20 ps current kick across x1p/x1n at 2 ns with the input port, the output port, or both, open (1 Mohm to ground each side), shorted (1 ohm), 150 fF (with 1 Gohm for DC) or 1 nH, the other port at 2 x 50 ohm; one transient a case (trap, vntol 1e-10 V), judged like the kick; decay_db is the worst case, each case printed |
+| terminations_in, terminations_out, terminations_both | terminations_in, terminations_out, terminations_both | the trim, then at min(code + 2, 31) a 20 uA, 20 ps current kick across x1p/x1n at 1 ns with the input port, the output port, or both, open (1 Mohm to ground each side), shorted (1 ohm), 150 fF (with 1 Gohm for DC) or 1 nH, the other port at 2 x 50 ohm; the fine and the coarse run of the kick for each case, judged like the kick; decay_db is the worst case, and each case's decay_KIND_db and its ring (ring_q_KIND, ring_db_ns_KIND, ring_ghz_KIND) are printed |
 | ports | port_reflection | the trim, then the macro's single-ended 4-port at the trimmed code and code + 2 from 0.1 to 40 GHz in 0.1 GHz steps (each port driven in turn, as touchstone), converted to Sdd with scikit-rf; the largest \|Sdd11\| and \|Sdd22\| (reflection_max) and the least stability factor mu of Edwards and Sinsky, each with its frequency; mu gates nothing |
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
 | compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
@@ -41,37 +41,44 @@ The block benches check each block on its own at one corner. No row of the speci
 
 ## The kick's figures
 
-For each resonator, vd = x1p - x1n and x2p - x2n is taken about vd0, its mean over the quiet window
-from 0.5 ns to the kick.
+The kick is judged on its response, not on the operating point's own error. For each resonator, vd
+= x1p - x1n and x2p - x2n; vd0 is its mean over the quiet window from 0.5 ns to the kick in the fine
+run. The response is the peak of |vd - vd0| in the fine run over 1 ns after the kick.
 
-- pre: the peak of |vd - vd0| before the kick. Above 0.1 uV the run was not at rest, and it fails.
-- early and late: the peaks over 8 to 10 ns and 18 to 20 ns after the kick. The kick's own 15 GHz
-  ring has died by then (its envelope time constant is a few tenths of a nanosecond), so a mode
-  that still grows shows as late above early. decay_db = 20 log10(late / early), with amplitudes
-  under 1 nV counted as decayed, so a circuit that has rung out reads 0 dB. The 1 nV floor lies
-  some 1e4 above the run's rest level before the kick (about 0.2 pV, kick, tt).
-- latch: the end and the late window must lie within 1 mV of vd0, so that an oscillation already
-  running or a latch cannot pass as no growth. A failing pre-kick or latch check prints
-  decay_db = 20 log10(worst / 1 nV), which is positive.
-- decay_db is the worse resonator's. In the sign-off, the windows see the slow settling of the N
-  island (Rn times its capacitance, about 7.7 ns) rather than the ring, so decay_db is a no-growth
-  gate, not a margin.
-- ring_q, ring_tau_ns and ring_ghz: the margin. The ring just after the kick (from 0.1 ns after the
-  edge, for up to 3 ns) is found as the peak of a Hann-windowed DFT between 8 and 25 GHz. vd less
-  its one-period moving average, demodulated at that frequency and averaged over one period, gives
-  the ring's envelope, and a least-squares line through its logarithm, while it stays within 40 dB
-  of its start, gives its rate s: the loaded Q is pi f / s and the time constant 1 / s. The higher Q
-  of the two resonators is printed. A growing ring prints a negative Q. These figures are printed
-  and not gated.
+- The ring (fine run): vd from the kick's edge on, less its moving average over one period of the
+  ring (the settling and the slow modes under it), where the ring's frequency is the peak of a
+  Hann-windowed DFT between 8 and 25 GHz. early and late are its peaks over 0.1 to 0.3 ns and 1.0
+  to 1.2 ns after the edge, and decay_db = 20 log10(late / early). A late value under 1e-4 of early
+  counts as rung out, so decay_db is -80 dB at the least. A growing ring reads positive.
+- Rest: the peak of |vd - vd0| before the kick in the fine run, and the mean of vd - vd0 over 30 to
+  40 ns after the kick in the coarse run, must each stay within 1 % of the response. (At the coarse
+  run's 20 ps step the ring that an operating-point error leaves before the kick is barely resolved,
+  so that run does not judge the quiet window.) A drift of a few
+  uV under a ring of a millivolt is judged on the ring; a run still moving before the kick, or one
+  that does not return to its operating point, fails.
+- Latch (coarse run): vd must lie within 1 mV of vd0 over 30 to 40 ns after the kick and at the end.
+- Growth (coarse run): the swing of vd about its least-squares line over 30 to 40 ns after the kick
+  must not exceed its swing over 10 to 20 ns, where swings under 1e-4 of the response count as
+  rung out. This catches a mode that still grows under a faster ring, a slow low-frequency mode and
+  a real pole that runs away, and passes the slow settling of the N island (about 7.7 ns).
+- A run that fails rest, latch or growth prints decay_db = 20 log10 of the largest ratio of a
+  failed check's value to its limit, which is positive. decay_db is the worse resonator's.
+- ring_q, ring_tau_ns, ring_db_ns and ring_ghz: the ring's margin. The demodulated envelope of the
+  fine run's ring, averaged over one period, from 0.1 ns after the edge for up to 1.4 ns and while it
+  stays within 40 dB of its start, is fitted by a least-squares line through its logarithm, whose
+  slope s gives the loaded Q = pi f / s, the time constant 1 / s and the decay in dB per ns. The
+  ring of higher Q of the two resonators is printed. A growing ring prints a negative Q. These
+  figures gate nothing; a ring that cannot be fitted prints none and the log says why.
 - pass (row 6): 1 when the trimmed code meets rows 2 and 5: |S21| at f0 within -3 to +1 dB,
   decay_db at most 0 and iref_ratio within 0.9 to 1.1. On a failed trim the bench prints pass = 0,
   kicks code 31 and exits 0, so that one tolerated failure does not void a sample of the 40-sample
   rows; it exits non-zero only when a simulation fails.
 
-Every run of a sample prints one mismatch draw of the reference (in the sweep, the kick and the
-ramp) and one of pair A (in the sweep and the kick), and the bench fails when a draw differs between
-runs. signoff keeps a run's mismatch across alterparam and reset; tsura_bias is the first instance
-of the macro and of the startup deck, so it draws the same devices first.
+The trim sweep sets each code's pins with ngspice's alter, so the sample's mismatch stands for all
+32 codes. Every run of a sample prints one mismatch draw of the reference (in the sweep, both kick
+runs and the ramp) and one of pair A (in the sweep and both kick runs), and the bench fails when a
+draw differs between runs. tsura_bias is the first instance of the macro and of the startup deck,
+so it draws the same devices first.
 
 ## The startup figures
 
