@@ -2,6 +2,7 @@
 * ngm_ac.sp               passband against the pairs' tail current
 *-----------------------------------------------------------------------------------------------
 .include cells/tsura_ngm.sp
+.include cells/tsura_coils.sp
 .param itail = 65u
 .param ctail = 25f
 
@@ -15,7 +16,12 @@ Rsn sn inn 50
 Rlp outp 0 50
 Rln outn 0 50
 
-Xres inp inn outp outn x1p x1n x2p x2n vdd 0 tsura_res
+Xres inp inn outp outn a1p a1n b2p b2n np nn
++ ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd 0 tsura_res
+Xm1p a1p ma1p x1p np mb1p y1p 0 tsura_coil
+Xm1n a1n ma1n x1n nn mb1n y1n 0 tsura_coil
+Xm2p b2p mb2p x2p np ma2p y2p 0 tsura_coil
+Xm2n b2n mb2n x2n nn ma2n y2n 0 tsura_coil
 Xa x1p x1n tap tan vdd 0 tsura_ngm
 Xb x2p x2n tbp tbn vdd 0 tsura_ngm
 * ideal tails, one a device (the DAC's four outputs)

@@ -18,6 +18,7 @@ def body():
     figure("fbw_pct", b.fbw_pct)
     figure("rej30_db", b.rej30_db)
     figure("step_db", r.step_db)
+    figure("rise_db", r.rise_db)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import numpy as np
 from .nodal import Network
 from .values import ModelError, subckt_params
 
-# The network of the resonator cell written out as equations: two copies (p, n) of the 2nd-order
+# The resonator network written out as equations: two copies (p, n) of the 2nd-order
 # filter of "Miniaturized on-chip resonators using coupled inductors, and bandpass filters built on
 # them" (Section III.B, with the modified resonators of Section IV.A and the feed capacitors Cp of
 # Section IV.B).  In each copy, resonator MICR1 has line a1 from the input feed to x1 and line b1
@@ -21,10 +21,12 @@ from .values import ModelError, subckt_params
 # to line b with k.  C1 joins the two lines at both ends, C2 loads each open end (C2x at the pairs'
 # ends x1, x2, where the pair and its wiring make up the rest).  Ck joins N of the two copies, each
 # C3 joins a mid tap to the same tap of the other copy, Rn feeds N from vdd (an AC ground here).
-# Only the values come from the cell (cells/tsura_res.sp); the wiring is this file's.
+# Only the values come from the cells (the coils from cells/tsura_coils.sp, the kit devices and
+# wire loads from cells/tsura_res.sp); the wiring is this file's.
 
 ROOT = Path(__file__).resolve().parent.parent
 RES_CELL = ROOT / "cells" / "tsura_res.sp"
+COIL_CELL = ROOT / "cells" / "tsura_coils.sp"
 CORE_PORTS = ("x1p", "x1n", "x2p", "x2n")
 PORT_OHMS = 50.0                    # each side of the 100-ohm differential ports
 SIDES = ("p", "n")
@@ -78,15 +80,26 @@ def nominal_kit(params: Mapping[str, float]) -> Dict[str, float]:
     return out
 
 
-def read_values(path: Path = RES_CELL, kit: Optional[Mapping[str, float]] = None) -> Values:
-    """The network's values from the resonator cell's parameters; kit devices measured or nominal."""
-    p = subckt_params(path, "tsura_res")
-    need = ["l2", "l3", "rl2", "rl3", "k", "c1", "c2", "c2x", "cwa", "cwn", "cwm",
-            "cpa", "cka", "c3a", "rnw", "rnl"]
+COIL_VALUES = ("l2", "l3", "rl2", "rl3", "k", "c1", "c2", "c2x")
+RES_VALUES = ("cwa", "cwn", "cwm", "cpa", "cka", "c3a", "rnw", "rnl")
+
+
+def _params(path: Path, name: str, need: Sequence[str]) -> Dict[str, float]:
+    p = subckt_params(path, name)
     missing = [n for n in need if n not in p]
     if missing:
         raise ModelError(f"{Path(path).name} lacks the parameters {', '.join(missing)}")
-    v = Values(**{n: p[n] for n in need[:11]}, kit=nominal_kit(p))
+    return p
+
+
+def read_values(path: Path = RES_CELL, kit: Optional[Mapping[str, float]] = None,
+                coils: Path = COIL_CELL) -> Values:
+    """The network's values: the coils' from the coil cell, the wire loads and the kit devices'
+    sizes from the resonator cell; kit devices measured or nominal."""
+    c = _params(coils, "tsura_coil", COIL_VALUES)
+    p = _params(path, "tsura_res", RES_VALUES)
+    v = Values(**{n: c[n] for n in COIL_VALUES}, **{n: p[n] for n in ("cwa", "cwn", "cwm")},
+               kit=nominal_kit(p))
     return v.with_kit(kit) if kit else v
 
 

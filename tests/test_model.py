@@ -438,11 +438,15 @@ def test_missing_table_file():
 
 # ---- values from the cell ----------------------------------------------------------------------
 
-def test_values_come_from_the_cell():
-    p = subckt_params(Path(__file__).resolve().parent.parent / "cells" / "tsura_res.sp", "tsura_res")
+def test_values_come_from_the_cells():
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    c = subckt_params(cells / "tsura_coils.sp", "tsura_coil")
+    r = subckt_params(cells / "tsura_res.sp", "tsura_res")
     v = read_values()
-    assert v.l2 == p["l2"] and v.k == p["k"] and v.c2x == p["c2x"]
-    assert v.rl2 == pytest.approx(2 * math.pi * 15e9 * p["l2"] / 10)
+    assert v.l2 == c["l2"] and v.k == c["k"] and v.c2x == c["c2x"]
+    assert v.rl2 == pytest.approx(2 * math.pi * 15e9 * c["l2"] / 10)
+    assert v.cwn == r["cwn"]
+    assert v.kit["Ck"] == pytest.approx(1.5e-15 * (r["cka"] * 1e6) ** 2 + 40e-18 * 4 * r["cka"] * 1e6)
 
 
 def test_spice_numbers_and_expressions():
@@ -456,14 +460,21 @@ def test_spice_numbers_and_expressions():
         evaluate("{2*(3}", {})
 
 
-def test_cell_missing_a_parameter():
-    with pytest.raises(ModelError, match="lacks the parameters k"):
-        read_values(CASES / "res_without_k.sp")
+def test_coil_cell_missing_a_parameter():
+    with pytest.raises(ModelError, match="coil_without_k.sp lacks the parameters k"):
+        read_values(coils=CASES / "coil_without_k.sp")
+
+
+def test_resonator_cell_missing_a_parameter():
+    with pytest.raises(ModelError, match="res_without_cwn.sp lacks the parameters cwn"):
+        read_values(CASES / "res_without_cwn.sp")
 
 
 def test_missing_cell():
     with pytest.raises(ModelError, match="does not exist"):
         read_values(CASES / "no_such_cell.sp")
+    with pytest.raises(ModelError, match="does not exist"):
+        read_values(coils=CASES / "no_such_cell.sp")
 
 
 def test_unknown_kit_device():

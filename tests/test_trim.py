@@ -99,6 +99,46 @@ def test_step_figure_takes_largest_step_in_span():
     assert trim(pairs).step_db == pytest.approx(1.9)
 
 
+def test_rise_figure_of_a_rising_trim():
+    assert trim(rising()).rise_db == pytest.approx(0.3)
+
+
+def test_rise_figure_takes_the_least_step_from_code_zero():
+    pairs = rising()
+    pairs[3] = (3, pairs[2][1] + 0.05)          # a 0.05 dB rise far below the trim point
+    assert trim(pairs).rise_db == pytest.approx(0.05)
+
+
+def test_rise_figure_of_a_flat_step():
+    pairs = rising()
+    pairs[8] = (8, pairs[7][1])
+    assert trim(pairs).rise_db == 0.0
+
+
+def test_rise_figure_of_a_falling_step():
+    # two adjacent code bits swapped: codes 13 and 14 trade places, |S21| falls from 13 to 14
+    gains = dict(rising(crossing=15))
+    gains[13], gains[14] = gains[14], gains[13]
+    r = trim(gains.items())
+    assert (r.crossing, r.code) == (15, 14)
+    assert r.rise_db == pytest.approx(-0.3)
+
+
+def test_rise_figure_ends_at_crossing_plus_one():
+    pairs = rising()
+    pairs[20] = (20, -5.0)                      # a fall far above the crossing (12) is not judged
+    pairs[13] = (13, pairs[12][1] + 0.1)
+    assert trim(pairs).rise_db == pytest.approx(0.1)
+
+
+def test_rise_figure_clamped_at_code_31():
+    # crossing at 31: the span is codes 0 to 31, with no code 32 to read
+    pairs = [(c, -10.0 + 0.25 * c) for c in range(31)] + [(31, -0.5)]
+    r = trim(pairs)
+    assert (r.code, r.crossing) == (30, 31)
+    assert r.rise_db == pytest.approx(0.25)
+
+
 def test_duplicate_code_with_other_gain_fails():
     with pytest.raises(TrimError, match="twice"):
         trim(rising() + [(4, 0.0)])

@@ -86,6 +86,7 @@ class TrimResult:
     code: int           # the trimmed code: crossing - 1
     crossing: int       # the first code whose gain is at least -1 dB
     step_db: float      # largest |S21| change for one code step near the trim point
+    rise_db: float      # least |S21| rise for one code step, codes 0 to crossing + 1
 
 
 def _gains(measurements: Iterable[Tuple[int, Optional[float]]]) -> Mapping[int, Optional[float]]:
@@ -111,7 +112,9 @@ def trim(measurements: Iterable[Tuple[int, Optional[float]]]) -> TrimResult:
     """Run the production trim on (code, |S21| at f0 in dB) pairs; a gain of None is a missing one.
 
     The crossing is the first code, going up from 0, at -1 dB or more; the trimmed code is one below.
-    The step figure is the largest change over the steps from trimmed - 1 to crossing + 1.
+    The step figure is the largest change over the steps from trimmed - 1 to crossing + 1; the rise
+    figure is the least rise (negative where |S21| falls) over the steps from code 0 to crossing + 1,
+    both clamped to code 31.
 
     Raises TrimError when no code reaches -1 dB, when code 0 already does, or when a measurement up
     to crossing + 1 is missing.
@@ -134,4 +137,5 @@ def trim(measurements: Iterable[Tuple[int, Optional[float]]]) -> TrimResult:
     code = crossing - 1
     first, last = max(0, code - 1), min(CODES[-1], crossing + 1)
     step = max(abs(gains[c + 1] - gains[c]) for c in range(first, last))
-    return TrimResult(code=code, crossing=crossing, step_db=step)
+    rise = min(gains[c + 1] - gains[c] for c in range(0, last))
+    return TrimResult(code=code, crossing=crossing, step_db=step, rise_db=rise)

@@ -1,0 +1,46 @@
+*-----------------------------------------------------------------------------------------------
+* res_without_cwn.sp      the resonator cell with its wire load at N left out
+*-----------------------------------------------------------------------------------------------
+.subckt tsura_res inp inn outp outn a1p a1n b2p b2n np nn
++ ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd vss
++ cpa=12.857u cka=5.72u c3a=3.598u
+* pins where the coils attach: feeds a1 and b2, the island N, the lines' mid taps
+.param rnw = 0.5u                   $ Rn: 20.5 kohm of rppd, 0.05 mS a side
+.param rnl = 40u
+.param cwa = 2f                     $ wire, Cp to coil: about 20 um of Metal5, 0.1 fF/um
+.param cwm = 1f                     $ wire, C3 to the coil's mid tap: about 10 um
+
+* Cp, one a side
+XCpip  inp   a1p   cap_cmim  w={cpa}  l={cpa}         $ 250 fF: external Q and FBW
+XCpin  inn   a1n   cap_cmim  w={cpa}  l={cpa}
+XCpop  outp  b2p   cap_cmim  w={cpa}  l={cpa}
+XCpon  outn  b2n   cap_cmim  w={cpa}  l={cpa}
+
+* Ck between the resonators, floating between the copies
+XCk    np    nn    cap_cmim  w={cka}  l={cka}         $ 50 fF floating = 100 fF a side
+
+* Rn: the N island's only DC path
+XRnp   vdd   np    vss  rppd  w={rnw}  l={rnl}         $ 20.5 kohm, 0.05 mS a side
+XRnn   vdd   nn    vss  rppd  w={rnw}  l={rnl}
+
+* mid-line C3, floating between the copies
+XC3a1  ma1p  ma1n  cap_cmim  w={c3a}  l={c3a}         $ 20 fF floating = 40 fF a side
+XC3b1  mb1p  mb1n  cap_cmim  w={c3a}  l={c3a}
+XC3a2  ma2p  ma2n  cap_cmim  w={c3a}  l={c3a}
+XC3b2  mb2p  mb2n  cap_cmim  w={c3a}  l={c3a}
+
+* estimated wire loads (values above)
+Cwa1p  a1p   vss   {cwa}
+Cwa1n  a1n   vss   {cwa}
+Cwb2p  b2p   vss   {cwa}
+Cwb2n  b2n   vss   {cwa}
+Cwma1p ma1p  vss   {cwm}
+Cwma1n ma1n  vss   {cwm}
+Cwmb1p mb1p  vss   {cwm}
+Cwmb1n mb1n  vss   {cwm}
+Cwma2p ma2p  vss   {cwm}
+Cwma2n ma2n  vss   {cwm}
+Cwmb2p mb2p  vss   {cwm}
+Cwmb2n mb2n  vss   {cwm}
+
+.ends tsura_res

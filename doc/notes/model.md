@@ -8,9 +8,9 @@ built and what failed on the way, each with its cause and fix.
 ## How it is built
 
 The resonator network is written out in `model/network.py` as two copies of the 2nd-order filter,
-with C3 and Ck floating between the copies. Only the element values come from the cell: the
-parameters of `cells/tsura_res.sp` (coils, C1, C2, C2x, k, wire loads, and the sizes of the kit
-devices). The kit devices themselves (the nine cmim capacitors and the two rppd resistors of Rn)
+with C3 and Ck floating between the copies. Only the element values come from the cells: the
+coils' L2, L3, their loss, k, C1, C2 and C2x from `cells/tsura_coils.sp`, and the wire loads and the
+sizes of the kit devices from `cells/tsura_res.sp`. The kit devices themselves (the nine cmim capacitors and the two rppd resistors of Rn)
 are read in a block run at the bench's corner, one AC run at 15 GHz with each device driven by an AC
 current. The network is then reduced to the core's four ports with the port source and loads folded
 in, so that each code and sample needs one 4 × 4 solve a frequency.
