@@ -40,9 +40,11 @@ terminations_both, the stretch row on compression and three faults that are list
    * - R3
      - The kick bench could pass a growing, oscillating or latched circuit.
      - high
-     - Kick from the operating point at min(code + 2, 31), trap, 2 ps step; peak of \|vd − vd0\|;
-       quiet pre-kick window; windows 8–10 and 18–20 ns; end within 1 mV; 20 ns.
-     - ``tests/test_kick_bench.py`` (growing, oscillating, latched); fault
+     - Kick from the operating point at min(code + 2, 31), trap; a fine run (2 ps step) judges the
+       ring, a coarse run (20 ps step, 40 ns) judges growth, latch within 1 mV and the return to
+       rest against the operating point; a quiet pre-kick window (D13, V1).
+     - ``tests/test_kick_bench.py`` (a growing ring, a mode growing under the ring, a slow
+       low-frequency mode, a real pole, an oscillation running, a latch, runs not at rest); fault
        ``negative_conductance`` is a listed miss since the bridges: the trim absorbs the ideal
        −0.5 mS with a code four to seven steps lower (``signoff/pending``).
    * - R4
@@ -159,12 +161,69 @@ terminations_both, the stretch row on compression and three faults that are list
      - μ is printed as a margin (bench ports, figure mu_min) and gates nothing; the gates are the
        kicks with terminations and the ports' reflection.
      - Bench ports in the sign-off run (mu_min printed at each corner).
+   * - D13
+     - Judging the kick against a no-kick twin would double the cost of 40 samples, and the
+       termination cases on samples would add 160 to 270 CPU-minutes.
+     - medium
+     - Two short runs in place of one long one: a fine run (2 ps step, 1.6 ns after the kick) for
+       the ring, a coarse run (20 ps step, 40 ns) for rest, latch and growth, each its own ngspice
+       run; the trim sweep sets the code pins by alter instead of alterparam and reset. The
+       termination cases stay at the five corners (``doc/notes/kick-fine-coarse.md``).
+     - ``.ci/run``'s printed wall and CPU time in the sign-off run; the kick bench at tt: 31 s for
+       sweep, both runs and ramp, where the former bench took about 90 s a sample.
+   * - D14
+     - code0 and code1 swapped between the macro and the core passed every row: the trim lands one
+       step low, the step stays under 2 dB and the kick lands at code + 1.
+     - medium
+     - Design row dac_monotonic: the trim bench prints rise_db, the least rise of \|S21\| at f0
+       from one code to the next over codes 0 to the crossing + 1; its limit, 0.08 dB, is half the
+       least rise of the design at the five corners (0.175 dB at ss_hot).
+     - Fault ``code_bits_swapped`` (a patch to ``cells/tsura.sp``) fails dac_monotonic: rise_db
+       −0.280 dB at tt and −0.189 dB at ss_cold by hand, and at each corner in the sign-off run.
+   * - V1
+     - A second draw of 40 mismatch samples at ss_cold: two samples failed kick_decays_mismatch
+       (+57 and +65 dB) on the rest check alone (0.7 and 1.9 µV of drift before the kick, 0.1 µV
+       allowed), while their rings decayed with loaded Q 8.4 to 8.9; row 6 stood at exactly 38 of 40.
+     - high
+     - Rest before the kick is judged against the kick's response (at most 1 %, in the fine run);
+       the ring's decay is judged on the ring (``benches/kick.py``).
+     - ``tests/test_kick_bench.py::test_a_decaying_ring_with_a_drift_under_it_passes``; the
+       second draw (seed 1, 40 samples, ss_cold, on the cells of f505b06): 40 of 40 pass, decay_db
+       −42.1 to −39.7 dB, codes 17 to 19, worst ring Q 9.19, three samples moving 0.72 to 1.86 µV
+       before the kick (``doc/notes/kick-fine-coarse.md``).
+   * - V2
+     - The terminations bench at tt read −11.15 to −11.17 dB for every case: its windows, 8 to
+       20 ns after the kick, showed the N island's settling and the operating point's error, not
+       the ring.
+     - medium
+     - decay_db is the ring's late over early amplitude in the fine run, and each case prints its
+       ring's loaded Q, time constant, dB per ns and frequency.
+     - Bench terminations_in at tt: −16.2 dB (150 fF, Q 25) to −29.4 dB (1 nH, Q 11); the three
+       terminations benches at the five corners in the sign-off run; the datasheet's table of the
+       least margin per case.
+   * - V3
+     - Since the bridges the trim absorbs negative_conductance and c3_wrong_line: one circuit fault
+       was caught, and none moved a figure of the model.
+     - medium
+     - Two slips at the macro level, which stays a netlist: ``coil_lines_swapped`` (one coil's N
+       line end for end) and ``code_bits_swapped``; a design row model_f0 on the model's f0
+       against the transistors' (limit 0.5 %), which c3_wrong_line moves by 5.3 %.
+     - The faults' runs in the sign-off run: coil_lines_swapped fails model_agreement (7.11 dB at
+       tt by hand), but rows 1 and 2 do not catch it (listed misses, ``signoff/pending``);
+       c3_wrong_line_f0 fails model_f0; negative_conductance and c3_wrong_line stay listed misses.
+   * - V4
+     - code0 and code1 swapped between the macro and the core passes every row (D14).
+     - medium
+     - As D14.
+     - As D14.
    * - S1
      - The kick figure could pass a mode still growing, with the kick's own response in the early
        window.
      - high
-     - Early window 8–10 ns, late 18–20 ns after the kick, each resonator, 1 nV floor.
-     - ``tests/test_kick_bench.py::test_a_mode_still_growing_fails``.
+     - Growth is judged in the coarse run: vd's swing about its line over 30 to 40 ns after the
+       kick against 10 to 20 ns, each resonator (the early windows of 8 to 10 and 18 to 20 ns that
+       first fixed it are gone, V2).
+     - ``tests/test_kick_bench.py::test_a_mode_still_growing_under_the_ring_fails``.
    * - S2
      - The codes, kick and ramp of one sample could come from different random chips.
      - high
@@ -203,8 +262,8 @@ terminations_both, the stretch row on compression and three faults that are list
    * - F6
      - The kick's windows see the N island's RC settling, so decay_db is a gate and no margin.
      - medium
-     - Gate kept; the kick and kick31 print the 15 GHz ring's loaded Q, time constant and
-       frequency from its envelope.
+     - The kick and kick31 print the 15 GHz ring's loaded Q, time constant and frequency from its
+       envelope; since V2 decay_db itself is the ring's late over early amplitude, a margin.
      - ``tests/test_kick_bench.py`` on synthetic rings of known Q; kick at tt: Q 9.9 at 16.2 GHz
        (code 17).
    * - F7

@@ -6,7 +6,7 @@ from __future__ import annotations
 import math
 import numbers
 from dataclasses import dataclass
-from typing import List, Optional, Sequence, Tuple
+from typing import Callable, List, Optional, Sequence, Tuple
 
 import numpy as np
 
@@ -322,3 +322,117 @@ def passivity_margin(s: np.ndarray) -> np.ndarray:
     more power than it receives."""
     eye = np.eye(s.shape[-1])
     return np.linalg.eigvalsh(eye - np.conj(np.swapaxes(s, -1, -2)) @ s)[..., 0]
+
+
+# -----------------------------------------------------------------------------------------------
+# the boundary: one port reactive, a resistance at the other, and where every mode decays
+
+BOUNDARY_OHMS = (2.0, 100e3)        # differential R at the other port: from the short's 1 ohm a side
+BOUNDARY_PER_DECADE = 8             # log grid
+BOUNDARY_RATIO = 1.01               # bisection stops when an edge's bracket is this narrow
+BOUNDARY_STARTS = tuple(sorted(set(WIDE_STARTS) | {float(f) for f in np.arange(8e9, 26.1e9, 0.75e9)}))
+
+
+def boundary_terms(port: str, reactive: Termination, r_diff: float) -> Terminations:
+    """port closed by the reactive termination, the other port by r_diff differential (r_diff / 2
+    from each side to ground)."""
+    if port not in PORT_NODES:
+        raise ModelError(f"unknown port {port!r}: input or output")
+    other = "output" if port == "input" else "input"
+    return Terminations(**{port: reactive, other: Termination("r", r_diff / 2)})
+
+
+def boundary_cases() -> List[Tuple[str, Termination]]:
+    """(reactive port, its termination): the terminations bench's kinds at each port."""
+    return [(port, Termination(kind, value)) for port in ("input", "output") for kind, value in BENCH_KINDS]
+
+
+@dataclass(frozen=True)
+class Interval:
+    """A range of R in which every mode decays; an end that is the search's own end is open: the
+    range may go on beyond it."""
+    lo: float
+    hi: float
+    lo_open: bool
+    hi_open: bool
+
+
+@dataclass(frozen=True)
+class Boundary:
+    intervals: Tuple[Interval, ...]                 # rising, disjoint; empty: none
+    points: Tuple[Tuple[float, float], ...]         # every (R, margin) evaluated, rising in R
+    freqs: Tuple[float, ...] = ()                   # the least damped mode's frequency at each point
+
+    @property
+    def lowest(self) -> Optional[float]:
+        return self.intervals[0].lo if self.intervals else None
+
+    @property
+    def highest(self) -> Optional[float]:
+        return self.intervals[-1].hi if self.intervals else None
+
+
+def stable_ranges(margin: Callable[[float], float], lo: float = BOUNDARY_OHMS[0],
+                  hi: float = BOUNDARY_OHMS[1], per_decade: int = BOUNDARY_PER_DECADE,
+                  ratio: float = BOUNDARY_RATIO) -> Boundary:
+    """The ranges of R from lo to hi in which margin(R) < 0 (every mode decays): margin on a log
+    grid, then each change of sign bisected in log R until its bracket is narrower than ratio.  An
+    interval's ends are the stable side of each bracket.  A change of sign and back between two grid
+    points is not seen."""
+    if not (0 < lo < hi and per_decade >= 1 and ratio > 1):
+        raise ModelError(f"no search from {lo!r} to {hi!r} ohm")
+    n = max(2, int(math.ceil(per_decade * math.log10(hi / lo))) + 1)
+    seen = {}
+
+    def at(r):
+        if r not in seen:
+            m = float(margin(r))
+            if not math.isfinite(m):
+                raise ModelError(f"the margin at {r:.6g} ohm is not a number")
+            seen[r] = m
+        return seen[r]
+
+    grid = [float(r) for r in np.geomspace(lo, hi, n)]
+    marks = [at(r) < 0 for r in grid]
+    edges = []                                      # (stable side, unstable side) of each change
+    for a, b, sa, sb in zip(grid, grid[1:], marks, marks[1:]):
+        if sa == sb:
+            continue
+        good, bad = (a, b) if sa else (b, a)
+        while max(good, bad) / min(good, bad) > ratio:
+            mid = math.sqrt(good * bad)
+            if at(mid) < 0:
+                good = mid
+            else:
+                bad = mid
+        edges.append((good, bad))
+
+    intervals, start, k = [], ((grid[0], True) if marks[0] else None), 0
+    for i in range(1, n):
+        if marks[i] == marks[i - 1]:
+            continue
+        good = edges[k][0]
+        k += 1
+        if marks[i]:
+            start = (good, False)
+        else:
+            intervals.append(Interval(start[0], good, start[1], False))
+            start = None
+    if start is not None:
+        intervals.append(Interval(start[0], grid[-1], start[1], True))
+    return Boundary(tuple(intervals), tuple(sorted(seen.items())))
+
+
+def boundary(pn: PortNetwork, table: CoreTable, code: float, temp: float, port: str,
+             reactive: Termination, starts: Sequence[float] = BOUNDARY_STARTS, **search) -> Boundary:
+    """The ranges of differential R at the other port for which every mode of the macro, with
+    port closed by reactive, decays: the margin is sigma / w of the least damped mode from 0.1 to
+    40 GHz."""
+    freqs = {}
+
+    def margin(r):
+        m = least_damped(modes(pn, table, code, temp, boundary_terms(port, reactive, r), starts=starts))
+        freqs[r] = m.freq
+        return m.sigma / (2 * math.pi * m.freq)
+    b = stable_ranges(margin, **search)
+    return Boundary(b.intervals, b.points, tuple(freqs[r] for r, _ in b.points))
