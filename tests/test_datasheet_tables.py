@@ -55,8 +55,9 @@ def test_a_missing_figure_fails(tmp_path):
 
 def test_markers(tmp_path):
     sheet = tmp_path / "sheet.md"
-    sheet.write_text("# sheet\n" + dt.BEGIN + "\nSTALE TABLE\n" + dt.END + "\nrest\n")
-    folder = canned(tmp_path)
+    sheet.write_text("# sheet\n" + dt.BEGIN + "\nSTALE TABLE\n" + dt.END + "\n" + dt.TERMS_BEGIN + "\n"
+                     + dt.TERMS_END + "\nrest\n")
+    folder = with_terminations(canned(tmp_path))
     import sys
     argv = sys.argv
     sys.argv = ["x", "--spec", str(folder), "--run", "a canned run", "--datasheet", str(sheet)]
@@ -101,3 +102,46 @@ def test_a_garbled_figure_of_a_new_bench_fails(tmp_path):
     log.write_text(log.read_text().replace("decay_db = 12", "decay_db = nan"))
     with pytest.raises(dt.TableError, match="terminations_both.decay_db has a value that is not a number"):
         dt.table(folder)
+
+
+def with_terminations(folder):
+    """The three terminations benches with each case's figures: 1 nH of both ports oscillates at
+    ss_hot alone, and shorted both ports at every corner."""
+    for port in ("in", "out", "both"):
+        for i, corner in enumerate(dt.CORNERS):
+            lines = []
+            for j, kind in enumerate(("open", "short", "c150f", "l1n")):
+                d = -30.0 + i + j
+                if port == "both" and (kind == "short" or (kind == "l1n" and corner == "ss_hot")):
+                    d = 150.0 + i
+                lines += [f"decay_{kind}_db = {d}", f"ring_q_{kind} = {10 + i + j}"]
+            log = folder / f"terminations_{port}" / corner / "command.log"
+            log.write_text(log.read_text() + "\n".join(lines) + "\n")
+    return folder
+
+
+def test_terminations_table_gives_each_cases_least_margin(tmp_path):
+    text = dt.terminations_table(with_terminations(canned(tmp_path)))
+    rows = {ln.split(" | ")[0].strip("| "): [c.strip(" |") for c in ln.split(" | ")[1:]]
+            for ln in text.splitlines()[2:]}
+    assert rows["open"][0] == "-26.0 dB, ring Q 14.0 (ff_hot)"
+    assert rows["shorted"][2] == "oscillates at every corner (up to +154.0 dB)"
+    assert rows["1 nH"][2] == "oscillates at ss_hot (up to +152.0 dB)"
+    assert rows["150 fF"][1] == "-24.0 dB, ring Q 16.0 (ff_hot)"
+
+
+def test_terminations_table_fails_on_a_missing_case(tmp_path):
+    with pytest.raises(dt.TableError, match="terminations_in printed decay_open_db"):
+        dt.terminations_table(canned(tmp_path))
+
+
+def test_both_tables_are_written_between_their_markers(tmp_path, monkeypatch):
+    folder = with_terminations(canned(tmp_path))
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"a\n{dt.BEGIN}\nold\n{dt.END}\nb\n{dt.TERMS_BEGIN}\nold\n{dt.TERMS_END}\nc\n")
+    monkeypatch.setattr("sys.argv", ["datasheet_tables.py", "--spec", str(folder), "--run", "a run",
+                                     "--datasheet", str(sheet)])
+    dt.main()
+    text = sheet.read_text()
+    assert "\nold\n" not in text and text.count("Source run: a run.") == 2
+    assert text.index(dt.TERMS_BEGIN) < text.index("| Termination |") < text.index(dt.TERMS_END)
