@@ -25,17 +25,18 @@ The block benches check each block on its own at one corner. No row of the speci
 
 | Bench | Rows | What it does |
 |---|---|---|
-| trim | 1 to 4, trim step | one ngspice run sweeps all 32 codes (alterparam, reset, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band and runs the production trim |
+| trim | 1 to 4, trim step, dac_monotonic | one ngspice run sweeps all 32 codes (each code's pins set by alter, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band, runs the production trim and gives rise_db, the least rise of \|S21\| at f0 from one code to the next over codes 0 to the crossing + 1 |
 | kick | 5, 6 | the trim sweep, then two transients of the whole macro from its operating point at min(code + 2, 31), each a run of its own, with trap and vntol 1e-10 V (`doc/notes/kick-at-rest.md`): a fine run to 1.6 ns after the kick with a 2 ps step, for the ring, and a coarse run to 40 ns after it with a 20 ps step, for rest, latch and growth; the kick is a 1 mV differential step of the port source with a 10 ps edge at 1 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
 | startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
 | terminations_in, terminations_out, terminations_both | terminations_in, terminations_out, terminations_both | the trim, then at min(code + 2, 31) a 20 uA, 20 ps current kick across x1p/x1n at 1 ns with the input port, the output port, or both, open (1 Mohm to ground each side), shorted (1 ohm), 150 fF (with 1 Gohm for DC) or 1 nH, the other port at 2 x 50 ohm; the fine and the coarse run of the kick for each case, judged like the kick; decay_db is the worst case, and each case's decay_KIND_db and its ring (ring_q_KIND, ring_db_ns_KIND, ring_ghz_KIND) are printed |
 | ports | port_reflection | the trim, then the macro's single-ended 4-port at the trimmed code and code + 2 from 0.1 to 40 GHz in 0.1 GHz steps (each port driven in turn, as touchstone), converted to Sdd with scikit-rf; the largest \|Sdd11\| and \|Sdd22\| (reflection_max) and the least stability factor mu of Edwards and Sinsky, each with its frequency; mu gates nothing |
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
-| compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 to 0 dBm of available power; P1dB where the fundamental's gain has fallen by 1 dB |
+| compression | stretch | the trim, then a sine at the trimmed f0 swept from -36 dBm of available power in 2 dB steps, one run a power, up to the first power at which the fundamental's gain has fallen by 1 dB (0 dBm at most); P1dB between that power and the one below |
 | iip3 | none | the trim, then two tones at the trimmed code, one run a pair with alterparam for the levels, trap with the step pinned at a fortieth of the highest tone's period: in band at f0 - 50 and f0 + 50 MHz (10 ns window, -50 to -35 dBm a tone), and above the band at f0 + 4 and f0 + 8 GHz, whose 2 f1 - f2 falls on f0 (4 ns window, -35 to -20 dBm); a DFT of the window after 4 ns of settling gives each tone and IM3 product; IIP3 where the 1:1 and 3:1 lines meet, in band the lower of the two sides, out of band with IM3 referred to the input by the AC gain at f0 |
 | trim_once | trim_once_gain, trim_once_kick | the trim sweep with the corner's process at 27 C and 1.2 V (the header's .temp and .param vdd= lines rewritten), whose code production sets, then the sweep at the corner's own supply and temperature; \|S21\| at f0, f0 and FBW of the code set at 27 C, both codes and their distance, and the kick of bench kick at min(code + 2, 31) |
 | kick31 | none | the kick alone at code 31 (stability at the highest current) |
-| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C, nine codes, 0.1 to 40 GHz) and of the resonator's kit devices; the model's prediction and its own trim on the trim's grid; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at the trimmed code + 2, the model's least damped mode over 83 port terminations (model_worst_q) and its Sdd11, Sdd22 and mu against a 4-port AC run of the macro from 0.1 to 40 GHz (sdd11_err); at ss_cold, 40 mismatch block runs and 1000 model samples for yield_pct (`doc/notes/model.md`) |
+| model | model, stretch | block runs of the bias and the core (AC and .noise, 0 C and 85 C or the corner's own where it is one of them, nine codes, 0.1 to 40 GHz, the noise every 0.7 GHz) and of the resonator's kit devices; the model's prediction and its own trim on the trim's grid; the trim sweep and a .noise run of the macro at the transistors' trimmed code, with the rppd resistors' share of its noise (the run fails when it is zero); err_db, noise figures and the model's ring; at the trimmed code + 2, the model's least damped mode over 83 port terminations (model_worst_q) and its Sdd11, Sdd22 and mu against a 4-port AC run of the macro from 0.1 to 40 GHz (sdd11_err); at ss_cold, 40 mismatch block runs (one S-parameter run a code) and 1000 model samples for yield_pct (`doc/notes/model.md`) |
+| boundary | none | the model's core table from block runs as in bench model, the trim, then for one port open, shorted, 150 fF or 1 nH (the input, then the output) the range of differential resistance at the other port, from 2 ohm to 100 kohm, for which every natural mode decays at the trimmed code + 2; writes boundary.txt (`doc/notes/boundary.md`); with `--at confirm=1`, kicks of bench terminations just inside and outside the narrowest edge |
 | ring | none | the trim, then the kick of bench kick at codes 0, 4, ..., 28, 31 and the trimmed code + 2, one run a code; writes ring.txt, the ring's frequency, loaded Q and time constant by code (`doc/ring_q.png`) |
 | touchstone | none | the trim, then the macro's single-ended 4-port S-parameters at the trimmed code (each port driven in turn), converted to mixed mode with scikit-rf; writes the differential-mode two-port at 100 ohm (`make touchstone` copies it to `doc/tsura_tt.s2p`) |
 
