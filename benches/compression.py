@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (SimError, figure, log, macro_deck, main, read_columns,  # noqa: E402
                          run_ngspice, run_dir, trimmed)
 
-POWERS_DBM = [-36 + 2 * i for i in range(19)]     # -36 to 0 dBm in 2 dB steps; -36 dBm is small-signal
+POWERS_DBM = [-36 + 2 * i for i in range(19)]     # -36 to 0 dBm in 2 dB steps; -36 dBm is small-signal;
+                                                  # the sweep stops at the first power 1 dB down
 SETTLE_PERIODS = 45                               # about 3 ns at 15 GHz: the ring (tau < 0.5 ns) dies
 WINDOW_PERIODS = 15
 
@@ -18,19 +19,17 @@ def emf_peak(p_dbm: float) -> float:
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def deck(code: int, f0: float) -> str:
+def deck(code: int, f0: float, i: int) -> str:
+    """One power of the sweep, POWERS_DBM[i]: one run a power, so that the sweep can stop."""
     period = 1 / f0
     t_end = SETTLE_PERIODS * period
     ports = ["Vsp sp 0 dc 0 sin(0 {amp/2} " + f"{f0:.6g})",
              "Vsn sn 0 dc 0 sin(0 {-amp/2} " + f"{f0:.6g})"]
-    control = ["save v(outp) v(outn)"]
-    for i, p in enumerate(POWERS_DBM):
-        # reset restores the header's options: trap is set again after it
-        control += [f"alterparam amp={emf_peak(p):.6g}", "reset", "option method=trap",
-                    f"tran 0.5p {t_end:.6g} 0 {period / 40:.4g}",
-                    "let vo = v(outp)-v(outn)", f"wrdata out_{i}.txt vo"]
-    return macro_deck(f"Tsura compression at code {code}, {f0 / 1e9:.3f} GHz", ports, control,
-                      code=code, extra=[".param amp=0.01"])
+    control = ["save v(outp) v(outn)", "option method=trap",
+               f"tran 0.5p {t_end:.6g} 0 {period / 40:.4g}",
+               "let vo = v(outp)-v(outn)", f"wrdata out_{i}.txt vo"]
+    return macro_deck(f"Tsura compression at code {code}, {f0 / 1e9:.3f} GHz, {POWERS_DBM[i]} dBm", ports,
+                      control, code=code, extra=[f".param amp={emf_peak(POWERS_DBM[i]):.6g}"])
 
 
 def fundamental(t, v, f0):
@@ -52,18 +51,17 @@ def fundamental(t, v, f0):
 def body():
     bands, r = trimmed()
     f0 = bands[r.code].f0
-    run_ngspice(deck(r.code, f0), "compression")
     gains = []
     for i, p in enumerate(POWERS_DBM):
+        run_ngspice(deck(r.code, f0, i), f"compression_{i}")
         _, (t, vo) = read_columns(run_dir() / f"out_{i}.txt")
         g = 20 * math.log10(2 * fundamental(t, vo, f0) / emf_peak(p))
         gains.append(g)
         log(f"  {p:6.1f} dBm: |S21| of the fundamental {g:7.3f} dB")
-    ref = gains[0]
-    for i in range(1, len(gains)):
-        if gains[i] <= ref - 1.0:
-            p0, p1, g0, g1 = POWERS_DBM[i - 1], POWERS_DBM[i], gains[i - 1], gains[i]
-            figure("p1db_dbm", p0 + (ref - 1.0 - g0) * (p1 - p0) / (g1 - g0))
+        ref = gains[0]
+        if i > 0 and g <= ref - 1.0:
+            p0, p1, g0 = POWERS_DBM[i - 1], p, gains[i - 1]
+            figure("p1db_dbm", p0 + (ref - 1.0 - g0) * (p1 - p0) / (g - g0))
             return
     log(f"the gain has not fallen by 1 dB at {POWERS_DBM[-1]} dBm: printing that power as a lower bound")
     figure("p1db_dbm", POWERS_DBM[-1])

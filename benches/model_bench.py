@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (AC_POINTS, AC_START, AC_STOP, CODES, ROOT, SimError, TrimError,  # noqa: E402
-                         code_sources, env, figure, log, macro_deck, main, read_columns,
+                         code_alters, code_sources, env, figure, log, macro_deck, main, read_columns,
                          read_sweep, run_dir, run_ngspice, trimmed)
 import touchstone                                                   # noqa: E402
 
@@ -29,6 +29,7 @@ TEMPS = (0.0, 85.0)                 # the specification's temperature range: the
 TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 FREQS = np.linspace(AC_START, AC_STOP, AC_POINTS)      # the trim sweep's grid
 WIDE_FREQS = np.linspace(0.1e9, 40e9, 400)          # the core table's: 0.1 GHz steps, holds FREQS
+NOISE_STEP = 7                      # the core's noise every 0.7 GHz, linear between: 0.04 % at 5 to 35 GHz
 MISMATCH_RUNS = 40                  # block runs with mismatch, seeds 1 to 40
 MISMATCH_CODES = (0, 8, 16, 24, 31) # their grid: the spread is smooth in code and frequency
 MISMATCH_FREQS = np.linspace(8e9, 25e9, 86)
@@ -38,6 +39,8 @@ MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S+(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s
                                re.I | re.M)
 KIT_FREQ = 15e9                     # kit devices are read at the passband's centre
 LOAD_OHMS = 100.0                   # the differential load, 2 x 50 ohm
+SP_OHMS = 50.0                      # the S-parameter ports' reference
+BLOCK_FARADS = 1e-9                 # each S-parameter port's DC block: 1.6 ohm at 0.1 GHz, taken out
 
 
 # -----------------------------------------------------------------------------------------------
@@ -101,9 +104,28 @@ def noise_lines():
     ]
 
 
+def noise_grid(freqs) -> np.ndarray:
+    """Every NOISE_STEP-th point of a grid, ends included: the core's noise is smooth in frequency."""
+    if (len(freqs) - 1) % NOISE_STEP:
+        raise SimError(f"a grid of {len(freqs)} points has no noise grid of every {NOISE_STEP}th point")
+    return np.asarray(freqs)[::NOISE_STEP]
+
+
+def sp_ports():
+    """S-parameter ports at the core's four ports, each through a DC block: a port is 50 ohm to
+    ground in every analysis, and would shift the operating point."""
+    lines = []
+    for k, p in enumerate(CORE_PORTS, 1):
+        lines += [f"Cb{p} {p} b{p} {BLOCK_FARADS:g}",
+                  f"Vb{p} b{p} 0 dc 0 ac 0 portnum {k} z0 {SP_OHMS:g}"]
+    return lines
+
+
 def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "core") -> str:
-    """Y of the core at its four ports, each driven in turn by a 1 A AC current (Z, then Y = Z^-1);
-    with noise, the open-circuit noise of vA, vB, vA + vB and vA + j b vB (NOISE_OUTPUTS)."""
+    """Y of the core at its four ports.  With noise, each port is driven in turn by a 1 A AC
+    current (Z, then Y = Z^-1), and the open-circuit noise of vA, vB, vA + vB and vA + j b vB
+    (NOISE_OUTPUTS) is read on the noise grid; without, one S-parameter run a code gives Y with
+    one operating point instead of four (the ports would load the noise runs)."""
     n, f0, f1 = len(freqs), freqs[0], freqs[-1]
     params = subckt_params(ROOT / "cells" / "tsura_res.sp", "tsura_res")
     lines = [
@@ -116,7 +138,7 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "cor
         "Vdd vdd 0 {vdd}",
         f".param code={codes[0] if codes else 0}",
         *code_sources(),
-        *[f"I{p} 0 {p} dc 0 ac 0" for p in CORE_PORTS],
+        *([f"I{p} 0 {p} dc 0 ac 0" for p in CORE_PORTS] if noise else sp_ports()),
         *(kit_lines(params) if kit else []),
         *(noise_lines() if noise else []),
         "* Go straight to gmin stepping: the direct Newton run from zero fails on this circuit",
@@ -126,6 +148,7 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "cor
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",                # the cross-spectrum is a difference of densities
+        "let level = @vdd[dc]",         # the code pins' level (code_alters: no reset a code)
     ]
     # No save list: with one, ngspice runs no .noise ("no data saved for Noise analysis").  The kit
     # devices are separate one-ports with their far ends at AC ground: one AC run reads them all.
@@ -136,17 +159,22 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "cor
         lines += [f"alter @Ik{inst}[acmag]=0" for inst in KIT_DEVICES]
     nodes = " ".join(f"v({p})" for p in CORE_PORTS)
     for c in codes:
-        lines += [f"alterparam code={c}", "reset"]
+        lines += code_alters(c)
+        if not noise:
+            lines += [f"sp lin {n} {f0:g} {f1:g}",
+                      f"wrdata s_c{c}.txt " + " ".join(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5))]
+            continue
         for p in CORE_PORTS:
             lines += [f"alter @I{p}[acmag]=1", f"ac lin {n} {f0:g} {f1:g}",
                       f"wrdata z_c{c}_{p}.txt {nodes}", f"alter @I{p}[acmag]=0"]
-        if noise:
-            for out_name, out in NOISE_OUTPUTS:
-                # an op first: .noise's own operating point fails where gmin stepping is needed
-                lines += ["alter @Ix1p[acmag]=1", "op", f"noise {out} Ix1p lin {n} {f0:g} {f1:g}",
-                          "setplot previous",           # the spectrum, made just before the totals
-                          f"wrdata {name}_noise_c{c}_{out_name}.txt onoise_spectrum",
-                          "alter @Ix1p[acmag]=0"]
+        # an op first, once a code: .noise's own operating point fails where gmin stepping is needed
+        grid = noise_grid(freqs)
+        lines += ["alter @Ix1p[acmag]=1", "op"]
+        for out_name, out in NOISE_OUTPUTS:
+            lines += [f"noise {out} Ix1p lin {len(grid)} {grid[0]:g} {grid[-1]:g}",
+                      "setplot previous",           # the spectrum, made just before the totals
+                      f"wrdata {name}_noise_c{c}_{out_name}.txt onoise_spectrum"]
+        lines += ["alter @Ix1p[acmag]=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -159,35 +187,62 @@ def read_complex(path: Path, count: int):
     return f, np.array([np.array(cols[1 + 2 * i]) + 1j * np.array(cols[2 + 2 * i]) for i in range(count)])
 
 
+def on_grid(freqs, grid, n):
+    """N (G, 2, 2) on the noise grid, linear in frequency onto the whole grid (F, 2, 2)."""
+    cols = n.reshape(len(grid), -1).T
+    out = [np.interp(freqs, grid, c.real) + 1j * np.interp(freqs, grid, c.imag) for c in cols]
+    return np.stack(out, -1).reshape(len(freqs), 2, 2)
+
+
 def read_core(codes, freqs, noise: bool, tag: str):
     """Y (K, F, 4, 4) and the Norton noise matrix N (K, F, 2, 2) from the files a core run wrote."""
     d = run_dir()
+    grid = noise_grid(freqs) if noise else None
     ys, ns = [], []
     for c in codes:
-        z = np.zeros((len(freqs), 4, 4), dtype=complex)
-        for j, p in enumerate(CORE_PORTS):
-            f, cols = read_complex(d / f"z_c{c}_{p}.txt", 4)
-            if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
-                raise SimError(f"{tag}: z_c{c}_{p}.txt is not on the model's grid")
-            z[:, :, j] = cols.T
-        y = np.linalg.inv(z)
-        ys.append(y)
+        z = read_z(c, freqs, tag) if noise else read_sp(c, freqs, tag)
+        ys.append(np.linalg.inv(z))
         if noise:
             density = {}
             for name, _ in NOISE_OUTPUTS:
                 path = d / f"{tag}_noise_c{c}_{name}.txt"
                 _, (f, v) = read_columns(path)
-                if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
-                    raise SimError(f"{tag}: {path.name} is not on the model's grid")
+                if len(f) != len(grid) or not np.allclose(f, grid, rtol=1e-9):
+                    raise SimError(f"{tag}: {path.name} is not on the model's noise grid")
                 density[name] = np.array(v) ** 2                     # V^2/Hz
             sv = coremod.cross_spectrum(density["a"], density["b"], density["sum"], density["quad"],
-                                        coremod.quadrature_gain(freqs))
-            ns.append(coremod.norton(z, sv))
+                                        coremod.quadrature_gain(grid))
+            ns.append(on_grid(freqs, grid, coremod.norton(z[::NOISE_STEP], sv)))
         else:
             ns.append(np.zeros((len(freqs), 2, 2), dtype=complex))
-        for p in CORE_PORTS:
-            (d / f"z_c{c}_{p}.txt").unlink()
     return np.stack(ys), np.stack(ns)
+
+
+def read_z(code, freqs, tag):
+    """Z (F, 4, 4) of one code from the four AC runs, a column each."""
+    z = np.zeros((len(freqs), 4, 4), dtype=complex)
+    for j, p in enumerate(CORE_PORTS):
+        path = run_dir() / f"z_c{code}_{p}.txt"
+        f, cols = read_complex(path, 4)
+        if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
+            raise SimError(f"{tag}: {path.name} is not on the model's grid")
+        z[:, :, j] = cols.T
+        path.unlink()
+    return z
+
+
+def read_sp(code, freqs, tag):
+    """Z (F, 4, 4) of one code from its S-parameter run: Z = z0 (I + S)(I - S)^-1, less the
+    DC blocks' 1 / (j w C) on the diagonal."""
+    path = run_dir() / f"s_c{code}.txt"
+    f, cols = read_complex(path, 16)
+    if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
+        raise SimError(f"{tag}: {path.name} is not on the model's grid")
+    s = cols.T.reshape(len(f), 4, 4)                  # S_i_j in row i, column j
+    eye = np.eye(4)
+    z = SP_OHMS * (eye + s) @ np.linalg.inv(eye - s)
+    path.unlink()
+    return z - eye / (2j * np.pi * np.asarray(freqs)[:, None, None] * BLOCK_FARADS)
 
 
 def read_kit():
@@ -327,12 +382,14 @@ def bench():
     args = ap.parse_args()
     corner_temp = float(env("SIGNOFF_TEMP"))
 
-    # 1. block runs of the core at both ends of the temperature range; the kit devices at the corner
+    # 1. block runs of the core at both ends of the temperature range, or at the corner's own where
+    # it is one of them (the other end would enter with weight 0); the kit devices at the corner
+    temps = [t for t in TEMPS if math.isclose(t, corner_temp)] or list(TEMPS)
     ys, ns = [], []
-    for t in TEMPS:
+    for t in temps:
         y, n, _ = core_run(f"core_t{t:g}", header(temp=t), TABLE_CODES, WIDE_FREQS, kit=False)
         ys.append(y), ns.append(n)
-    wide = coremod.CoreTable(np.array(TEMPS), np.array(TABLE_CODES), WIDE_FREQS, np.stack(ys), np.stack(ns))
+    wide = coremod.CoreTable(np.array(temps), np.array(TABLE_CODES), WIDE_FREQS, np.stack(ys), np.stack(ns))
     coremod.save(wide, run_dir() / "core_table.txt", f"corner {env('SIGNOFF_CORNER')}")
     table = wide.restricted(FREQS)              # the band figures stay on the trim's own grid
     kits = core_run("kit", header(), (), FREQS, noise=False)[2]
@@ -375,6 +432,7 @@ def bench():
     figure("model_code", mt.code)
     figure("err_db", err)
     figure("f0_err_pct", 100 * (mb[code].f0 / tb[code].f0 - 1))
+    figure("f0_err_abs_pct", abs(100 * (mb[code].f0 / tb[code].f0 - 1)))
 
     noise_tran, rppd_share = macro_noise(code)
     figure("rppd_noise_pct", rppd_share)

@@ -54,7 +54,7 @@ def _slope(freqs: np.ndarray, y: np.ndarray, i: int) -> np.ndarray:
     n = len(freqs)
     if n < 3:
         return (y[1] - y[0]) / (freqs[1] - freqs[0])
-    j = int(np.clip(i, 1, n - 2))
+    j = min(max(i, 1), n - 2)
     h0, h1 = freqs[j] - freqs[j - 1], freqs[j + 1] - freqs[j]
     pm, p0, pp = y[j - 1], y[j], y[j + 1]
     if i == j:
@@ -75,7 +75,7 @@ def spline_at_s(freqs: np.ndarray, y: np.ndarray, s: complex) -> np.ndarray:
     fr = freqs
     if not fr[0] * (1 - 1e-12) <= f <= fr[-1] * (1 + 1e-12):
         raise ModelError(f"a mode at {f / 1e9:.2f} GHz lies outside the core table")
-    i = int(np.clip(np.searchsorted(fr, f) - 1, 0, len(fr) - 2))
+    i = min(max(int(np.searchsorted(fr, f)) - 1, 0), len(fr) - 2)
     h = fr[i + 1] - fr[i]
     u = (f - fr[i]) / h
     p0, p1 = y[i], y[i + 1]

@@ -22,12 +22,21 @@ The block runs are at 0 C and 85 C, the ends of the specification's range, at co
 20, 24, 28 and 31, from 0.1 to 40 GHz in 0.1 GHz steps (400 points, one AC run a port). This grid
 holds the trim sweep's (5 to 35 GHz, 301 points), and the band figures, the noise and the yield use
 the table cut down to those points, so that they stay on the trim's own grid. The table is
-interpolated linearly in temperature and with a Catmull-Rom cubic in code.
+interpolated linearly in temperature and with a Catmull-Rom cubic in code. At a corner whose
+temperature is one of the two ends (ss_cold, 0 C), the bench runs that end alone, because the other
+would enter with a weight of zero; every figure is the same as with both. A run sets each code with
+`alter` on the code pins' sources: `alterparam` needs a `reset`, which reads the whole netlist again
+and cost about 0.7 s a code.
 
 The core's noise enters as the 2 × 2 Hermitian cross-spectral matrix N = E[j jᴴ] of the two
 differential Norton currents, jA across x1p/x1n and jB across x2p/x2n. The bridges between x1 and x2
 make jA and jB correlated, so N has an off-diagonal term. The same block runs measure the
-open-circuit noise of four voltages, each in one `.noise` run at each code:
+open-circuit noise of four voltages, each in one `.noise` run at each code, on every seventh point
+of the grid (0.1 to 40 GHz in 0.7 GHz steps, 58 points); N is taken linearly in frequency between
+them. Against a measurement on every point (tt, both temperatures, all nine codes), the interpolated
+densities differ by at most 0.04 % from 5 to 35 GHz, where the model uses them, and the model's
+output noise by at most 1.1 × 10⁻⁴ dB over that band (noise_err_db at tt 0.035612 dB before,
+0.035608 dB after). Below 1 GHz they differ by up to 11 %; no figure reads them there.
 
 | Output | Gives |
 |---|---|
@@ -60,8 +69,8 @@ At tt, code 16 and 15 GHz, the correlation coefficient of vA and vB is −0.28 +
 noise at f0 (code 14) rises from 1.4040 to 1.4047 nV/√Hz (computed from the densities and the core
 table that the bench's run leaves in its folder, with Im Sv_AB set to zero). The imaginary part is
 small, but it is measured and kept. The bench logs the model's noise at f0 with and without N_AB
-(1.404 and 1.503 nV/√Hz at tt). The two sums add two `.noise` runs to each code: the core's block runs take
-28 s at 0 °C and 21 s at 85 °C, and the bench takes 1 min 45 s at tt.
+(1.404 and 1.503 nV/√Hz at tt). The two sums add two `.noise` runs to each code. The bench's run
+time is recorded in `doc/notes/run-time.md`.
 
 Natural modes are the zeros of det Y(s) of the whole network with the core in, found by Newton's
 method from seven start frequencies between 8 and 28 GHz. Off the jω axis the core is taken to first
@@ -117,7 +126,7 @@ functions. It prints the worst case (model_worst_q, model_worst_sigma in 1/ns, m
 a log line naming the case), sdd11_max, sdd22_max and mu_min of the transistors, sdd11_model,
 sdd22_model and mu_model of the model, and sdd11_err, the absolute difference of the two largest
 |Sdd11|. The files model_terminations.txt and ports.txt in the run folder hold every case and every
-frequency. At tt these parts add about 30 CPU-seconds to the bench (the survey about 25 s, the
+frequency. At tt these parts add about 25 CPU-seconds to the bench (the survey about 20 s, the
 4-port run 2 to 3 s), and the wider grid adds a few seconds to the core's block runs.
 
 On the design before the bridges between x1 and x2 (Ce = 99.7 fF, trimmed code 15, tt), the model
@@ -127,7 +136,11 @@ With the input shorted or at 150 fF, the model's modes decay, as the transistors
 
 The yield uses 40 mismatch block runs of the core and the kit devices at the bench's corner (seeds 1
 to 40, the kit's mismatch sections swapped into the corner's header), on a coarser grid (codes 0, 8,
-16, 24 and 31, 8 to 25 GHz). Each run's deviation from the runs' mean is interpolated onto the
+16, 24 and 31, 8 to 25 GHz). These runs have no noise, and each reads Y from one S-parameter
+analysis a code (ngspice's `sp`, the four ports at 50 Ω), which needs one operating point a code
+where the four AC runs need four. A port is 50 Ω to ground in every analysis, so each is fed through
+a 1 nF DC block, whose 1/(jωC) is taken off Z's diagonal. On seed 1 at ss_cold, codes 0 and 16,
+Y agrees with the four AC runs within 4 × 10⁻¹⁰ of its largest entry. Each run's deviation from the runs' mean is interpolated onto the
 nominal table's grid. A model sample is the nominal table plus Dᵀz/√(N − 1), z drawn from N(0, I)
 with numpy's generator on seed 1, which keeps every correlation that the runs show across codes,
 frequencies, ports and devices. The coils have no mismatch in the model, as in the cell.
@@ -139,7 +152,10 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   list.
 - **The .noise run's own operating point did not converge.** This circuit needs dynamic gmin
   stepping at every operating point, and the noise analysis does not step. An explicit `op` before
-  each `noise` fixes it.
+  the four `noise` runs of each code fixes it; one `op` a code gives the same densities to the last
+  digit as one before each run. With `.option noopiter` (below), ngspice 45 logs gmin stepping in
+  the noise runs too, and a deck of the 0 °C block run at tt without any `op` gave the same
+  densities; the `op` is kept.
 - **Noise spectra were read from the wrong plot.** ngspice numbers its plots with one counter over
   every analysis (ac1 to ac4, op4, noise4, noise5), so `setplot noise1` found no plot after the
   first code. `setplot previous` after each `noise` reaches its spectrum, which is made just before
@@ -161,6 +177,11 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
 - **Each AC run cost a failed Newton run.** The direct Newton iteration from zero fails on this
   circuit before gmin stepping converges. `.option noopiter` goes straight to gmin stepping and cuts
   a mismatch block run from about 10 s to 7 s. The kit devices are now read in one AC run, not eleven.
+- **The S-parameter run's Y was 2 % off on its diagonal.** With a 1 F DC block at each port, the
+  diagonal of Y from `sp` differed from the four AC runs by up to 2.5 % (the capacitive part), while
+  the rest agreed. The error falls with the block: 3 × 10⁻⁸ at 1 µF and 4 × 10⁻¹⁰ at 1 nF, which
+  points to the matrix's conditioning, with the block's 5 × 10¹⁰ S at 8 GHz against a few mS at the
+  core. The bench uses 1 nF (50 S at 8 GHz).
 - **Newton's method cycled between two points 0.9 MHz apart.** With the core's table linear between
   grid points, the slope jumps at each point, and a cubic through four points removed that jump.
   The cycle stayed, and it was first put down to the jump in the second derivative, with a stop at
