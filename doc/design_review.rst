@@ -7,13 +7,15 @@ D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of 
 review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
 the specification's ranges found, M1 to M5 what the model and the views found, T1 the case that
 opened the work on port terminations, D8 and D10 the findings of the review of the design beyond the
-specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias and resonator), and C1 and C2 what the CI runs of
-the bridged design found. Severity: high, a row or the silicon fails; medium, a check could pass a
+specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias and resonator), C1 and C2 what the CI runs of
+the bridged design found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
+the faults and linearity (D11 and D12, on linearity, are not taken up yet). Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
-the CI run (``.ci/run``) on a clean clone of commit 16d69c5 (extracted core, bias and resonator as
-schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for ``signoff/tsura.toml``,
-with every row of the specification met and, open in ``signoff/pending``, the design row
-terminations_both, the stretch row on compression and three faults that are listed misses.
+the CI run (``.ci/run``) on a clean clone of commit 71c8e04 (extracted core, bias and resonator's
+kit devices as schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for
+``signoff/tsura.toml``, with every row of the specification met and, open in ``signoff/pending``,
+the design row terminations_both, the stretch row on compression and five fault entries that are
+listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +85,9 @@ terminations_both, the stretch row on compression and three faults that are list
      - No run-time budget; the kick as first written would take hours.
      - medium
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
-     - CI prints the wall time: the sign-off run's ``make test`` took 22 min 13 s on 8 cores, the
-       model bench (40 mismatch block runs and 1000 model samples at ss_cold) and the twelve
-       termination kicks a corner included.
+     - CI prints the wall and CPU time: the sign-off run's ``make test`` took 15 min 5 s and 78.6
+       CPU-minutes on 8 cores, the model bench (40 mismatch block runs and 1000 model samples at
+       ss_cold), the twelve termination kicks a corner and ten fault entries included (D13).
    * - D1
      - The first 2 × 4 HBT pattern needed eight places and coupled the resonators.
      - high
@@ -146,7 +148,8 @@ terminations_both, the stretch row on compression and three faults that are list
      - The terminations run as three benches a corner (input, output, both ports; four kicks
        each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
        The power-down part belongs to the power-down work.
-     - ``.ci/run``'s printed wall time in the sign-off run: 22 min 13 s on 8 cores.
+     - ``.ci/run``'s printed wall time in the sign-off run: 15 min 5 s on 8 cores (22 min 13 s in
+       the CI run of commit 16d69c5, before D13's fix).
    * - D9
      - Once the bias and the resonator are drawn, faults that patch their schematics no longer reach
        the simulated netlist.
@@ -161,6 +164,19 @@ terminations_both, the stretch row on compression and three faults that are list
      - μ is printed as a margin (bench ports, figure mu_min) and gates nothing; the gates are the
        kicks with terminations and the ports' reflection.
      - Bench ports in the sign-off run (mu_min printed at each corner).
+   * - D11
+     - More tail current through the resistive feed loses the slow cold corner: at ss_cold and code
+       31 the tail node would fall to about 0.05 V with 1.55 times today's current, and the pair
+       would latch.
+     - high
+     - Open: the linearity work is not built yet; its feed must not drop the tail current across a
+       resistor.
+     - None yet; today's design keeps its current, and the kick and kick31 at ss_cold stand.
+   * - D12
+     - An NF of at most 7.9 dB conflicts with more P1dB on the resistive feed (8.3 dB at s = 1.55).
+     - medium
+     - Open, with D11: without Rf's loss the pairs need less conductance.
+     - None yet; the model bench prints nf_db at tt.
    * - D13
      - Judging the kick against a no-kick twin would double the cost of 40 samples, and the
        termination cases on samples would add 160 to 270 CPU-minutes.
@@ -169,8 +185,10 @@ terminations_both, the stretch row on compression and three faults that are list
        the ring, a coarse run (20 ps step, 40 ns) for rest, latch and growth, each its own ngspice
        run; the trim sweep sets the code pins by alter instead of alterparam and reset. The
        termination cases stay at the five corners (``doc/notes/kick-fine-coarse.md``).
-     - ``.ci/run``'s printed wall and CPU time in the sign-off run; the kick bench at tt: 31 s for
-       sweep, both runs and ramp, where the former bench took about 90 s a sample.
+     - ``.ci/run``'s printed wall and CPU time in the sign-off run: 15 min 5 s and 78.6 CPU-minutes
+       on 8 cores; the kick bench at tt: 31 s for sweep, both runs and ramp, where the former bench
+       took about 90 s a sample; the model and compression benches at half their CPU
+       (``doc/notes/run-time.md``).
    * - D14
      - code0 and code1 swapped between the macro and the core passed every row: the trim lands one
        step low, the step stays under 2 dB and the kick lands at code + 1.
@@ -179,7 +197,7 @@ terminations_both, the stretch row on compression and three faults that are list
        from one code to the next over codes 0 to the crossing + 1; its limit, 0.08 dB, is half the
        least rise of the design at the five corners (0.175 dB at ss_hot).
      - Fault ``code_bits_swapped`` (a patch to ``cells/tsura.sp``) fails dac_monotonic: rise_db
-       −0.280 dB at tt and −0.189 dB at ss_cold by hand, and at each corner in the sign-off run.
+       −0.449 dB (ff_hot) to −0.189 dB (ss_cold) at the five corners in the sign-off run.
    * - V1
      - A second draw of 40 mismatch samples at ss_cold: two samples failed kick_decays_mismatch
        (+57 and +65 dB) on the rest check alone (0.7 and 1.9 µV of drift before the kick, 0.1 µV
@@ -198,9 +216,9 @@ terminations_both, the stretch row on compression and three faults that are list
      - medium
      - decay_db is the ring's late over early amplitude in the fine run, and each case prints its
        ring's loaded Q, time constant, dB per ns and frequency.
-     - Bench terminations_in at tt: −16.2 dB (150 fF, Q 25) to −29.4 dB (1 nH, Q 11); the three
-       terminations benches at the five corners in the sign-off run; the datasheet's table of the
-       least margin per case.
+     - The three terminations benches at the five corners in the sign-off run: each port alone −13.2
+       dB (150 fF, ff_cold, ring Q 31) to −31.5 dB; the datasheet's table of the least margin per
+       case.
    * - V3
      - Since the bridges the trim absorbs negative_conductance and c3_wrong_line: one circuit fault
        was caught, and none moved a figure of the model.
@@ -209,8 +227,9 @@ terminations_both, the stretch row on compression and three faults that are list
        line end for end) and ``code_bits_swapped``; a design row model_f0 on the model's f0
        against the transistors' (limit 0.5 %), which c3_wrong_line moves by 5.3 %.
      - The faults' runs in the sign-off run: coil_lines_swapped fails model_agreement (7.11 dB at
-       tt by hand), but rows 1 and 2 do not catch it (listed misses, ``signoff/pending``);
-       c3_wrong_line_f0 fails model_f0; negative_conductance and c3_wrong_line stay listed misses.
+       tt), but rows 1 and 2 do not catch it (the trim absorbs it at tt and the fast corners, and
+       finds no crossing at the slow ones; listed misses, ``signoff/pending``); c3_wrong_line_f0
+       fails model_f0 (5.32 %); negative_conductance and c3_wrong_line stay listed misses.
    * - V4
      - code0 and code1 swapped between the macro and the core passes every row (D14).
      - medium
@@ -303,9 +322,10 @@ terminations_both, the stretch row on compression and three faults that are list
      - With the bridges, fault ``c3_wrong_line`` is absorbed by the trim: the model's \|S21\| at
        f0 differs by 0.12 dB at the transistors' code (f0 5.3 % off), under the 0.5 dB row.
      - medium
-     - None: the fault stays in as a listed miss (``signoff/pending``); the model row judges
-       \|S21\| only, as the specification states it.
-     - The fault's run in the sign-off run.
+     - The fault stays in as a listed miss (``signoff/pending``); the model row judges \|S21\|
+       only, as the specification states it. The design row model_f0 (V3) judges the model's f0.
+     - The faults' runs in the sign-off run: c3_wrong_line misses model_agreement (0.12 dB),
+       c3_wrong_line_f0 fails model_f0 (5.32 %).
    * - M1
      - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
        1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.
@@ -341,4 +361,5 @@ terminations_both, the stretch row on compression and three faults that are list
        and not by the model's equations.
      - medium
      - Planted as fault ``c3_wrong_line``; the model keeps its own wiring on purpose.
-     - Fault ``c3_wrong_line`` fails spec:model_agreement (1.20 dB at tt).
+     - Fault ``c3_wrong_line`` failed spec:model_agreement before the bridges (1.20 dB at tt); since
+       them it is caught as ``c3_wrong_line_f0`` by model_f0 (C2, V3).

@@ -30,25 +30,32 @@ tails, both pairs and the bridges are the drawn core, laid out in common centroi
 ## Results
 
 The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
-run (`.ci/run`) on a clean clone of commit 16d69c5: five corners from 1.08 V / 0 C slow to
+run (`.ci/run`) on a clean clone of commit 71c8e04: five corners from 1.08 V / 0 C slow to
 1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails, pairs and
 the bridges between the resonators) is the extracted layout of `layout/tsura_core.py`; the bias and
-the resonator network stay schematics with estimated wire loads, which is why signoff writes "on
-the schematic" after each status. Every row of the specification is met. The model row compares
-the Python model with the transistors at tt, and the model's yield is an estimate over 1000 model
-samples at ss_cold (`doc/notes/model.md`). The last six rows are the project's own design rows
-beyond the specification: stability with each port, and with both, open, shorted, 150 fF or 1 nH,
-no port reflecting more than it receives, and the code trimmed once at 27 C and 1.2 V judged at each
-corner (`doc/notes/terminations.md`).
+the resonator's kit devices stay schematics with estimated wire loads, which is why signoff writes
+"on the schematic" after each status, and the coils are the specification's lumped model
+(`cells/tsura_coils.sp`). Every row of the specification is met. The kick rows judge the 15 GHz
+ring's decay from 0.1 to 0.3 ns to 1.0 to 1.2 ns after the kick, and a second, 40 ns run for
+growth, latch and rest (`doc/benches.md`). The model row compares the Python model with the
+transistors at tt, and the model's yield is an estimate over 1000 model samples at ss_cold
+(`doc/notes/model.md`). The last eight rows are the project's own design rows beyond the
+specification: stability with each port, and with both, open, shorted, 150 fF or 1 nH, no port
+reflecting more than it receives, the code trimmed once at 27 C and 1.2 V judged at each corner
+(`doc/notes/terminations.md`), the DAC's monotonicity through the macro, and the model's f0.
 
 The verdict of that configuration is SIGNOFF OPEN, not SIGNOFF PASS. What stays open is listed in
 `signoff/pending`: with both ports shorted or both at 1 nH the macro oscillates (row
-terminations_both, after three recorded attempts); the input P1dB misses its stretch goal by
-0.8 dB, which signoff prints and does not gate; and three planted faults are listed misses
-(`no_startup`, and `negative_conductance` and `c3_wrong_line`, which the trim absorbs since the
-bridges). The other two faults are caught. The core's own configuration,
-`signoff/tsura_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match,
-and its rows met.
+terminations_both, after three recorded attempts; the datasheet gives the resistance that the
+other port needs when one is reactive); the input P1dB misses its stretch goal by 0.8 dB, which
+signoff prints and does not gate; and five planted faults are listed misses (`no_startup`;
+`negative_conductance` and `c3_wrong_line`, which the trim absorbs since the bridges; and
+`coil_lines_swapped` against rows 1 and 2, which the trim absorbs at three corners and which leaves
+no crossing at the slow ones). The other five fault entries are caught: `bias_resistor_open`,
+`dc_coupled_emitters`, `code_bits_swapped` (row dac_monotonic), `coil_lines_swapped` against the
+model row (7.11 dB) and `c3_wrong_line` against the model's f0 (5.3 %). The core's own
+configuration, `signoff/tsura_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors,
+an LVS match, and its rows met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,8 +65,8 @@ and its rows met.
 | 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 16.638 | % | ff_cold | 16.638 | 20.167 | met on the schematic |
 | 4. Rejection at 30 GHz below the peak | at least 25 | 33.658 | dB | ss_hot | 33.658 | 35.119 | met on the schematic |
 | Change of \|S21\| for one code step near the trim point | at most 2 | 0.7204 | dB | ff_cold | 0.19694 | 0.7204 | met on the schematic |
-| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -9.5966 | dB | ss_hot | -13.038 | -9.5966 | met on the schematic |
-| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -9.6712 | dB | ss_cold sample 16 | -9.8185 | -9.6712 | met on the schematic |
+| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -30.656 | dB | ff_cold | -40.916 | -30.656 | met on the schematic |
+| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -39.575 | dB | ss_cold sample 14 | -41.405 | -39.575 | met on the schematic |
 | 5. Reference current after a supply ramp over its operating point | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
@@ -67,12 +74,14 @@ and its rows met.
 | Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.058079 | dB | tt | 0.058079 | 0.058079 | met on the schematic |
 | Input 1 dB compression point (stretch) | at least -20 | -20.837 | dBm | tt | -20.837 | -20.837 | missed on the schematic (stretch) |
 | Model-predicted yield over 1000 samples (stretch) | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) |
-| Kick at trimmed code + 2, input open, shorted, 150 fF or 1 nH, output 100 ohm: worst late over early | at most 0 | -9.2322 | dB | ss_hot | -12.539 | -9.2322 | met on the schematic |
-| Kick at trimmed code + 2, output open, shorted, 150 fF or 1 nH, input 100 ohm: worst late over early | at most 0 | -9.3878 | dB | ss_hot | -12.755 | -9.3878 | met on the schematic |
-| Kick at trimmed code + 2, both ports open, shorted, 150 fF or 1 nH: worst late over early | at most 0 | 164.67 | dB | ss_hot | 161.48 | 164.67 | missed on the schematic |
+| Kick at trimmed code + 2, input open, shorted, 150 fF or 1 nH, output 100 ohm: worst late over early | at most 0 | -13.221 | dB | ff_cold | -18.409 | -13.221 | met on the schematic |
+| Kick at trimmed code + 2, output open, shorted, 150 fF or 1 nH, input 100 ohm: worst late over early | at most 0 | -13.207 | dB | ff_cold | -18.406 | -13.207 | met on the schematic |
+| Kick at trimmed code + 2, both ports open, shorted, 150 fF or 1 nH: worst late over early | at most 0 | 44.589 | dB | ss_hot | 41.294 | 44.589 | missed on the schematic |
 | Largest \|Sdd11\|, \|Sdd22\| from 0.1 to 40 GHz, trimmed code and code + 2 | at most 1 | 0.99887 |  | ff_cold | 0.99791 | 0.99887 | met on the schematic |
 | 2. \|S21\| at centre, code trimmed once at 27 C and 1.2 V, at the corner's supply and temperature | at least -3, at most 1 | -1.2959 | dB | ss_hot | -1.2959 | -0.72537 | met on the schematic |
-| 5. Kick at the once-trimmed code + 2, at the corner's supply and temperature: late over early | at most 0 | -9.5964 | dB | ss_hot | -13.038 | -9.5964 | met on the schematic |
+| 5. Kick at the once-trimmed code + 2, at the corner's supply and temperature: late over early | at most 0 | -29.932 | dB | ff_hot | -41.549 | -29.932 | met on the schematic |
+| Least rise of \|S21\| at f0 for one code step, codes 0 to crossing + 1 | at least 0.08 | 0.17523 | dB | ss_hot | 0.17523 | 0.26345 | met on the schematic |
+| Model f0 against the transistors' at the trimmed code, magnitude | at most 0.5 | 0.1404 | % | tt | 0.1404 | 0.1404 | met on the schematic |
 
 The core's own rows in the same run are given in the next table (`signoff/tsura_core.toml`, extracted
 core; the wire budget does not depend on the corner).
@@ -85,12 +94,13 @@ core; the wire budget does not depend on the corner).
 | Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.11 | fF | tt | 15.11 | 15.11 | met |
 
 Trimmed codes in that run: 14 at tt, 18 at ss_cold and ss_hot, 11 at ff_cold, 10 at ff_hot. The
-whole of `make test` (pytest, the layout and both configurations) took 22 min 13 s on 8 cores. The
-kick at code 31 decays at the five corners (bench kick31, `signoff sim` once a corner on the cells
-and layout of commit c5d0c75, which later commits keep, extracted core: -7.6 dB at ff_cold to
--13.4 dB at ss_hot), but its ring's loaded Q reaches about 630
-at the fast corners; at the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include,
-code 31 oscillates while the trimmed code + 2 is stable (`doc/notes/crossings.md`). Two-tone IIP3
+whole of `make test` (pytest, the layout and both configurations) took 15 min 5 s of wall time and
+78.6 CPU-minutes on 8 cores. The kick at code 31 decays at the five corners (bench kick31,
+`signoff sim` once a corner on a clean clone of commit 71c8e04, extracted core: -33.4 dB at ss_hot
+to -0.40 dB at ff_hot), but at the fast corners its ring falls only about 0.35 dB a nanosecond (a
+loaded Q of about 1300 from the fit over 1.4 ns, which the former fit over 3 ns read as about 630);
+at the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31 oscillates
+while the trimmed code + 2 is stable (`doc/notes/crossings.md`). Two-tone IIP3
 at tt is -14.0 dBm in band and +17.4 dBm out of band (bench iip3; datasheet Section 7).
 
 The drawn core, 103 x 259 um: the pair quad at the top with the two bridges on its axis, the tail
