@@ -319,11 +319,14 @@ the resonator network as schematics, except the stretch goal on compression. The
 stay open (`signoff/pending`):
 
 - The input P1dB is -20.8 dBm against the stretch goal of -20 dBm (Section 7).
-- With both ports shorted, both loaded by 1 nH, or (at ss_cold) both loaded by 150 fF, the macro
-  oscillates (Section 5); each port alone is stable with any of these terminations.
+- With both ports shorted or both loaded by 1 nH the macro oscillates (Section 5); each port alone
+  is stable with any of these terminations, and Section 5 gives the resistance that the other port
+  needs when one is reactive.
 - The planted fault that removes the reference's start-up device is not caught: with this kit's
   models the reference starts from both supply ramps without it. The planted fault that adds an
   ideal -0.5 mS across one resonator is not caught either: the trim absorbs it with a lower code.
+  A C3 on the wrong line and one coil's line connected end for end are absorbed by the trim as
+  well; the model's f0 and |S21| against the transistors catch them.
 - The coils, the resonator's capacitors and the bias are not drawn, so rows stated on the extracted
   layout rest on the extracted core and on estimated wire loads for the rest.
 - Codes more than two steps above the trimmed code are not guaranteed stable (Section 5).
