@@ -107,13 +107,6 @@ def narrowest(results):
     return min(found, key=lambda x: x[0])[1:]
 
 
-def decay_of(result) -> float:
-    """terminations.kick_case's late over early in dB, whatever form it returns."""
-    if isinstance(result, tuple):
-        result = result[0]
-    return float(getattr(result, "decay_db", result))
-
-
 def confirm(results, kick_code):
     """Kicks of benches/terminations.py with the narrowest case's reactive port and R just inside and
     just outside its edge."""
@@ -129,7 +122,7 @@ def confirm(results, kick_code):
         kind = f"r{r:.4g}"
         terminations.KINDS[kind] = [f"R{{n}} {{node}} 0 {r / 2:.6g}"]       # R/2 a side
         name = f"{reactive} {kind_name(term)} {other} {kind}"
-        d = decay_of(terminations.kick_case(kick_code, name, {reactive: kind_name(term), other: kind}))
+        d = terminations.kick_case(kick_code, name, {reactive: kind_name(term), other: kind}).decay_db
         log(f"  {name}: late over early {d:+.2f} dB")
         out[where] = (r, d)
     figure("confirm_edge_ohm", edge)

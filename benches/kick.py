@@ -3,14 +3,14 @@
 #-----------------------------------------------------------------------------------------------
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Optional, Sequence, Tuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsura_bench import (ROOT, PORT_LOADS, SimError, TrimError, env, figure, log,  # noqa: E402
+from tsura_bench import (ROOT, SimError, TrimError, env, figure, log,  # noqa: E402
                          macro_deck, main, printed, read_columns, run_dir, run_ngspice, run_trim,
                          trim_sweep)
 
@@ -141,14 +141,15 @@ def peak_in(times, x, window, after):
     return float(np.max(np.abs(x[sel])))
 
 
-def ring_of(t, v):
-    """The ring just after the kick: (frequency, loaded Q, envelope time constant).
+def ring_of(t, v, freq: Optional[float] = None):
+    """The ring just after the kick: (frequency, loaded Q, envelope time constant); freq, when
+    given, is the ring's frequency already found in the same record.
 
     vd less its moving average over one period, demodulated at the ring's frequency and averaged
     over one period, gives the ring's envelope; a least-squares line through its logarithm gives the
     rate s, and Q = pi f / s.  A growing ring gives a negative Q and tau.
     """
-    freq = ring_frequency(t, v)
+    freq = ring_frequency(t, v) if freq is None else freq
     times, x, m, dt = highpassed(t, v, freq)
     start = KICK_AT + EDGE + RING_FROM
     keep = (times >= start) & (times <= start + RING_SPAN)
@@ -176,6 +177,7 @@ class Verdict:
     decay_db: float         # late over early of the ring, or how far a failed check went past its limit
     response: float         # V, the peak of the kick's response
     failed: str             # the checks that failed, or ''
+    freq: float             # Hz, the ring's
 
 
 def quiet_level(t, v):
@@ -240,8 +242,8 @@ def judge(fine, coarse) -> Verdict:
     if past:
         for what, r in past.items():
             log(f"  fails: {what} ({20 * math.log10(r):+.1f} dB past its limit)")
-        return Verdict(20 * math.log10(max(past.values())), response, "; ".join(past))
-    return Verdict(ring_db, response, "")
+        return Verdict(20 * math.log10(max(past.values())), response, "; ".join(past), freq)
+    return Verdict(ring_db, response, "", freq)
 
 
 @dataclass(frozen=True)
@@ -257,15 +259,16 @@ def judge_records(records, label: str = "") -> Kick:
     decays, rings, why = [], [], []
     for name, (fine, coarse) in zip(("resonator 1 (x1p - x1n)", "resonator 2 (x2p - x2n)"), records):
         log(f"{label}{name}:")
-        decays.append(judge(fine, coarse).decay_db)
+        verdict = judge(fine, coarse)
+        decays.append(verdict.decay_db)
         try:
-            f, q, tau = ring_of(*fine)
+            f, q, tau = ring_of(*fine, verdict.freq)
         except SimError as e:
             log(f"  ring not fitted: {e}")
             why.append(str(e))
             continue
         log(f"  ring {f / 1e9:.2f} GHz, loaded Q {q:.3g}, envelope time constant {tau * 1e9:.3g} ns, "
-            f"{-20 / math.log(10) / (tau * 1e9):+.1f} dB/ns")
+            f"{db_per_ns(tau):+.1f} dB/ns")
         rings.append((q, tau, f))
     worst = max(rings, key=lambda r: (r[0] < 0, abs(r[0]))) if rings else None
     return Kick(max(decays), worst, unfitted="" if rings else "; ".join(dict.fromkeys(why)))
@@ -274,8 +277,12 @@ def judge_records(records, label: str = "") -> Kick:
 def kick_run(code: int, tag: str = "kick") -> Kick:
     """The kick at one code (bench kick's decks)."""
     records, text = run_both(lambda run: kick_deck(code, run), tag)
-    k = judge_records(records)
-    return Kick(k.decay_db, k.ring, text, k.unfitted)
+    return replace(judge_records(records), log=text)
+
+
+def db_per_ns(tau: float) -> float:
+    """The envelope's change in dB a nanosecond, from its time constant in seconds."""
+    return -20 / math.log(10) / (tau * 1e9)
 
 
 def ring_figures(ring, suffix: str = ""):
@@ -285,7 +292,7 @@ def ring_figures(ring, suffix: str = ""):
     q, tau, f = ring
     figure(f"ring_q{suffix}", q)
     figure(f"ring_tau_ns{suffix}", tau * 1e9)
-    figure(f"ring_db_ns{suffix}", -20 / math.log(10) / (tau * 1e9))
+    figure(f"ring_db_ns{suffix}", db_per_ns(tau))
     figure(f"ring_ghz{suffix}", f / 1e9)
 
 

@@ -203,16 +203,6 @@ def test_the_narrowest_case_is_confirmed_at_its_lower_edge(tmp_path, monkeypatch
         bench.narrowest([(("input", Termination("open")), wide)])
 
 
-@pytest.mark.parametrize("given, want", [(-3.5, -3.5), ((-3.5, None), -3.5), ((+151.0, (8.0, 1e-9, 15e9)), 151.0)])
-def test_decay_of_each_form(given, want):
-    bench = load_bench("boundary")
-    assert bench.decay_of(given) == want
-
-    class Kick:
-        decay_db = -7.0
-    assert bench.decay_of(Kick()) == -7.0
-
-
 def test_datasheet_boundary_table(tmp_path):
     spec = run_folder(tmp_path)
     text, worst = dt.boundary_table(spec)
