@@ -8,6 +8,12 @@ Vdd vdd 0 {vdd}
 * reference: an ideal 10 uA, the bias's design value
 Iref vdd iin 10u
 
+* collector feed: the feed coils sit at the macro level; here one ideal choke a pair, open at
+* 15 GHz, and the drive's 0 V carries the other side's current (two chokes and the drive would
+* form a loop with no DC solution; a choke of 100 mH or more fails the operating point)
+Lf1 vdd x1p 1m
+Lf2 vdd x2p 1m
+
 * code pins
 Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}

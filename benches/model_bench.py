@@ -41,6 +41,7 @@ KIT_FREQ = 15e9                     # kit devices are read at the passband's cen
 LOAD_OHMS = 100.0                   # the differential load, 2 x 50 ohm
 SP_OHMS = 50.0                      # the S-parameter ports' reference
 BLOCK_FARADS = 1e-9                 # each S-parameter port's DC block: 1.6 ohm at 0.1 GHz, taken out
+FEED_HENRIES = 1.0                  # the core's DC feed at each x node: 1.6 nS at 0.1 GHz, taken out
 
 
 # -----------------------------------------------------------------------------------------------
@@ -121,6 +122,20 @@ def sp_ports():
     return lines
 
 
+def feed_lines():
+    """The core's DC feed, in this deck only: an ideal inductor from vdd to each x node, open at AC
+    and noiseless (the macro feeds the collectors through the feed coils, Rd and lines a1, b2)."""
+    return ["* DC feed of the collectors: ideal inductors, open at AC, noiseless",
+            *[f"Lfeed{p} vdd {p} {FEED_HENRIES:g}" for p in CORE_PORTS]]
+
+
+def feed_admittance(freqs) -> np.ndarray:
+    """Y of the DC feed at the core's ports, (F, 4, 4): 1 / (j w L) on the diagonal (its far end,
+    vdd, is an AC ground)."""
+    w = 2 * np.pi * np.asarray(freqs, dtype=float)
+    return np.eye(4)[None] / (1j * w[:, None, None] * FEED_HENRIES)
+
+
 def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "core") -> str:
     """Y of the core at its four ports.  With noise, each port is driven in turn by a 1 A AC
     current (Z, then Y = Z^-1), and the open-circuit noise of vA, vB, vA + vB and vA + j b vB
@@ -138,6 +153,7 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "cor
         "Vdd vdd 0 {vdd}",
         f".param code={codes[0] if codes else 0}",
         *code_sources(),
+        *feed_lines(),
         *([f"I{p} 0 {p} dc 0 ac 0" for p in CORE_PORTS] if noise else sp_ports()),
         *(kit_lines(params) if kit else []),
         *(noise_lines() if noise else []),
@@ -195,13 +211,15 @@ def on_grid(freqs, grid, n):
 
 
 def read_core(codes, freqs, noise: bool, tag: str):
-    """Y (K, F, 4, 4) and the Norton noise matrix N (K, F, 2, 2) from the files a core run wrote."""
+    """Y (K, F, 4, 4) and the Norton noise matrix N (K, F, 2, 2) from the files a core run wrote.
+    The DC feed's admittance is taken off Y; N is the ports' short-circuit noise, which the
+    noiseless feed does not change."""
     d = run_dir()
     grid = noise_grid(freqs) if noise else None
     ys, ns = [], []
     for c in codes:
         z = read_z(c, freqs, tag) if noise else read_sp(c, freqs, tag)
-        ys.append(np.linalg.inv(z))
+        ys.append(np.linalg.inv(z) - feed_admittance(freqs))
         if noise:
             density = {}
             for name, _ in NOISE_OUTPUTS:
@@ -394,7 +412,8 @@ def bench():
     table = wide.restricted(FREQS)              # the band figures stay on the trim's own grid
     kits = core_run("kit", header(), (), FREQS, noise=False)[2]
     values = read_values(kit=kits)
-    log("kit devices: " + ", ".join(f"{k} {v * (1e15 if k[0] == 'C' else 1e-3):.2f}" for k, v in kits.items()))
+    log("kit devices: " + ", ".join(f"{k} {v * 1e15:.2f} fF" if k[0] == "C" else f"{k} {v:.1f} ohm"
+                                    for k, v in kits.items()))
 
     # 2. the model's prediction and its own trim
     filt = Filter(values, FREQS)
@@ -452,12 +471,15 @@ def bench():
     figure("noise_err_db", 10 * math.log10(nm / nt))
 
     # noise figure at f0 and the input noise in the 3 dB band, on transistors: the source's
-    # available kT, through the transducer gain |S21|^2, across the 100-ohm differential load
+    # available kT, through the transducer gain |S21|^2, across the 100-ohm differential load;
+    # the model's noise figure from its own noise and |S21| at the same frequency
     gain = 10 ** (tb[code].gain_db / 10)
     kt = BOLTZMANN * (corner_temp + 273.15)
     inside = (FREQS >= tb[code].f_low) & (FREQS <= tb[code].f_high)
     band_v2 = np.trapezoid(noise_tran[inside], FREQS[inside])
     figure("nf_db", 10 * math.log10(nt / (kt * gain * LOAD_OHMS)))
+    gain_model = 10 ** (at(FREQS, model_db, f0) / 10)
+    figure("nf_model_db", 10 * math.log10(nm / (kt * gain_model * LOAD_OHMS)))
     figure("in_noise_dbm", 10 * math.log10(band_v2 / LOAD_OHMS / gain / 1e-3))
 
     m = rings[min(code + 2, 31)]

@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------------------------------------
 .include cells/tsura_ngm.sp
 .include cells/tsura_coils.sp
-.param itail = 65u
+.param itail = 47u
 .param ctail = 25f
 
 Vdd vdd 0 {vdd}
@@ -16,23 +16,21 @@ Rsn sn inn 50
 Rlp outp 0 50
 Rln outn 0 50
 
-Xres inp inn outp outn a1p a1n b2p b2n np nn
+Xres inp inn outp outn a1p a1n b2p b2n f1p f1n f2p f2n np nn
 + ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd 0 tsura_res
 Xm1p a1p ma1p x1p np mb1p y1p 0 tsura_coil
 Xm1n a1n ma1n x1n nn mb1n y1n 0 tsura_coil
 Xm2p b2p mb2p x2p np ma2p y2p 0 tsura_coil
 Xm2n b2n mb2n x2n nn ma2n y2n 0 tsura_coil
-Xa x1p x1n tap tan vdd 0 tsura_ngm
-Xb x2p x2n tbp tbn vdd 0 tsura_ngm
-* ideal tails, one a device (the DAC's four outputs)
-Itap tap 0 {itail}
-Itan tan 0 {itail}
-Itbp tbp 0 {itail}
-Itbn tbn 0 {itail}
-Ctap tap 0 {ctail}
-Ctan tan 0 {ctail}
-Ctbp tbp 0 {ctail}
-Ctbn tbn 0 {ctail}
+Xf1 f1p f1n vdd 0 tsura_feed
+Xf2 f2p f2n vdd 0 tsura_feed
+Xa x1p x1n ta 0 tsura_ngm
+Xb x2p x2n tb 0 tsura_ngm
+* ideal tails, two devices' current a pair (two DAC outputs)
+Ita ta 0 {2*itail}
+Itb tb 0 {2*itail}
+Cta ta 0 {2*ctail}
+Ctb tb 0 {2*ctail}
 
 .control
 save v(outp) v(outn)
@@ -45,7 +43,7 @@ let x_fbw = 0
 let x_rej = 0
 let x_pk = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let itv = (20 + 3.5 * $c) * 1e-6
+  let itv = (20 + 3.33 * $c) * 1e-6
   alterparam itail = $&itv
   reset
   ac lin 301 5g 35g
@@ -67,7 +65,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   while (j < np - 1) & (mag[j] > lim)
     let j = j + 1
   end
-  let it_ua = (20 + 3.5 * $c)
+  let it_ua = (20 + 3.33 * $c)
   echo "itail_c{$c}_ua = $&it_ua"
   if (mag[i] > lim) | (mag[j] > lim)
     echo "* c = $c: no 3 dB edge inside 5 to 35 GHz, figures missing"
@@ -101,14 +99,14 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 setplot const
 if cross < 0
-  echo "* no tail current up to 128.5 uA reaches -1 dB at f0: crossing figures missing"
+  echo "* no tail current up to 123.2 uA reaches -1 dB at f0: crossing figures missing"
 else
   if cross = 0
     echo "* the lowest tail current already reaches -1 dB: crossing figures missing"
   else
     let ga = gain_all[cross - 1]
     let gb = gain_all[cross]
-    let x_it = 20 + 3.5 * (cross - 1) + 3.5 * (-1 - ga) / (gb - ga)
+    let x_it = 20 + 3.33 * (cross - 1) + 3.33 * (-1 - ga) / (gb - ga)
     let lo = cross - 2
     if lo < 0
       let lo = 0

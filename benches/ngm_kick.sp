@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------------------------------------
 .include cells/tsura_ngm.sp
 .include cells/tsura_coils.sp
-.param itail = 86.5u
+.param itail = 53u
 .param ctail = 25f
 
 Vdd vdd 0 {vdd}
@@ -14,31 +14,29 @@ Rsn sn inn 50
 Rlp outp 0 50
 Rln outn 0 50
 
-Xres inp inn outp outn a1p a1n b2p b2n np nn
+Xres inp inn outp outn a1p a1n b2p b2n f1p f1n f2p f2n np nn
 + ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd 0 tsura_res
 Xm1p a1p ma1p x1p np mb1p y1p 0 tsura_coil
 Xm1n a1n ma1n x1n nn mb1n y1n 0 tsura_coil
 Xm2p b2p mb2p x2p np ma2p y2p 0 tsura_coil
 Xm2n b2n mb2n x2n nn ma2n y2n 0 tsura_coil
-Xa x1p x1n tap tan vdd 0 tsura_ngm
-Xb x2p x2n tbp tbn vdd 0 tsura_ngm
-Itap tap 0 {itail}
-Itan tan 0 {itail}
-Itbp tbp 0 {itail}
-Itbn tbn 0 {itail}
-Ctap tap 0 {ctail}
-Ctan tan 0 {ctail}
-Ctbp tbp 0 {ctail}
-Ctbn tbn 0 {ctail}
+Xf1 f1p f1n vdd 0 tsura_feed
+Xf2 f2p f2n vdd 0 tsura_feed
+Xa x1p x1n ta 0 tsura_ngm
+Xb x2p x2n tb 0 tsura_ngm
+Ita ta 0 {2*itail}
+Itb tb 0 {2*itail}
+Cta ta 0 {2*ctail}
+Ctb tb 0 {2*ctail}
 
 .options method=trap
 .control
 save v(x1p) v(x1n) v(x2p) v(x2n)
 foreach tag 1 2
   if $tag = 1
-    alterparam itail = 86.5u
+    alterparam itail = 53u
   else
-    alterparam itail = 130u
+    alterparam itail = 123u
   end
   reset
   tran 0.5p 21n 0 0.5p

@@ -6,7 +6,7 @@ import os
 import sys
 
 XNODES = (("x1p", "x1n"), ("x1n", "x1p"), ("x2p", "x2n"), ("x2n", "x2p"))
-TAILS = ("tap", "tan", "tbp", "tbn")
+TAILS = ("ta", "tb")
 
 
 def couplings(path):

@@ -8,7 +8,7 @@
 * bench's lone tsura_bias must draw the same reference.
 Xbias  iref vdd vss                                                tsura_bias
 Xcore  x1p x1n x2p x2n iref code4 code3 code2 code1 code0 vdd vss  tsura_core
-Xres   inp inn outp outn a1p a1n b2p b2n np nn
+Xres   inp inn outp outn a1p a1n b2p b2n f1p f1n f2p f2n np nn
 +      ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd vss             tsura_res
 
 * coils, one a resonator and copy: line f (port side, mid tap, open end), then line n
@@ -16,6 +16,11 @@ Xm1p   a1p  ma1p  x1p   np  mb1p  y1p  vss                         tsura_coil   
 Xm1n   a1n  ma1n  x1n   nn  mb1n  y1n  vss                         tsura_coil
 Xm2p   b2p  mb2p  x2p   np  ma2p  y2p  vss                         tsura_coil   $ resonator 2
 Xm2n   b2n  mb2n  x2n   nn  ma2n  y2n  vss                         tsura_coil
+
+* feed coils, through Rd to the port-side feeds: the pairs' collector current flows on through
+* line f to x1 and x2
+Xf1    f1p  f1n  vdd  vss                                          tsura_feed   $ resonator 1
+Xf2    f2p  f2n  vdd  vss                                          tsura_feed   $ resonator 2
 
 * estimated wire loads (schematic level)
 Cwiref iref  vss  10f        $ iref line, bias to core: about 100 um of Metal2 at 0.1 fF/um

@@ -4,8 +4,8 @@
 .subckt tsura_coil pf mf xf pn mn xn vss
 * Line f runs from a port's feed to the open end that a pair loads, line n from N to a free open
 * end. Each line is L2 from its port side to the mid tap, then L3 to the open end.
-.param l2  = 621p                   $ customer's 450 pH x 1.38: f0 at 15 GHz, tt, extracted core
-.param l3  = 138p                   $ customer's 100 pH x 1.38
+.param l2  = 618p                   $ customer's 450 pH x 1.373: f0 at 15 GHz, tt, extracted core
+.param l3  = 137.3p                 $ customer's 100 pH x 1.373
 .param rl2 = {6.283185*15g*l2/10}   $ coil loss, Q = 10 at 15 GHz
 .param rl3 = {6.283185*15g*l3/10}
 .param k   = -0.9                   $ coupling of the two lines: inverting
@@ -33,3 +33,21 @@ K3     L3f    L3n    {k}
 C1p    pf     pn     {c1}
 C1x    xf     xn     {c1}
 .ends tsura_coil
+
+.subckt tsura_feed xp xn vdd vss
+* Centre-tapped feed coil for one feed node's copies p and n, its tap at vdd. The pairs'
+* collector current flows through it and through line f to the open end, with no resistor's
+* drop. Each half is lf; the halves aid in the differential mode, so each side sees lf (1 - kf).
+.param lf  = 4n                     $ 6.4 nH a side in the differential mode, 8.5 times line f
+.param kf  = -0.6                   $ coupling of the two halves, aiding the differential mode
+.param rlf = {6.283185*15g*lf*(1-kf)/10}   $ coil loss, Q = 10 at 15 GHz in the differential mode
+.param cfe = 5f                     $ each end to ground
+
+Lfp    vdd    rfp    {lf}
+Rfp    rfp    xp     {rlf}
+Lfn    vdd    rfn    {lf}
+Rfn    rfn    xn     {rlf}
+Kf     Lfp    Lfn    {kf}
+Cfp    xp     vss    {cfe}
+Cfn    xn     vss    {cfe}
+.ends tsura_feed

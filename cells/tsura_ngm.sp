@@ -1,19 +1,19 @@
 *-----------------------------------------------------------------------------------------------
 * tsura_ngm.sp            cross-coupled npn13G2 negative-gm cell
 *-----------------------------------------------------------------------------------------------
-.subckt tsura_ngm xp xn tailp tailn vdd vss
+.subckt tsura_ngm xp xn tail vss
 
-* collector feeds
-XRfp   vdd   xp    vss    rppd      w=1u    l=3.5u       $ 969 ohm, 75 mV drop at the crossing
-XRfn   vdd   xn    vss    rppd      w=1u    l=3.5u
+* The collectors are fed by the feed coils at the macro level, with no resistor's drop: each
+* emitter sits about a VBE under vdd. The feed's DC resistance (coil, Rd and line, about 160 ohm a
+* side) holds the loop gain at DC near 0.3 at code 31, so the pair cannot latch although its
+* emitters are joined.
 
-* pair, one tail an emitter
-XQ1    xp    xn    tailp  vss  npn13G2  Nx=1             $ 60 to 130 uA, far below peak fT
-XQ2    xn    xp    tailn  vss  npn13G2  Nx=1
+* pair
+XQ1    xp    xn    ep     vss  npn13G2  Nx=1             $ 20 to 123 uA a device, far below peak fT
+XQ2    xn    xp    en     vss  npn13G2  Nx=1
 
-* Re-Ce between the emitters: the loop has no gain at DC, so the pair cannot latch.
-XRe1   tailp ea    vss    rppd      w=10u   l=2.2u       $ 64 ohm a side, input P1dB -18.4 dBm
-XCe    ea    eb    cap_cmim         w=5.1u  l=5.1u       $ 39.8 fF: stable with the ports open (Cp gone from x)
-XRe2   eb    tailn vss    rppd      w=10u   l=2.2u
+* degeneration, to the common tail: the tail's capacitance sits at the pair's virtual ground
+XRe1   ep    tail  vss    rppd      w=2u    l=1.4u       $ 215 ohm a side: P1dB -14.9 dBm, steps 0.10 to 0.32 dB
+XRe2   en    tail  vss    rppd      w=2u    l=1.4u
 
 .ends tsura_ngm

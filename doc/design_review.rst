@@ -9,7 +9,7 @@ the specification's ranges found, M1 to M5 what the model and the views found, T
 opened the work on port terminations, D8 and D10 the findings of the review of the design beyond the
 specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias and resonator), C1 and C2 what the CI runs of
 the bridged design found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
-the faults and linearity (D11 and D12, on linearity, are not taken up yet). Severity: high, a row or the silicon fails; medium, a check could pass a
+the faults and linearity, D11 and D12 among them. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
 the CI run (``.ci/run``) on a clean clone of commit 71c8e04 (extracted core, bias and resonator's
 kit devices as schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for
@@ -29,10 +29,12 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
    * - R1
      - The pair latches at DC: a common tail with a resistive feed has DC loop gain gm·Rf > 1.
      - high
-     - Split tails with a series Re–Ce between the emitters (``cells/tsura_ngm.sp``).
-     - The kick bench's latch check, rows kick_decays and kick_decays_mismatch; fault
-       ``dc_coupled_emitters`` (a layout slip that shorts Ce) caught at tt by a faulty-copy run;
-       bench kick31 decays at the five corners (extracted core), not at crossing x_ff_hot_lv (X2).
+     - Split tails with a series Re–Ce between the emitters, later (D11) a feed coil in place of the
+       resistive feed, whose DC resistance keeps the loop gain at DC under one with the emitters
+       joined through Re to a common tail (``cells/tsura_ngm.sp``).
+     - The kick bench's latch check, rows kick_decays and kick_decays_mismatch, and its tests on
+       synthetic latches (``tests/test_kick_bench.py``); bench kick31 decays at the five corners and
+       at both crossings (D11).
    * - R2
      - Node N and its lines float at DC, so the operating point is singular.
      - high
@@ -169,14 +171,23 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
        31 the tail node would fall to about 0.05 V with 1.55 times today's current, and the pair
        would latch.
      - high
-     - Open: the linearity work is not built yet; its feed must not drop the tail current across a
-       resistor.
-     - None yet; today's design keeps its current, and the kick and kick31 at ss_cold stand.
+     - Fixed: the collectors are fed by a centre-tapped feed coil at each port-side feed, through
+       line a1 (b2) to the pair, with Rd of about 90 ohm in series with each half to damp the coil's
+       mode near 5 GHz; the pairs' emitters go through Re of about 215 ohm to a common tail, whose
+       capacitance then sits at the pair's virtual ground. The coil's low DC resistance keeps the
+       loop gain at DC under one, so the joined emitters cannot latch. Options compared in
+       ``doc/notes/collector-feed.md``. The fault ``dc_coupled_emitters`` (a short across Ce) left
+       with Ce; the core's layout slip is now ``bridge_open``.
+     - Sign-off run: input P1dB -14.90 dBm at tt (compression); the kick and kick31 decay at the five
+       corners and at the crossings ss, 0 C, 1.32 V and ff, 85 C, 1.08 V (-22.3 dB, kick31 by
+       ``signoff sim`` on the extracted core, ``doc/notes/crossings.md``); the tail node's voltage
+       in bench dac_op's compliance figures.
    * - D12
      - An NF of at most 7.9 dB conflicts with more P1dB on the resistive feed (8.3 dB at s = 1.55).
      - medium
-     - Open, with D11: without Rf's loss the pairs need less conductance.
-     - None yet; the model bench prints nf_db at tt.
+     - Fixed with D11: without Rf's loss the pairs need less conductance (about -0.62 mS across a
+       pair at the tt crossing, block run core_ac).
+     - Sign-off run: the model bench's nf_db at tt, 6.68 dB, against the model's 6.68 dB.
    * - D13
      - Judging the kick against a no-kick twin would double the cost of 40 samples, and the
        termination cases on samples would add 160 to 270 CPU-minutes.
@@ -302,12 +313,15 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - At crossing x_ff_hot_lv (ff, 85 C, 1.08 V) code 31 oscillates at 16.3 GHz; at the fast
        sign-off corners its ring's loaded Q reaches 55.
      - medium
-     - None in the circuit: the trimmed code there is 11 and its code + 2 decays with 100-ohm ports
+     - Mended by the feed coil and common tail of D11. Before it, none in the circuit: the trimmed
+       code there was 11 and its code + 2 decayed with 100-ohm ports
        and with each port alone open, shorted, 150 fF or 1 nH; narrowing the DAC's range moves the
        trim range and the layout. The datasheet states that codes more than two steps above the
        trimmed code are not guaranteed stable.
      - kick31 and the three terminations benches at x_ff_hot_lv after the fix of T1, commit c5d0c75:
-       code 31 still oscillates (+162.9 dB, ring Q 54 at 15.9 GHz); ``doc/notes/crossings.md``.
+       code 31 still oscillated (+162.9 dB, ring Q 54 at 15.9 GHz). With the feed coil and the
+       common tail (D11) kick31 decays there, -22.3 dB with ring Q 17.7 (``signoff sim`` on the
+       extracted core); ``doc/notes/crossings.md``.
    * - C1
      - One mismatch sample at ss_cold (seed 7, then seed 12) failed row kick_decays_mismatch
        (+72.8 dB): with ngspice's vntol of 1 µV its transient left the operating point ringing

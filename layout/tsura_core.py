@@ -17,7 +17,7 @@ GDS = ROOT / "build" / "layout" / "tsura_core.gds"
 PNG = ROOT / "doc" / "tsura_core.png"
 
 # Frame: the core's axis of symmetry is x = 0. The DAC lies below y = 0 and the pair quad above;
-# the tails, vss and vdd cross y = 0 on Metal3 at fixed x.
+# the two common tails and vss cross y = 0 on Metal3 at fixed x.
 
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]      # Metal1 to Metal5
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]                # Via1 to Via4
@@ -155,14 +155,14 @@ def draw_dac(layout, cell):
                 hbar(M2, ty, min(xs) - 0.3, RBUS[n] + 0.3, 0.5)
             tap_bus(n, ty)
 
-    # ---- tail cascodes: 12 fingers, drains (odd strips) up to the interface wires ----------------
+    # ---- tail cascodes: 12 fingers, drains (odd strips) up to one strap a pair -------------------
     CY = -11.0
     box(M1, -23.5, CY - 3.0, 23.5, CY - 2.0)               # vss rail with ties
     for k in (-0.5, 0, 0.5):
         via(k, CY - 2.5, 1, 3)
-    cas = [("ap", -23.0, -12.0, -17.0, -14.5), ("an", -11.5, -4.0, -8.5, -6.0),
-           ("bn", 0.64, 4.0, 8.5, 6.0), ("bp", 12.14, 12.0, 17.0, 14.5)]
-    for t, cx, xi, xs, xg in cas:
+    cas = [("ap", -23.0, -17.0, -14.5), ("an", -11.5, -8.5, -6.0),
+           ("bn", 0.64, 8.5, 6.0), ("bp", 12.14, 17.0, 14.5)]
+    for t, cx, xs, xg in cas:
         dev("nmos", {"w": "96u", "l": "0.5u", "ng": 12}, cx, CY)
         ptap(cx + 2.0, CY - 3.0)
         ptap(cx + 8.0, CY - 3.0)
@@ -172,16 +172,11 @@ def draw_dac(layout, cell):
                 box(M1, sx - 0.155, CY + vy - 0.25, sx + 0.155, CY + vy + 0.25)
                 box(V1, sx - 0.095, CY + vy - 0.095, sx + 0.095, CY + vy + 0.095)
         box(M2, cx, CY + 0.4, cx + 10.86, CY + 2.0)        # source strap
-        box(M2, min(cx + 0.8, xi - 0.5), CY + 6.2, max(cx + 10.06, xi + 0.5), CY + 7.8)  # drain strap
         box(POLY, cx + 0.34, CY - 0.9, cx + 10.52, CY - 0.18)
         for i in range(12):
             px = cx + 0.59 + 0.88 * i
             box(CONT, px - 0.08, CY - 0.62, px + 0.08, CY - 0.46)
         box(M1, cx + 0.3, CY - 0.85, cx + 10.56, CY - 0.3)  # gate bar
-        for vy in (6.6, 7.4):
-            box(V2, xi - 0.095, CY + vy - 0.095, xi + 0.095, CY + vy + 0.095)
-        vbar(M3, xi, CY + 6.2, 0.0, 1.0)                   # interface wire, ends at y = 0
-        label(L(30, 25), "t" + t, xi, -0.5)
         via(xs, CY + 1.2, 2, 3)                            # source -> its track
         vbar(M3, xs, CAS_Y["x" + t] - 0.3, CY + 1.2)
         via(xs, CAS_Y["x" + t], 2, 3)
@@ -192,6 +187,15 @@ def draw_dac(layout, cell):
         via(xg, CAS_Y["iin"], 2, 3)
     hbar(M2, CAS_Y["iin"], LBUS["iin"] - 0.3, 14.8)
     tap_bus("iin", CAS_Y["iin"])
+
+    # common tails: ap and an share one drain strap (ta), bn and bp another (tb); one wire each
+    # from the strap's middle to y = 0
+    for s, t in ((-1, "ta"), (1, "tb")):
+        box(M2, s * 22.2, CY + 6.2, s * 1.44, CY + 7.8)
+        for vy in (6.6, 7.4):
+            box(V2, s * 6 - 0.095, CY + vy - 0.095, s * 6 + 0.095, CY + vy + 0.095)
+        vbar(M3, s * 6, CY + 6.2, 0.0, 1.0)
+        label(L(30, 25), t, s * 6, -0.5)
 
     # ---- bottom: stubs up to the bottom tracks ------------------------------------------------
     stubs = []                                              # (net, x, y of its lower end)
@@ -238,9 +242,8 @@ def draw_dac(layout, cell):
         label(L(30, 25), "code%d" % k, ox + 1.5, YBOT + 0.3)
     box(M1, -21.0, YD + 4.6, 29.5, YD + 5.6)                              # vdd rail
     box(M1, -45.0, YD - 1.6, 30.0, YD - 0.6)                              # vss rail
-    for xv in (-20.0, 20.0):
-        for k in (-0.5, 0, 0.5):
-            via(xv + k, YD + 5.1, 1, 3)
+    for k in (-0.5, 0, 0.5):
+        via(-20.0 + k, YD + 5.1, 1, 3)
     for k in (-0.5, 0, 0.5):
         via(k, YD - 1.1, 1, 3)
 
@@ -278,10 +281,8 @@ def draw_dac(layout, cell):
     for n, (y1, y2) in span.items():
         vbar(M3, BUS[n], y1 - 0.3, y2 + 0.3)
     vbar(M3, 0.0, YBOT, 0.0, 2.0)                            # vss
-    vbar(M3, -20.0, YBOT, 0.0, 2.0)                          # vdd
-    vbar(M3, 20.0, YD + 4.6, 0.0, 2.0)                       # vdd
-    for t, xv in (("vss", 0.0), ("vdd", -20.0), ("vdd", 20.0)):
-        label(L(30, 25), t, xv, -0.5)
+    vbar(M3, -20.0, YBOT, YD + 5.6, 2.0)                     # vdd, pin to the drivers' rail
+    label(L(30, 25), "vss", 0.0, -0.5)
     for t, xv in (("vss", 0.0), ("vdd", -20.0), ("iin", LBUS["iin"])):
         label(L(30, 25), t, xv, YBOT + 0.3)
 
@@ -299,20 +300,20 @@ def centroids():
 
 
 # ---- pair quad ---------------------------------------------------------------------------------
-# quad: columns at x = -A, +A; rows at YB (bottom) and YT (top)
-A, YB, YT = 6.0, 12.2, 23.4
+# quad: columns at x = -A, +A; rows at YB (bottom) and YT (top); the Re row under it from YRE
+A, YB, YT = 6.0, 7.4, 18.6
+YRE = 1.0
 # x tracks on Metal5, top to bottom: x1p x1n vss x2n x2p; partners 1.8 um apart
 TRK = {"x1p": YB + 8.8, "x1n": YB + 6.6, "vss": YB + 5.6, "x2n": YB + 4.6, "x2p": YB + 2.4}
 TW = 0.4                       # track width
-EDGE = 22.7                    # piece edge, set by the Rf pair
+EDGE = 11.5                    # piece edge, outside the top row's emitter risers
 # terminal risers (Metal4) beside each column, offset from the column centre
 OFS = {"C_top": -1.7, "B_top": -0.9, "C_bot": 0.9, "B_bot": 1.7}
 
 
 def draw_quad(layout, cell):
     L = {n: layout.layer(*ld) for n, ld in {
-        "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
-        "V2": (29, 0), "TV1": (125, 0),
+        "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "V2": (29, 0),
         "M3L": (30, 25), "M5L": (67, 25)}.items()}
 
     def box(layer, x1, y1, x2, y2):
@@ -331,16 +332,14 @@ def draw_quad(layout, cell):
     kit.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
     npn = layout.create_cell("npn13G2")
     npn.copy_tree(kit.cell("npn13G2"))
-    rf = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "3.5u"})
-    re = layout.create_cell("rppd", "SG13_dev", {"w": "10u", "l": "2.2u"})
-    ce = layout.create_cell("cmim", "SG13_dev", {"w": "5.1u", "l": "5.1u"})
+    re = layout.create_cell("rppd", "SG13_dev", {"w": "2u", "l": "1.4u"})
     rb = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "2.5u"})      # Rbp, Rbn
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 
-    # quad: (x, y, collector net, base net, emitter net)
-    quad = [(-A, YT, "x1p", "x1n", "tap"), (A, YT, "x2p", "x2n", "tbp"),
-            (-A, YB, "x2n", "x2p", "tbn"), (A, YB, "x1n", "x1p", "tan")]
-    for x, y, nc, nb, ne in quad:
+    # quad: (x, y, collector net, base net); QA1 and QB1 on top, QB2 and QA2 below
+    quad = [(-A, YT, "x1p", "x1n"), (A, YT, "x2p", "x2n"),
+            (-A, YB, "x2n", "x2p"), (A, YB, "x1n", "x1p")]
+    for x, y, nc, nb in quad:
         place(npn, x, y)
         s = 1 if x > 0 else -1
         top = y == YT
@@ -380,58 +379,33 @@ def draw_quad(layout, cell):
     stack(0, YB + 2.0, 1, 3)
     label("M3L", "vss", 0, 0.5)
 
-    # top-row tails: Metal3 straight down at x = -12 (tap) and +12 (tbp)
-    for s, net in ((-1, "tap"), (1, "tbp")):
-        box("M3", s * 12 - 0.5, 0, s * 12 + 0.5, YT + 0.25)
-        box("M3", s * 12, YT - 0.25, s * (A - 0.3), YT + 0.25)
-        box("V2", s * A - 0.095, YT - 0.095, s * A + 0.095, YT + 0.095)
-        label("M3L", net, s * 12, 0.5)
-
-    # bottom-row tails cross under the quad: tan at x = -4 feeds QA2 (right), tbn at +4 feeds QB2
-    for s, net, dy in ((-1, "tan", 0.4), (1, "tbn", -0.4)):
-        box("M3", s * 4 - 0.5, 0, s * 4 + 0.5, YB + dy + 0.25)
-        box("V2", s * 4 - 0.095, YB + dy - 0.095, s * 4 + 0.095, YB + dy + 0.095)
-        box("M2", s * 4 + s * 0.25, YB + dy - 0.25, -s * A, YB + dy + 0.25)
-        label("M3L", net, s * 4, 0.5)
-
-    # each side: Re1 (outer tail - ea) and Re2 (inner tail - eb) under the quad, Ce and Rf pair
-    # outside; side -1 is cell A
-    for s in (-1, 1):
+    # Re row under the quad: each pair's Re1 (outer) and Re2 (inner) side by side, 3 um apart, tail
+    # heads down; pair A on the left, pair B mirrored on the right
+    ye = YRE + 1.68                                                # emitter heads
+    for s, tail in ((-1, "ta"), (1, "tb")):
         def X(x):
             return s * x
-        # Re1, Re2: 10 um bars under the quad, heads along x
-        y1, y2 = 1.61, 5.5
-        for y0 in (y1, y2):
-            place(re, min(X(0.5), X(10.5)), y0)
-        # Re1 lower head to the outer tail at |x| = 12
-        box("M1", X(12.25), y1 - 0.53, X(10.3), y1 - 0.03)
-        stack(X(12), y1 - 0.28, 1, 3)
-        # Re2 lower head up to the inner tail at |x| = 4, which passes over it
-        stack(X(4), y2 - 0.28, 1, 3)
-        # Ce: bottom plate Metal5 at |x| 13.3..19.6, y 2.4..8.7, up to the eb bridge
-        place(ce, min(X(13.9), X(19.0)), 3.0)
-        # ea: Re1 upper head up to a TopMetal1 bridge from the top plate
-        ya = y1 + 2.48
-        stack(X(10.1), ya, 1, 5)
-        box("M5", X(10.1) - 0.31, ya - 0.31, X(10.1) + 0.31, ya + 0.31)
-        box("TV1", X(10.1) - 0.21, ya - 0.21, X(10.1) + 0.21, ya + 0.21)
-        box("TM1", X(14.5), ya - 0.82, X(9.28), ya + 0.82)
-        # eb: Re2 upper head to a Metal5 bridge from the bottom plate
-        ye = y2 + 2.48
-        stack(X(10.1), ye, 1, 5)
-        box("M5", X(13.5), ye - 0.25, X(10.1), ye + 0.25)
-        # Rf pair above the tracks: lower heads to xp (outer) and xn (inner), upper heads to vdd
-        yr = TRK["x1p"] + 1.3
-        for xr, net in ((22, "p"), (18, "n")):
-            place(rf, min(X(xr - 0.5), X(xr + 0.5)), yr)
-            stack(X(xr), yr - 0.28, 1, 4)
-            ty = TRK[("x1" if s < 0 else "x2") + net]
-            box("M4", X(xr) - 0.25, yr - 0.28, X(xr) + 0.25, ty)
-            stack(X(xr), ty, 4, 5)
-            stack(X(xr), yr + 3.78, 1, 3)
-        box("M3", X(22.25), yr + 3.53, X(17.75), yr + 4.03)
-        box("M3", X(21), 0, X(19), yr + 4.03)
-        label("M3L", "vdd", X(20), 0.5)
+        for xc in (7.5, 4.5):
+            place(re, X(xc) - 1.0, YRE)
+        # tail heads joined on Metal1, down to the tail wire from the DAC at |x| = 6
+        box("M1", X(8.48), YRE - 0.43, X(3.52), YRE - 0.13)
+        stack(X(6), YRE - 0.28, 1, 3)
+        box("M3", X(6) - 0.5, 0, X(6) + 0.5, YRE - 0.03)
+        label("M3L", tail, X(6), 0.5)
+        # Re1 to the top row's emitter: out on Metal1, up outside the quad at |x| = 10, across at YT
+        box("M1", X(10.25), ye - 0.15, X(8.48), ye + 0.15)
+        stack(X(10), ye, 1, 3)
+        box("M3", X(10) - 0.5, ye, X(10) + 0.5, YT + 0.25)
+        box("M3", X(10), YT - 0.25, X(A - 0.3), YT + 0.25)
+        box("V2", X(A) - 0.095, YT - 0.095, X(A) + 0.095, YT + 0.095)
+
+    # Re2 to the bottom row's emitter across the axis: pair A up at x = -4 to QA2, pair B at +4 to QB2
+    for s, dy in ((-1, 0.5), (1, -0.5)):
+        stack(s * 4, ye, 1, 3)
+        box("M3", s * 4 - 0.5, ye, s * 4 + 0.5, YB + dy + 0.25)
+        box("V2", s * 4 - 0.095, YB + dy - 0.095, s * 4 + 0.095, YB + dy + 0.095)
+        box("M2", s * 4.25, YB + dy - 0.25, s * 3.5, YB + dy + 0.25)
+        box("M2", s * 3.5, YB + dy - 0.15, -s * A, YB + dy + 0.15)     # 0.3 um: 0.76 fF between the pairs
 
 
 def png(path):

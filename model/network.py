@@ -21,8 +21,12 @@ from .values import ModelError, subckt_params
 # to line b with k.  C1 joins the two lines at both ends, C2 loads each open end (C2x at the pairs'
 # ends x1, x2, where the pair and its wiring make up the rest).  Ck joins N of the two copies, each
 # C3 joins a mid tap to the same tap of the other copy, Rn feeds N from vdd (an AC ground here).
-# Only the values come from the cells (the coils from cells/tsura_coils.sp, the kit devices and
-# wire loads from cells/tsura_res.sp); the wiring is this file's.
+# The pairs' collector current comes from vdd through a centre-tapped feed coil, one a resonator
+# (tsura_feed: each half Lf with its loss RLf from the tap at vdd, the halves coupled with kf, Cfe
+# at each end), and a damping resistor Rd from each end f1, f2 on to the port-side feed a1 or b2,
+# with the wire load Cwf at f1 and f2.
+# Only the values come from the cells (the coils and the feed coils from cells/tsura_coils.sp, the
+# kit devices and wire loads from cells/tsura_res.sp); the wiring is this file's.
 
 ROOT = Path(__file__).resolve().parent.parent
 RES_CELL = ROOT / "cells" / "tsura_res.sp"
@@ -37,7 +41,10 @@ KIT_DEVICES = {
     "Ck": ("cap_cmim", "cka", "cka"),
     **{f"C3{line}": ("cap_cmim", "c3a", "c3a") for line in ("a1", "b1", "a2", "b2")},
     **{f"Rn{s}": ("rppd", "rnw", "rnl") for s in SIDES},
+    **{f"Rd{r}{s}": ("rppd", "rdw", "rdl") for r in "12" for s in SIDES},
 }
+# each feed coil's resonator and the port-side feed node that its Rd joins
+FEED_NODES = {"1": "a1", "2": "b2"}
 CMIM_AREA = 1.5e-15         # F/um^2, nominal (kit notes); used only where no measured value is given
 CMIM_EDGE = 40e-18          # F/um
 RPPD_SHEET = 260.0          # ohm/square, nominal
@@ -57,6 +64,11 @@ class Values:
     cwa: float
     cwn: float
     cwm: float
+    lf: float
+    kf: float
+    rlf: float
+    cfe: float
+    cwf: float
     kit: Mapping[str, float]
 
     def with_kit(self, measured: Mapping[str, float]) -> "Values":
@@ -81,25 +93,28 @@ def nominal_kit(params: Mapping[str, float]) -> Dict[str, float]:
 
 
 COIL_VALUES = ("l2", "l3", "rl2", "rl3", "k", "c1", "c2", "c2x")
-RES_VALUES = ("cwa", "cwn", "cwm", "cpa", "cka", "c3a", "rnw", "rnl")
+FEED_VALUES = ("lf", "kf", "rlf", "cfe")
+WIRE_VALUES = ("cwa", "cwn", "cwm", "cwf")
+RES_VALUES = WIRE_VALUES + ("cpa", "cka", "c3a", "rnw", "rnl", "rdw", "rdl")
 
 
 def _params(path: Path, name: str, need: Sequence[str]) -> Dict[str, float]:
     p = subckt_params(path, name)
     missing = [n for n in need if n not in p]
     if missing:
-        raise ModelError(f"{Path(path).name} lacks the parameters {', '.join(missing)}")
+        raise ModelError(f"{Path(path).name} lacks the parameters {', '.join(missing)} of {name}")
     return p
 
 
 def read_values(path: Path = RES_CELL, kit: Optional[Mapping[str, float]] = None,
                 coils: Path = COIL_CELL) -> Values:
-    """The network's values: the coils' from the coil cell, the wire loads and the kit devices'
-    sizes from the resonator cell; kit devices measured or nominal."""
+    """The network's values: the coils' and the feed coils' from the coil cell, the wire loads and
+    the kit devices' sizes from the resonator cell; kit devices measured or nominal."""
     c = _params(coils, "tsura_coil", COIL_VALUES)
+    f = _params(coils, "tsura_feed", FEED_VALUES)
     p = _params(path, "tsura_res", RES_VALUES)
-    v = Values(**{n: c[n] for n in COIL_VALUES}, **{n: p[n] for n in ("cwa", "cwn", "cwm")},
-               kit=nominal_kit(p))
+    v = Values(**{n: c[n] for n in COIL_VALUES}, **{n: f[n] for n in FEED_VALUES},
+               **{n: p[n] for n in WIRE_VALUES}, kit=nominal_kit(p))
     return v.with_kit(kit) if kit else v
 
 
@@ -139,10 +154,27 @@ def build(v: Values, ports: bool = True) -> Network:
     n.capacitor("np", "nn", v.kit["Ck"])
     for line in ("a1", "b1", "a2", "b2"):
         n.capacitor(f"m{line}p", f"m{line}n", v.kit[f"C3{line}"])
+    feed_coils(n, v)
     if ports:
         for p in ("inp", "inn", "outp", "outn"):
             n.resistor(p, "0", PORT_OHMS)
     return n
+
+
+def feed_coils(n: Network, v: Values) -> None:
+    """Each resonator's feed coil, its tap at vdd (AC ground): a half Lf with its loss RLf to the
+    end f on each side, the halves coupled with kf, Cfe and Cwf at each end, and Rd from f on to
+    the feed node of FEED_NODES."""
+    for r, feed in FEED_NODES.items():
+        half = {}
+        for s in SIDES:
+            end = f"f{r}{s}"
+            half[s] = n.coil("0", f"rf{r}{s}", v.lf)
+            n.resistor(f"rf{r}{s}", end, v.rlf)
+            n.capacitor(end, "0", v.cfe)
+            n.capacitor(end, "0", v.cwf)
+            n.resistor(end, f"{feed}{s}", v.kit[f"Rd{r}{s}"])
+        n.couple(half["p"], half["n"], v.kf)
 
 
 class Filter:

@@ -10,13 +10,13 @@ import pytest
 from model import core as coremod
 from model.core import (CoreTable, cross_spectrum, differential, norton, pair_impedance,
                         quadrature_gain)
-from model.network import Filter, build, read_values
+from model.network import Filter, build, feed_coils, read_values
 from model.nodal import BOLTZMANN, Network
 from model.predict import (Mode, Spread, agreement_db, bands, judge_sample, least_damped,
                            model_trim, modes)
 from model.resonator import f0_shifted, f1, f2, q_factor, s21_resonator
 from model.values import ModelError, evaluate, spice_number, subckt_params
-from conftest import hand_stamps  # noqa: E402
+from conftest import hand_stamps, load_bench  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 L1, C1, C2 = 1000e-12, 30e-15, 10e-15          # the specification's known answer
@@ -321,9 +321,15 @@ def test_modes_equal_the_state_equations(g_diff):
 
 
 def test_more_negative_conductance_raises_the_ring_q():
+    """The passband's ring (13 to 17 GHz); this core's 1 mS to ground also leaves a common-mode
+    mode near 21.7 GHz at Q 7.6 that no differential conductance reaches."""
     v = read_values()
     filt = Filter(v, FREQS)
-    qs = [least_damped(modes(filt, table_of(lambda c, t: g), 8, 27.0)).q for g in (-0.5e-3, -1.5e-3, -2.5e-3)]
+
+    def ring(g):
+        return least_damped([m for m in modes(filt, table_of(lambda c, t: g), 8, 27.0)
+                             if 13e9 < m.freq < 17e9])
+    qs = [ring(g).q for g in (-0.5e-3, -1.5e-3, -2.5e-3)]
     assert qs[0] < qs[1] < qs[2]
 
 
@@ -441,12 +447,67 @@ def test_missing_table_file():
 def test_values_come_from_the_cells():
     cells = Path(__file__).resolve().parent.parent / "cells"
     c = subckt_params(cells / "tsura_coils.sp", "tsura_coil")
+    f = subckt_params(cells / "tsura_coils.sp", "tsura_feed")
     r = subckt_params(cells / "tsura_res.sp", "tsura_res")
     v = read_values()
     assert v.l2 == c["l2"] and v.k == c["k"] and v.c2x == c["c2x"]
     assert v.rl2 == pytest.approx(2 * math.pi * 15e9 * c["l2"] / 10)
-    assert v.cwn == r["cwn"]
+    assert v.lf == f["lf"] and v.kf == f["kf"] and v.cfe == f["cfe"]
+    assert v.rlf == pytest.approx(2 * math.pi * 15e9 * f["lf"] * (1 - f["kf"]) / 10)
+    assert v.cwn == r["cwn"] and v.cwf == r["cwf"]
     assert v.kit["Ck"] == pytest.approx(1.5e-15 * (r["cka"] * 1e6) ** 2 + 40e-18 * 4 * r["cka"] * 1e6)
+    for rd in ("Rd1p", "Rd1n", "Rd2p", "Rd2n"):
+        assert v.kit[rd] == pytest.approx(260.0 * r["rdl"] / r["rdw"])
+
+
+def test_feed_coil_between_vdd_and_the_feed_nodes():
+    """Each resonator's feed: its DC path from vdd (the network's ground) through a feed coil's
+    half, Rd and line a1 or b2 to x1 or x2, and the feed coil alone from its ends at a1, b2: each
+    side sees Rd, then Cfe + Cwf to ground beside RLf and Lf (1 - kf) in the differential mode,
+    Lf (1 + kf) in the common mode."""
+    v = read_values()
+    net = build(v, ports=False)
+    w = 2 * np.pi * 1e3
+    y = net.admittance([1j * w])[0]
+    for x, rd in (("x1p", "Rd1p"), ("x1n", "Rd1n"), ("x2p", "Rd2p"), ("x2n", "Rd2n")):
+        z = np.linalg.solve(y, net.vector([(x, 1.0)]))[net.index[x]]
+        assert z.real == pytest.approx(v.rlf + v.kit[rd] + v.rl2 + v.rl3, rel=1e-9)
+    alone = Network()
+    feed_coils(alone, v)
+    assert sorted(alone.index) == sorted(f"{n}{s}" for n in ("a1", "b2", "f1", "f2", "rf1", "rf2")
+                                         for s in "pn")
+    w = 2 * np.pi * 15e9
+    y = alone.admittance([1j * w])[0]
+    for feed, r in (("a1", "1"), ("b2", "2")):
+        for sign, lm in ((-1.0, v.lf * (1 - v.kf)), (1.0, v.lf * (1 + v.kf))):
+            side = v.kit[f"Rd{r}p"] + 1 / (1j * w * (v.cfe + v.cwf) + 1 / (v.rlf + 1j * w * lm))
+            got = np.linalg.solve(y, alone.vector([(f"{feed}p", 1.0), (f"{feed}n", sign)]))
+            assert got[alone.index[f"{feed}p"]] == pytest.approx(side, rel=1e-12)
+
+
+def test_core_runs_feed_the_x_nodes_and_take_the_feed_off(tmp_path, monkeypatch):
+    """The core's block runs feed each x node from vdd through an ideal 1 H in the deck, and the
+    table is the core alone: an S-parameter run of a known core with the feed and the DC blocks
+    gives that core's Y back."""
+    bench = load_bench("model_bench")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    freqs = np.linspace(0.1e9, 40e9, 400)
+    deck = bench.core_deck(tmp_path / "header.spice", (8,), freqs, noise=False, kit=True).splitlines()
+    for p in ("x1p", "x1n", "x2p", "x2n"):
+        assert f"Lfeed{p} vdd {p} 1" in deck
+    assert sum(line.startswith("XkRd") for line in deck) == 4
+    core = core_matrix(-1e-3, 20e-15, 1e-3, freqs)
+    w = 2 * np.pi * freqs[:, None, None]
+    eye = np.eye(4)
+    z = np.linalg.inv(core + eye / (1j * w * bench.FEED_HENRIES)) + eye / (1j * w * bench.BLOCK_FARADS)
+    sp = (z - bench.SP_OHMS * eye) @ np.linalg.inv(z + bench.SP_OHMS * eye)
+    names = " ".join(["frequency"] + [f"S_{i}_{j} S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)])
+    rows = [" ".join([f"{f:.12e}"] + [f"{x:.17e}" for v in m.ravel() for x in (v.real, v.imag)])
+            for f, m in zip(freqs, sp)]
+    (tmp_path / "s_c8.txt").write_text(names + "\n" + "\n".join(rows) + "\n")
+    y, _ = bench.read_core((8,), freqs, False, "test")
+    np.testing.assert_allclose(y[0], core, rtol=1e-9, atol=1e-15)
 
 
 def test_spice_numbers_and_expressions():
@@ -461,13 +522,24 @@ def test_spice_numbers_and_expressions():
 
 
 def test_coil_cell_missing_a_parameter():
-    with pytest.raises(ModelError, match="coil_without_k.sp lacks the parameters k"):
+    with pytest.raises(ModelError, match="coil_without_k.sp lacks the parameters k of tsura_coil"):
         read_values(coils=CASES / "coil_without_k.sp")
 
 
+def test_feed_coil_missing_its_parameters():
+    with pytest.raises(ModelError, match="feed_without_kf.sp lacks the parameters kf, rlf of tsura_feed"):
+        read_values(coils=CASES / "feed_without_kf.sp")
+    with pytest.raises(ModelError, match="coils_without_feed.sp holds no subcircuit tsura_feed"):
+        read_values(coils=CASES / "coils_without_feed.sp")
+
+
 def test_resonator_cell_missing_a_parameter():
-    with pytest.raises(ModelError, match="res_without_cwn.sp lacks the parameters cwn"):
+    # the cell before Rd, without its wire load at N
+    with pytest.raises(ModelError,
+                       match="res_without_cwn.sp lacks the parameters cwn, cwf, rdw, rdl of tsura_res"):
         read_values(CASES / "res_without_cwn.sp")
+    with pytest.raises(ModelError, match="res_without_rd.sp lacks the parameters rdw, rdl of tsura_res"):
+        read_values(CASES / "res_without_rd.sp")
 
 
 def test_missing_cell():

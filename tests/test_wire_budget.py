@@ -15,14 +15,14 @@ def wb():
 
 def test_known_answer(wb):
     f = wb.budget(wb.couplings(CASE))
-    # x1p: 3 to vss + 2 to x1n + 0.30 + 0.15 to x2 + 1 to tap, plus the partner again
+    # x1p: 3 to vss + 2 to x1n + 0.30 + 0.15 to x2 + 1 to ta, plus the partner again
     assert f["x1p_ff"] == pytest.approx(3 + 2 + 0.30 + 0.15 + 1 + 2)
     assert f["x1n_ff"] == pytest.approx(4 + 2 + 0.20 + 0.25 + 2)
     assert f["x2p_ff"] == pytest.approx(3.5 + 1 + 0.30 + 0.25 + 1)
     assert f["x_wire_ff"] == pytest.approx(8.45)
     assert f["x1_x2_uncancelled_ff"] == pytest.approx(0.30 + 0.20 - 0.15 - 0.25)
-    assert f["tap_ff"] == pytest.approx(11)
-    assert f["tbn_ff"] == pytest.approx(11)          # two capacitors on one pair of nets add
+    assert f["ta_ff"] == pytest.approx(11)           # an emitter's wiring is not the tail's
+    assert f["tb_ff"] == pytest.approx(12)           # two capacitors on one pair of nets add
     assert f["tail_wire_ff"] == pytest.approx(12)
 
 
@@ -35,8 +35,8 @@ def test_the_sign_of_the_uncancelled_coupling_does_not_matter(wb, tmp_path):
 
 def test_a_missing_net_fails(wb, tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text("\n".join(l for l in CASE.read_text().split("\n") if " tbp " not in l))
-    with pytest.raises(ValueError, match="tbp"):
+    path.write_text("\n".join(l for l in CASE.read_text().split("\n") if " tb " not in l))
+    with pytest.raises(ValueError, match="net tb has"):
         wb.budget(wb.couplings(path))
 
 

@@ -12,19 +12,18 @@ tails, both pairs and the bridges are the drawn core, laid out in common centroi
 [`doc/datasheet.md`](doc/datasheet.md).
 
 ```
-   vdd ──────────┬──────────────────────────────┬───────────────────────┬─────────┐
-                 │                          Rn (N bias)                 │         │
- inp ─Cp─┐  ┌────┴────────────────────┐      │     ┌────────────────────┴──┐      │
- inn ─Cp─┴──┤ resonator 1 (MICR, + −) ├──── N ────┤ resonator 2 (MICR, + −)├──Cp─ outp
-            └──────x1p/x1n────────────┘   Ck     └──────x2p/x2n──────────┘ └─Cp─ outn
-                      │───── Rb (x1p–x2p, x1n–x2n) ─────│
-               ┌──────┴──────┐                   ┌──────┴──────┐   cross-coupled npn13G2,
-               │   ngm A     │ Rf to vdd          │   ngm B     │   split tails joined by Re–Ce,
-               └─tap────tan──┘                   └─tbp────tbn──┘   rppd collector feed Rf
-               ┌──┴──────┴────────────────────────────┴──────┴───┐
- code[4:0] ────┤ 5-bit DAC: each tail I0 + code·ILSB (cascoded)   ├── iin ◄── bias: PTAT beta
-               └─────────────────────────────────────────────────┘            multiplier + start-up
-                 └──────────── drawn core (tsura_core) ──────────┘
+           vdd ── feed coil + Rd                           feed coil + Rd ── vdd
+                        │                                        │
+ inp ─Cp─┐   ┌──────────┴───────────────┐         ┌─────────────┴────────────┐   ┌─Cp─ outp
+ inn ─Cp─┴─a1┤ resonator 1 (MICR, + −)  ├── N ────┤ resonator 2 (MICR, + −)  ├b2─┴─Cp─ outn
+             └───────x1p/x1n────────────┘ Ck, Rn  └───────x2p/x2n────────────┘
+                        │────── Rb (x1p–x2p, x1n–x2n) ──────│
+                 ┌──────┴──────┐                     ┌──────┴──────┐   cross-coupled npn13G2,
+                 │   ngm A     │                     │   ngm B     │   Re to a common tail;
+                 └──Re─ta─Re───┘                     └──Re─tb─Re───┘   collectors fed through
+                 ┌──────┴──────────────────────────────────┴──────┐   the resonators' lines
+ code[4:0] ──────┤ 5-bit DAC: I0 + code·ILSB, two tails a pair      ├── iin ◄── bias: PTAT beta
+                 └──────────── drawn core (tsura_core) ─────────────┘      multiplier + start-up
 ```
 
 ## Results
@@ -138,9 +137,9 @@ fails unless each configuration ends in SIGNOFF PASS or OPEN.
 |---|---|
 | `cells/tsura_bias.sp` | PTAT weak-inversion beta multiplier (sg13_lv MOS, rppd), start-up |
 | `cells/tsura_dac.sp` | 5-bit binary-weighted tail DAC, low-voltage cascode mirror, units switched at their gates |
-| `cells/tsura_ngm.sp` | cross-coupled npn13G2 pair, split tails joined by Re–Ce, rppd feeds |
-| `cells/tsura_res.sp` | the resonator network's kit devices: cmim Cp, Ck, C3, rppd Rn, wire loads, with a pin at each coil terminal |
-| `cells/tsura_coils.sp` | the lumped coupled coil (L2, L3, Q = 10, k, C1, C2) of one resonator and copy, the specification's coil model outside the drawn blocks; placed four times by `cells/tsura.sp` and listed by no configuration |
+| `cells/tsura_ngm.sp` | cross-coupled npn13G2 pair, its emitters through Re to a common tail |
+| `cells/tsura_res.sp` | the resonator network's kit devices: cmim Cp, Ck, C3, rppd Rn and the feed's Rd, wire loads, with a pin at each coil terminal |
+| `cells/tsura_coils.sp` | the lumped coupled coil (L2, L3, Q = 10, k, C1, C2) of one resonator and copy, the specification's coil model outside the drawn blocks, placed four times by `cells/tsura.sp`, and the centre-tapped feed coil that feeds the pairs' collectors, placed twice; listed by no configuration |
 | `cells/tsura_core.sp`, `cells/tsura.sp` | the levels above: the core (DAC, pairs and the bridges between the resonators) and the macro |
 | `layout/tsura_core.py` | the drawn core (klayout.db and the kit's PCells); `make layout` writes `build/layout/tsura_core.gds` and `doc/tsura_core.png` |
 | `benches/` | ngspice decks and the command benches (`trim_search.py`, `kick.py`, `terminations.py`, `ports.py`, `trim_once.py`, `compression.py`, `iip3.py`, `wire_budget.py`, `model_bench.py`, `boundary.py`, `touchstone.py`, `ring.py`); `doc/benches.md` says what each does |

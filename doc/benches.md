@@ -18,8 +18,8 @@ The block benches check each block on its own at one corner. No row of the speci
 |---|---|---|
 | bias_op | `benches/bias_op.sp` | operating point of tsura_bias loaded by a replica of the DAC's input branch; Iref, the start-up current and the node voltages |
 | dac_op | `benches/dac_op.sp` | tsura_dac from an ideal 10 uA with the tails held at 0.25 V: tail currents at codes 0, 1, 15, 16 and 31, the steps of all 31 codes, compliance at 0.19 V and 0.6 V, the unit's saturation voltage, and the tail capacitance at 15 GHz |
-| ngm_ac | `benches/ngm_ac.sp` | the resonator with both pairs on ideal tails of 20 uA + 3.5 uA a step: the band figures of each step and the -1 dB crossing |
-| ngm_kick | `benches/ngm_kick.sp` | the same circuit kicked at the crossing step + 2 and at 130 uA a tail: late over early amplitude and the end's distance from the operating point |
+| ngm_ac | `benches/ngm_ac.sp` | the resonator with its feed coils and both pairs on ideal common tails of 2 x (20 uA + 3.33 uA a step): the band figures of each step and the -1 dB crossing (no bridges: they are in the core) |
+| ngm_kick | `benches/ngm_kick.sp` | the same circuit kicked at 53 uA and 123 uA a device (the trimmed code + 2 at tt and code 31): late over early amplitude and the end's distance from the operating point |
 
 ## The specification's benches
 

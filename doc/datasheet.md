@@ -6,23 +6,27 @@ Tsura is a second-order bandpass filter at 15 GHz between 100-ohm differential p
 hard macro for a radar receiver on IHP SG13G2 at 1.2 V. Two differential modified
 inverting-coupled resonators (coupled-inductor lines with a mid-line capacitor C3, fed through Cp
 and coupled through Ck) set the passband. One cross-coupled npn13G2 pair across each resonator's open
-end cancels the coils' loss. A 5-bit current DAC, fed by a PTAT beta-multiplier reference, sets the
-pairs' tail currents, and production trim picks the code that brings the insertion loss to about
-0 dB. Two rppd bridges of about 709 Ω between the resonators' open ends damp every mode below the
-passband, so that neither port reflects more than it receives. The coils stay a lumped model with
-Q = 10 outside the drawn core.
+end cancels the coils' loss; its emitters run through Re to a common tail. The collectors are fed
+from vdd by a centre-tapped feed coil at each port-side feed, through Rd and the resonator's line,
+so no resistor drops the tail current. A 5-bit current DAC, fed by a PTAT beta-multiplier
+reference, sets the pairs' tail currents, and production trim picks the code that brings the
+insertion loss to about 0 dB. Two rppd bridges of about 709 Ω between the resonators' open ends
+damp every mode below the passband, so that neither port reflects more than it receives. The coils
+and the feed coils stay a lumped model with Q = 10 outside the drawn core.
 
 ```
- inp ─Cp─┐  ┌─────────────────────────┐       ┌─────────────────────────┐ ┌─Cp─ outp
- inn ─Cp─┴──┤ resonator 1 (MICR, + −) ├── N ──┤ resonator 2 (MICR, + −) ├─┴─Cp─ outn
-            └──────x1p/x1n────────────┘  Ck   └──────x2p/x2n────────────┘
-                      │───── Rb (x1p–x2p, x1n–x2n) ─────│
-               ┌──────┴──────┐                   ┌──────┴──────┐
-               │ pair A      │                   │ pair B      │   cross-coupled npn13G2,
-               └─tap────tan──┘                   └─tbp────tbn──┘   Re–Ce between the emitters
-               ┌──┴──────┴──────────────────────────────┴──────┴──┐
- code[4:0] ────┤ 5-bit DAC: four tails of (I0 + code·ILSB)/2        ├── iin ◄── PTAT reference
-               └────────────────── drawn core ─────────────────────┘
+           vdd ── feed coil + Rd                           feed coil + Rd ── vdd
+                        │                                        │
+ inp ─Cp─┐   ┌──────────┴───────────────┐         ┌─────────────┴────────────┐   ┌─Cp─ outp
+ inn ─Cp─┴─a1┤ resonator 1 (MICR, + −)  ├── N ────┤ resonator 2 (MICR, + −)  ├b2─┴─Cp─ outn
+             └───────x1p/x1n────────────┘   Ck    └───────x2p/x2n────────────┘
+                        │────── Rb (x1p–x2p, x1n–x2n) ──────│
+                 ┌──────┴──────┐                     ┌──────┴──────┐   cross-coupled npn13G2,
+                 │ pair A      │                     │ pair B      │   Re to a common tail
+                 └──Re─ta─Re───┘                     └──Re─tb─Re───┘
+                 ┌──────┴──────────────────────────────────┴──────┐
+ code[4:0] ──────┤ 5-bit DAC: four tails of I0 + code·ILSB, two a pair ├── iin ◄── PTAT reference
+                 └──────────────────── drawn core ─────────────────┘
 ```
 
 ## 2. Pins
@@ -136,8 +140,8 @@ Source run: the CI run (.ci/run) on a clean clone of commit 71c8e04: signoff run
 <!-- terminations: end -->
 
 Two rppd bridges of about 709 Ω, from x1p to x2p and from x1n to x2n, damp every mode of the
-network below the passband, and Ce of 39.8 fF keeps the pairs' low-frequency negative capacitance
-under the node capacitance that remains with a port open. Neither port therefore reflects more than
+network below the passband, and Rd in series with each feed coil damps the coil's own mode with the
+feed node's capacitance (near 5 GHz with both ports open). Neither port therefore reflects more than
 it receives: from 0.1 to 40 GHz, at the trimmed code and code + 2, the largest |Sdd11| and |Sdd22|
 are 0.998 to 0.999, reached at 0.1 GHz, where Cp leaves the ports nearly open (bench ports, five
 corners). A passive source or load at one port, the other at 100 ohm, therefore meets no negative
@@ -230,34 +234,36 @@ the code that each corner would choose itself.
 
 ## 7. Compression, linearity, noise and dynamic range
 
-At tt and the trimmed code, the input 1 dB compression point is -20.8 dBm of available power at f0
-(bench compression), which misses the specification's stretch goal of -20 dBm by 0.8 dB; the
-bridges of Section 5 cost about 1.5 dB of it (`doc/notes/terminations.md`). Two-tone IIP3 at the
-trimmed code, measured as in "A Q-enhanced coupled-resonator bandpass filter at 5 GHz in 0.13 um
-CMOS" (Section IV), is -14.0 dBm in band (tones at f0 ∓ 50 MHz) and +17.4 dBm out of band (tones at
-f0 + 4 GHz and f0 + 8 GHz, whose third-order product falls on f0), per tone at the input (bench
-iip3, tt, `signoff sim` on commit c5d0c75, extracted core; it runs outside the sign-off and gates
-nothing; `doc/notes/iip3-trim-once.md`).
+At tt and the trimmed code, the input 1 dB compression point is -14.9 dBm of available power at f0
+(bench compression), which meets the specification's stretch goal of -20 dBm and the design goal
+of -17 dBm. The pairs' emitters run through Re of about 215 ohm to a common tail, and the feed coils
+leave them no resistive feed to cancel, so at the conductance that the trim needs each pair carries
+its current with a larger swing before one side cuts off (`doc/notes/collector-feed.md`). Two-tone
+IIP3 at the trimmed code, measured as in "A Q-enhanced coupled-resonator bandpass filter at 5 GHz in
+0.13 um CMOS" (Section IV), is -9.1 dBm in band (tones at f0 ∓ 50 MHz) and +23.4 dBm out of band
+(tones at f0 + 4 GHz and f0 + 8 GHz, whose third-order product falls on f0), per tone at the input
+(bench iip3, tt, SIGNOFF_IIP3_RUN; it runs outside the sign-off and gates nothing).
 
-The output noise density at f0 is 1.40 nV/√Hz across the 100-ohm load, a noise figure of 7.9 dB
-from a 100-ohm source, and the input-referred noise in the 3 dB band is -71.5 dBm (bench model, from
-the macro's `.noise` run at the trimmed code, tt). In that run the rppd resistors make 5.5 % of the
+The output noise density at f0 is 1.22 nV/√Hz across the 100-ohm load, a noise figure of 6.7 dB
+from a 100-ohm source, and the input-referred noise in the 3 dB band is -72.8 dBm (bench model, from
+the macro's `.noise` run at the trimmed code, tt). In that run the rppd resistors make 4.0 % of the
 output noise integrated from 5 to 35 GHz (figure rppd_noise_pct); the bench fails when they make
-none. The model predicts the output noise density at f0 within 0.04 dB of the transistors' (table
+none. The model predicts the output noise density at f0 within 0.03 dB of the transistors' (table
 above); since the bridges make the two pairs' noise correlated, the model carries the core's noise
 as a correlated 2 × 2 matrix (`doc/notes/model.md`).
 
 The dynamic range from the noise floor to the input P1dB, both referred to the input at tt, is
--20.8 - (-71.5) = 50.7 dB in the 3 dB band. In a 1 MHz bandwidth at f0 the input-referred floor is
-kT·F·1 MHz = -173.8 + 7.9 + 60.0 = -105.9 dBm, and the dynamic range is 85.1 dB. The next figure
+-14.9 - (-72.8) = 57.9 dB in the 3 dB band. In a 1 MHz bandwidth at f0 the input-referred floor is
+kT·F·1 MHz = -173.8 + 6.7 + 60.0 = -107.1 dBm, and the dynamic range is 92.2 dB. The next figure
 compares the model with the transistors at tt (`doc/model_vs_transistors.png`).
 
 <img src="model_vs_transistors.png" alt="model against transistors" width="560">
 
 ## 8. Power
 
-At code 31, which bounds every trimmed code, the macro draws 0.632 mW from 1.2 V at 27 C (bench
-power, average over 200 to 250 ns of a transient with idle ports).
+At code 31, which bounds every trimmed code, the macro draws 0.634 mW from 1.2 V at 27 C (bench
+power, average over 200 to 250 ns of a transient with idle ports). The feed coils carry the pairs'
+current with no resistor's drop, so the supply's whole headroom is left to the tails.
 
 ## 9. Yield
 
@@ -293,11 +299,12 @@ specification, a passive network that never reflects more than it receives, and 
 
 ## 11. Layout
 
-The drawn core (DAC, tails, both pairs and the two bridges) measures 103 × 259 µm (26,703 µm²). The
-four HBTs form one 2 × 2 cross-quad at the top, with the bridges on its axis between the two
-resonators' nets, the tail cascodes sit under the pairs, and the DAC's units form a
-9 × 17 common-centroid array with a ring of dummies. DRC and LVS are clean (`signoff/tsura_core.toml`).
-The coils are not drawn; the resonator's capacitors and the bias are schematics.
+The drawn core (DAC, tails, both pairs with their Re and the two bridges) measures 103.0 × 254.4 µm
+(26,209 µm²). The four HBTs form one 2 × 2 cross-quad at the top, with the bridges on its axis
+between the two resonators' nets; the four Re lie in one row under the quad, mirror-symmetric about
+its axis, the tail cascodes sit under them, and the DAC's units form a 9 × 17 common-centroid array
+with a ring of dummies. DRC and LVS are clean (`signoff/tsura_core.toml`). The coils and the feed
+coils are not drawn; the resonator's capacitors and resistors and the bias are schematics.
 
 <img src="tsura_core.png" alt="layout of the drawn core" width="240">
 

@@ -13,8 +13,9 @@ corner:
 
 1. It makes the core's admittance table from block runs of the bias and the extracted core, as the
    model bench does: `core_run` of `benches/model_bench.py` at 0 C and 85 C, codes 0 to 28 in
-   steps of four and code 31, 0.1 to 40 GHz in 0.1 GHz steps, without the noise runs. The
-   resonator's kit devices are read in the same block run as in the model bench.
+   steps of four and code 31, 0.1 to 40 GHz in 0.1 GHz steps, without the noise runs, with the
+   x nodes fed from vdd by the block runs' ideal 1 H inductors (`doc/notes/model.md`). The
+   resonator's kit devices, Rd among them, are read in the same block run as in the model bench.
 2. It runs the trim sweep on the transistors and takes the trimmed code + 2.
 3. For each of the eight cases (input or output port open, shorted, at 150 fF or at 1 nH, each
    side to ground with the values of `model/ports.py`: open is 1 MΩ and shorted is 1 Ω a side),
@@ -94,6 +95,27 @@ operating point; the model's margin there, about -0.0023 (between its grid point
 of about 215. At 22.6 Ω the ring at 15.31 GHz grows (loaded Q -196 and -423), the coarse run
 grows and ends 10.7 mV from the operating point (+27.1 dB past the latch limit). Only this case
 was kicked; the other edges rest on the model.
+
+## With the feed coils
+
+Once the collectors were fed by the feed coils and Rd instead of resistors in the core (with the
+DAC, the pairs' degeneration and the bias changed at the same time), the bench was run at tt alone:
+`signoff sim build/schematic_core.toml boundary --corner tt --samples 0`, with the core as a
+schematic (the configuration of `signoff/tsura.toml` without the core's layout key). The
+transistors trimmed to code 12, and the model was searched at code 14.
+
+| Case | Lowest stable R | Least damped from 25 Ω up (sigma/ω, frequency) |
+|---|---|---|
+| input or output open | 2 Ω (search end) | -0.0199 at 100 kΩ, 19.02 GHz |
+| input or output shorted | 13.8 Ω | -0.0031 at 25.9 Ω, 16.15 GHz |
+| input or output at 150 fF | 2 Ω (search end) | -0.0073 at 25.9 Ω, 16.63 GHz |
+| input or output at 1 nH | 18.8 Ω | -0.0032 at 25.9 Ω, 15.30 GHz |
+
+Every case is stable up to 100 kΩ, the search's end, and the input and output cases agree. Against
+the earlier design at tt (table above, extracted core), the shorted edge is lower (13.8 Ω against
+15.1 Ω) and the 1 nH edge higher (18.8 Ω against 17.2 and 16.9 Ω). The two runs differ in more than
+the feed, and in the core's view, so neither change can be put down to the feed alone. The other
+corners and the kicks on transistors were not rerun.
 
 ## What it means for the integrator
 

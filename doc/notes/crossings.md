@@ -190,3 +190,22 @@ faults, no mismatch). The following table gives the figures, late over early in 
 with 100-ohm ports and with each port alone open, shorted, 150 fF or 1 nH. With both ports shorted
 or both at 1 nH it oscillates here as at the five sign-off corners, which is the open row
 terminations_both. The datasheet states both limits.
+
+## After the collector feed
+
+The collectors then moved to feed coils with Rd, and the pairs to a common tail with Re of about
+215 ohm (`doc/notes/collector-feed.md`). Kick31, the shortest bench that judges code 31, was run
+once at each of the two crossings that the supply box pairs against the process, on the extracted
+core (bias and resonator as schematics; `signoff sim` of a scratch configuration like the one above
+with the corners x_ss_cold_hv and x_ff_hot_lv, no mismatch), on the commit that brought the feed
+coil. The following table gives the figures.
+
+| Crossing | kick31, late over early | ring loaded Q | ring frequency |
+|---|---|---|---|
+| x_ss_cold_hv (ss, 0 C, 1.32 V) | -37.3 dB | 10.0 | 15.50 GHz |
+| x_ff_hot_lv (ff, 85 C, 1.08 V) | -22.3 dB | 17.7 | 16.00 GHz |
+
+**Code 31 now decays at x_ff_hot_lv.** The degeneration bounds the pair's conductance near
+1/(2 Re), so the highest code no longer over-enhances the fast corners; at the five sign-off corners
+kick31 reads -20.6 dB (ff_cold) to -38.7 dB (ss_hot), with ring Q 18.8 to 9.5 (bench kick31,
+extracted core).

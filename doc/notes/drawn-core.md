@@ -3,9 +3,9 @@
 `make layout` runs `layout/tsura_core.py`, a klayout.db script with the kit's PCells (SG13_dev) and
 the kit's npn13G2 cell from `sg13g2_pr.gds`. It writes `build/layout/tsura_core.gds`, which is not
 committed, prints each DAC group's centroid offset, and renders `doc/tsura_core.png`. The core is
-103.0 x 259.2 um (26,703 um2 by signoff's figure). Its axis of symmetry is x = 0. The DAC lies
-below y = 0 and the pair quad above it, and the four tails, vss and vdd cross y = 0 on Metal3 at
-fixed places (tap at x = -12 um, tan at -4, tbn at +4, tbp at +12, vss at 0, vdd at -20 and +20).
+103.0 x 254.4 um (26,209 um2 by signoff's figure). Its axis of symmetry is x = 0. The DAC lies
+below y = 0 and the pair quad above it, and the two common tails and vss cross y = 0 on Metal3 at
+fixed places (ta at x = -6 um, tb at +6, vss at 0).
 
 ## Floorplan
 
@@ -16,24 +16,36 @@ fixed places (tap at x = -12 um, tan at -4, tbn at +4, tbp at +12, vss at 0, vdd
   right edge, where the coils attach. Each x1 track crosses both x2 risers and each x2 track both x1
   risers, so the differential coupling between the resonators cancels, and the vss track shields
   x1 from x2 where they run side by side.
-- **Re, Ce and Rf.** Re1 and Re2 of each cell lie under their cell's half of the quad, so that the
-  tail wires land on them. Ce (5.1 x 5.1 um, 39.8 fF) and the Rf pair lie beside the quad. Ce's
-  lower plate spans y = 2.4 to 8.7 um, so that the Metal5 bridge from Re2 (eb) still lands on it,
-  and the TopMetal1 bridge from Re1 (ea) on its upper plate. Cell A is on the left and cell B is
-  mirrored on the right.
+- **Re.** The four Re (rppd 2 x 1.4 um) lie in one row under the quad, in one orientation with
+  their tail heads down. Pair A's Re1 and Re2 sit side by side at x = -7.5 and -4.5 um, 3 um apart
+  and centred under QB2, and pair B's are their mirror image at +4.5 and +7.5 um. The two resistors
+  of a pair therefore see mirror images of each other's surroundings, which a straight rppd does
+  not tell apart. Re1's emitter head runs out on Metal1 to |x| = 10 um and up on Metal3 outside the
+  quad to its top-row transistor. Re2's emitter head rises on Metal3 at |x| = 4 um and crosses the
+  axis on Metal2 to its bottom-row transistor, pair A's 0.5 um above that row's centre line and
+  pair B's 0.5 um below it. The two crossing wires are 0.3 um wide.
+- **Common tails.** The cascodes ap and an share one Metal2 drain strap (ta, x = -22.2 to -1.44 um),
+  and bn and bp its mirror image (tb). One Metal3 wire from the strap at x = -6 um (+6 for tb) rises
+  to the pair's Re row, where the two tail heads are joined on Metal1. The tail wire is about 6 um
+  long.
 - **Bridge resistors.** Rbp and Rbn lie across the axis in the 5.3 um gap between QA1 and QB1, one
   above the other, as two copies of one rppd turned horizontal. Rbp joins the top row's collectors
   (x1p of QA1, x2p of QB1) at the height of their pads, and Rbn joins the same row's bases (x1n of
   QA1, x2n of QB1). Each head reaches its pad on Metal1, 2.9 um for Rbp and 3.7 um for Rbn, so
   neither bridge adds a via, a riser or a track.
 - **Tail cascodes.** The four 12-finger cascodes sit in one row just under y = 0, directly under
-  the pairs. Their drains rise to the tail wires, which are about 5 um long.
+  the Re row.
 - **Mirror array.** The 151 units and 2 filler dummies form one 9 x 17 array with a ring of dummies
   round it (11 x 19 places, pitch 4.6 x 16.6 um). Each row has a ptap1 under every unit and a vss
   rail. Drains and gates join Metal2 tracks over each row, and Metal3 buses at the sides gather
   them (gate lines and iin on the left, the four cascode sources and the input's xin on the right).
-- **Bottom.** The five switch-driver sets, the replica cascode XMCI and RB (turned horizontal) lie
-  under the array. The pins iin, code4 to code0, vdd and vss end at the bottom edge on Metal3.
+- **Bottom.** The five switch-driver sets, the replica cascode XMCI and RB (turned horizontal)
+  lie under the array. The pins iin, code4 to code0, vdd and vss end at the bottom edge on Metal3.
+  vdd runs only from its pin to the drivers' rail, because nothing above the drivers uses it.
+
+The quad's piece is 23 um wide, its x tracks ending at x = -11.5 and +11.5 um, against 45.4 um when
+the Rf pair and Ce lay beside it. The quad sits 4.8 um lower than before, because the Re row is one
+resistor high where the earlier Re1 and Re2 lay in two rows, so the core is 4.8 um shorter.
 
 ## Common centroid
 
@@ -51,55 +63,70 @@ following offsets, in unit pitches (x, y) from the array's centre.
 | bit 0 of ap, an, bp, bn | 1 each | (0, -1), (0, +1), (-1, 0), (+1, 0) |
 | each whole tail | 37 | 0.027 off the centre, from its bit-0 unit alone |
 
+The bit-0 units of a pair's two tails lie on opposite sides of the centre, so each common tail (ta
+from ap and an, tb from bp and bn, 74 units) has its centroid on the array's centre.
+
 ## Wire budget
 
 The bench `wire_budget` of `signoff/tsura_core.toml` reads the extracted netlist and prints the
 budget's figures, which that configuration judges as rows. The following table gives them (signoff
-run of `signoff/tsura_core.toml` on the redrawn core with the 5.1 um Ce and both bridge resistors,
-extracted core; the same figures in the CI run on a clean clone of commit 16d69c5). Each figure counts every extracted capacitor on the net, to ground and to every
-other net, and no device capacitance.
+run of `signoff/tsura_core.toml` with `-j 2` on this draw, with the common tails, the Re row and no
+Rf or Ce, extracted core). Each figure counts every extracted capacitor on the net, to ground and to
+every other net, and no device capacitance.
 
 | Figure | Value | Budget |
 |---|---|---|
-| x1p, x1n, x2p, x2n: to ground and others plus twice the partner coupling | 9.09, 9.67, 9.80, 9.99 fF | at most 12 fF |
-| partner couplings x1p-x1n and x2p-x2n | 2.33 and 2.44 fF | |
+| x1p, x1n, x2p, x2n: to ground and others plus twice the partner coupling | 7.30, 7.65, 7.49, 7.80 fF | at most 12 fF |
+| partner couplings x1p-x1n and x2p-x2n | 1.89 and 1.94 fF | |
 | x1 to x2 couplings, all four | 0.82 fF | |
 | uncancelled x1 to x2 coupling, C(x1p,x2p) + C(x1n,x2n) - C(x1p,x2n) - C(x1n,x2p) | 0.051 fF | at most 0.2 fF |
-| tap, tan, tbp, tbn (the cascode's own drain strap included) | 15.1, 14.9, 15.1, 14.8 fF | at most 20 fF |
+| ta, tb (both cascodes' drain straps included) | 18.69, 18.69 fF | at most 20 fF |
 
-The quad holds the coupling budget, so the pairs stay in one cross-quad. Against the earlier draw
-(8.1 um Ce, no bridges), the x nodes gained 0.47 to 0.57 fF, mostly to vss from the bridges' heads
-and leads. Each bridge couples its own two ends, which adds 0.023 fF to C(x1p,x2p) and 0.016 fF to
-C(x1n,x2n). Rbn's x2n lead passes under the x1p track, which adds 0.010 fF to C(x1p,x2n), and
-C(x1n,x2p) grows by 0.003 fF. The uncancelled coupling therefore rises from 0.025 to 0.051 fF. Note
-that each bridge's 700 ohm is in parallel with its own coupling and dominates it at 15 GHz.
+Each common tail carries two cascodes, and most of its figure is theirs. Of ta's 18.69 fF, 11.67 fF
+couple to the two cascodes' sources and 4.86 fF to their gates (iin), mostly between the PCell's
+source and drain strips and its gates. One cascode drawn alone in a scratch cell, with the same strips and straps,
+extracts 8.5 fF on its drain (5.7 fF to its source, 2.4 fF to its gate). The tail wire and the Re
+heads add 1.9 fF to vss and less than 0.3 fF to everything else. Straps of 0.6 um with one via row
+saved only 0.8 fF a cascode in the same scratch cell, so the straps were kept.
 
-## Conductance of the redrawn core
+The x nodes carry 1.8 to 2.3 fF less than on the draw with Rf and Ce (9.09 to 9.99 fF). Their
+tracks now end at 11.5 um from the axis instead of 22.7 um, and the Rf leads are gone. The
+partner couplings fell from 2.33 and 2.44 fF, and the uncancelled coupling stays at 0.051 fF.
+
+The emitter nets are not in the budget. In the same extracted netlist they carry 3.09 (ep) and
+3.06 fF (en) for pair A and 3.14 and 2.95 fF for pair B. The two Re2 wires couple the pairs'
+emitters by 0.76 fF where they cross the axis. The first draw of those wires, 0.5 um wide and
+0.3 um apart, coupled them by 1.55 fF.
+
+## Conductance of the drawn core
 
 The row core_conductance reads the differential admittance across each pair at 15 GHz, code 31
 (bench core_ac). The bench drives both pairs in phase with equal amplitude, so Rbp and Rbn carry no
 signal current there, and the figures are those of the pairs alone. The following table gives the
-pair A figures from the same run, with those of the earlier draw (8.1 um Ce, no bridges) beside
-them. Pair B lies within 0.001 mS and 0.26 fF of pair A.
+pair A figures from the same run, with those of the schematic beside them (`signoff sim
+signoff/tsura_core.toml core_ac --schematic`, five corners). Pair B lies within 0.0002 mS and
+0.07 fF of pair A.
 
-| Corner | Conductance | Capacitance | Earlier draw, conductance |
-|---|---|---|---|
-| tt | -1.259 mS | 7.7 fF | -1.217 mS |
-| ss_cold | -1.385 mS | 10.3 fF | -1.351 mS |
-| ss_hot | -1.035 mS | 10.6 fF | -0.995 mS |
-| ff_cold | -1.398 mS | 5.4 fF | -1.375 mS |
-| ff_hot | -1.081 mS | 7.2 fF | -1.054 mS |
+| Corner | Conductance | Capacitance | Schematic, conductance | Schematic, capacitance |
+|---|---|---|---|---|
+| tt | -0.922 mS | 9.8 fF | -0.918 mS | 6.3 fF |
+| ss_cold | -0.910 mS | 10.4 fF | -0.905 mS | 6.9 fF |
+| ss_hot | -0.783 mS | 10.7 fF | -0.778 mS | 7.2 fF |
+| ff_cold | -1.033 mS | 9.1 fF | -1.030 mS | 5.6 fF |
+| ff_hot | -0.909 mS | 9.3 fF | -0.906 mS | 5.8 fF |
 
-The smaller Ce makes the conductance 0.02 to 0.04 mS more negative and lowers the capacitance by
-0.2 to 1.7 fF. On the schematic the core reads -1.210 mS and 2.5 fF at tt (`signoff sim
-signoff/tsura_core.toml core_ac --schematic`).
+The drawn core moves the conductance by less than 0.006 mS and adds 3.5 to 3.6 fF. The least
+negative figure is at ss_hot on both netlists, within the row's bound of -0.76 mS. Note that the
+bench's operating point converges only through ngspice's transient fallback at every corner: gmin
+and source stepping stop on a singular matrix at the chokes' branches.
 
 ## Re-centring after extraction
 
-This section was made on the earlier draw (8.1 um Ce, no bridges). The extracted core lowered the
-centre frequency. The following table gives the trim at tt at each
-step (bench trim, tt, the extracted core from this script, the bias and the resonator as
-schematics with their estimated wire loads).
+This section was made on earlier draws, with Rf and Ce; the trim has not been run on the draw
+above. The first part was made on the draw with the 8.1 um Ce and no bridges, where the extracted
+core lowered the centre frequency. The following table gives the trim at tt at each step (bench
+trim, tt, the extracted core from this script, the bias and the resonator as schematics with their
+estimated wire loads).
 
 | Netlist | c2x | f0 | \|S21\| at f0 | FBW | Rejection at 30 GHz |
 |---|---|---|---|---|---|
@@ -126,8 +153,8 @@ which gives 14.999 GHz at code 14 and keeps rejection at 30 GHz at 34.6 dB at tt
    12 fF. Fix: partner tracks 1.8 um apart and stubs that end at x = +-22.7 um (8.6 to 9.4 fF).
 2. **The quad alone failed LVS with vdd open.** Its two vdd feeds at x = +-20 um join only in the
    DAC below. Fix: the DAC's vdd rail joins them; the quad's own trial marked vdd as joined.
-3. **Sal.b between the two cells' Re on the axis.** The salicide blocks of cell A's and cell B's Re
-   were under 0.42 um apart. Fix: each Re moved 0.1 um outwards.
+3. **Sal.b between the two cells' Re on the axis** (draw with Rf and Ce). The salicide blocks of
+   cell A's and cell B's Re were under 0.42 um apart. Fix: each Re moved 0.1 um outwards.
 4. **NBL.a at the switch drivers.** The drivers' NWell boxes were wide enough that the deck made its
    own buried layer beside the ntap1's, leaving narrow pieces. Fix: each NWell box 2.94 um wide.
 5. **f0 fell by 0.19 GHz on the extracted core,** from the x nodes' wiring (above). Fix: c2x from
@@ -138,4 +165,11 @@ which gives 14.999 GHz at code 14 and keeps rejection at 30 GHz at 34.6 dB at tt
    transient at every corner, and signoff rightly counted the crash as no catch. Fix: the slip is a
    stray TopVia1 from the bridge to the lower plate's margin, which shorts Ce with no floating
    plate; the kick then latches at tt (decay_db +164 dB, x1 at 158 mV) while the AC trim still
-   looks right (code 16, -1.09 dB).
+   looks right (code 16, -1.09 dB). The fault left with Ce, when the pairs moved to a common tail
+   (`doc/notes/collector-feed.md`); the core's layout slip planted for the macro is now
+   `bridge_open`, Rbp's strap to x2p left out, which lifts the ports' reflection to 1.0072 at tt
+   (bench ports on the patched, extracted core).
+7. **The first narrowed Re2 wire left QB2's emitter open.** The wide piece of Metal2 under the
+   riser's Via2 was drawn on the wrong side of the riser for pair B, so its 0.3 um wire started
+   beside the via, and LVS found QB2's emitter and pair B's Re2 on two nets. Fix: the wide piece
+   from |x| = 4.25 to 3.5 um on both sides.

@@ -8,16 +8,30 @@ built and what failed on the way, each with its cause and fix.
 ## How it is built
 
 The resonator network is written out in `model/network.py` as two copies of the 2nd-order filter,
-with C3 and Ck floating between the copies. Only the element values come from the cells: the
-coils' L2, L3, their loss, k, C1, C2 and C2x from `cells/tsura_coils.sp`, and the wire loads and the
-sizes of the kit devices from `cells/tsura_res.sp`. The kit devices themselves (the nine cmim capacitors and the two rppd resistors of Rn)
-are read in a block run at the bench's corner, one AC run at 15 GHz with each device driven by an AC
-current. The network is then reduced to the core's four ports with the port source and loads folded
-in, so that each code and sample needs one 4 × 4 solve a frequency.
+with C3 and Ck floating between the copies, and the two feed coils that carry the pairs' collector
+current (next section). Only the element values come from the cells: the coils' L2, L3, their loss,
+k, C1, C2 and C2x from subcircuit tsura_coil of `cells/tsura_coils.sp`, the feed coils' Lf, kf, RLf
+and Cfe from its subcircuit tsura_feed, and the wire loads and the sizes of the kit devices from
+`cells/tsura_res.sp`. A missing subcircuit or parameter fails with a ModelError that names the file,
+the parameters and the subcircuit. The kit devices themselves (the nine cmim capacitors, and the
+six rppd resistors of Rn and Rd) are read in a block run at the bench's corner, one AC run at 15 GHz
+with each device driven by an AC current. The network is then reduced to the core's four ports with
+the port source and loads folded in, so that each code and sample needs one 4 × 4 solve a
+frequency.
 
 The core enters as its 4 × 4 admittance matrix at x1p, x1n, x2p and x2n, measured with the bias that
-feeds it (tsura_bias and the extracted tsura_core, no resonator). Each port is driven in turn by a
+feeds it (tsura_bias and tsura_core, no resonator). Each port is driven in turn by a
 1 A AC current, which gives the impedance matrix without touching the operating point, and Y = Z⁻¹.
+The core has no DC path of its own to its x nodes, since the macro feeds the collectors through the
+feed coils, so the block runs' deck (not the product) feeds each x node from vdd through an ideal
+1 H inductor, which is open at AC and noiseless. Its 1/(jωL) is taken off Y's diagonal, as the
+S-parameter runs' DC blocks are. It is 1.6 nS at 0.1 GHz, the table's lowest frequency, where the
+smallest eigenvalue of the core's Y is 95 µS (tt, 0 °C, code 0), so it is open enough even before it
+is taken off. The noise matrix N below is the ports' short-circuit noise, which a noiseless shunt
+does not change. With the ideal feed the x nodes sit at vdd, whereas in the macro the collector
+current drops a few millivolts across the feed's DC path (RLf, Rd and line a1 or b2): at tt and
+code 12, an operating point of the schematic macro puts x1p 7.4 mV under vdd, and the pairs' common
+tail 7.4 mV under its level in the block run.
 The block runs are at 0 C and 85 C, the ends of the specification's range, at codes 0, 4, 8, 12, 16,
 20, 24, 28 and 31, from 0.1 to 40 GHz in 0.1 GHz steps (400 points, one AC run a port). This grid
 holds the trim sweep's (5 to 35 GHz, 301 points), and the band figures, the noise and the yield use
@@ -82,8 +96,30 @@ loaded Q is |s|/(−2σ). The model's stand-in for the kick is the least damped 
 code plus two.
 
 Each Newton step is −D/D′ with D(s) = s^p det Y(s). D′/D is taken from D(s ± h), h = 2π × 1 MHz,
-relative to D(s), and p is the rank of the 1/s part of Y (the 16 coils, and two more for each port
-closed by an inductor). det Y has a pole of that order at s = 0, and D has none.
+relative to D(s), and p is the rank of the 1/s part of Y (the 16 segments of the lines and the four
+halves of the feed coils, and two more for each port closed by an inductor). det Y has a pole of
+that order at s = 0, and D has none.
+
+## The feed coils
+
+Each resonator's collector current comes from vdd through a centre-tapped feed coil (tsura_feed in
+`cells/tsura_coils.sp`) and a damping resistor Rd (`cells/tsura_res.sp`) a side. In the network the
+tap at vdd is an AC ground. Each half is Lf from the tap, then its loss RLf, to the end f1 or f2,
+which carries Cfe and the wire load Cwf to ground, and the halves are coupled with kf. Rd joins f1p
+to a1p, f1n to a1n, f2p to b2p and f2n to b2n, so that the DC current runs from vdd through the
+feed coil, Rd and line a1 (or b2) to x1 (or x2). With kf = −0.6 the halves aid in the differential
+mode, where each side sees Lf (1 − kf) = 6.4 nH, and oppose in the common mode, 1.6 nH. The four
+Rd are kit devices, measured in the kit block run with the others (88.8 Ω each at tt, against
+71.5 Ω from the sheet resistance alone), and they draw mismatch in the yield's runs.
+
+The feed adds modes of its own below the passband. With the tt core table and both ports at
+2 × 50 Ω they lie at 2.4 to 2.6 GHz with a loaded Q of 0.7 to 0.85 (codes 12, 14 and 31); with both
+ports open they move to 5.0 to 5.3 GHz, with Q 1.1 to 4 at codes 12 and 14 and 10.7 at code 31. The
+mode search starts at a loaded Q of 20 and of −3, and a mode with a loaded Q near 1 is not always
+reached from those starts (a test with 10 nH at the input misses the feed's mode at 2.37 GHz,
+Q 0.97, and finds it from starts at a Q of 1). In the cases above such a mode is far more damped
+than the passband's, so it is not the least damped one, and the survey's start set is left as it
+was.
 
 ## Terminations, wide-band modes and the ports' reflection
 
@@ -144,6 +180,31 @@ Y agrees with the four AC runs within 4 × 10⁻¹⁰ of its largest entry. Each
 nominal table's grid. A model sample is the nominal table plus Dᵀz/√(N − 1), z drawn from N(0, I)
 with numpy's generator on seed 1, which keeps every correlation that the runs show across codes,
 frequencies, ports and devices. The coils have no mismatch in the model, as in the cell.
+
+## Figures with the feed coils
+
+The bench was run with the feed coils in, on the core as a schematic (the configuration of
+`signoff/tsura.toml` without the core's layout key, `build/schematic_core.toml`):
+`signoff sim build/schematic_core.toml model --corner tt --samples 0`, and the same at ss_cold for
+the yield. The bench now also prints the model's own noise figure, nf_model_db, from its output
+noise and its |S21| at the transistors' f0. The following table gives the figures.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| trimmed code, transistors and model | 12, 12 | 18, 17 |
+| err_db (model_agreement) | 0.051 dB | 0.022 dB |
+| f0_err_pct (model_f0) | 0.117 % | 0.088 % |
+| noise at f0, transistors and model | 1.268, 1.272 nV/√Hz | 1.192, 1.193 nV/√Hz |
+| nf_db and nf_model_db | 6.98, 6.99 dB | 6.78, 6.78 dB |
+| rppd resistors' share of the output noise | 4.2 % (14 resistors) | 4.2 % |
+| ring at the trimmed code + 2 (model) | 16.18 GHz, Q 10.29 | 15.88 GHz, Q 8.98 |
+| worst termination case (model) | both ports at 1 nH, 13.99 GHz, Q −15.6 | both at 1 nH, 13.57 GHz, Q −16.3 |
+| largest \|Sdd11\|, transistors and model | 0.99962, 0.99962 (0.1 GHz) | 0.99951, 0.99951 |
+| least μ, transistors and model | 0.564, 0.552 (15.4 GHz) | 0.621, 0.616 |
+| yield_pct, 1000 samples | not run | 100 % |
+
+At tt the model puts its output noise at f0 at 1.272 nV/√Hz with the pairs' cross-spectrum and
+1.396 nV/√Hz without it.
 
 ## What failed, and the fixes
 
@@ -222,6 +283,16 @@ frequencies, ports and devices. The coils have no mismatch in the model, as in t
   treatment misses it by 6.6 %.
 - **A bench named `model.py` in `benches/` hid the package `model`.** The bench is
   `benches/model_bench.py`.
+- **With the feed coils in, the test of the ring's Q against the core's conductance picked another
+  mode.** The test's core has 1 mS from each x node to ground, which leaves a common-mode mode at
+  21.7 GHz with a loaded Q of 7.6 (its voltages equal at x1p and x1n). With the feed's loss the
+  passband's ring at −1.5 mS fell from Q 8.3 to 7.6, under that mode, so the least damped mode
+  stayed the common-mode one for two of the three conductances. The test now takes the least damped
+  mode from 13 to 17 GHz.
+- **The growing mode of the 10 nH termination moved out of its test's band.** The test looked for
+  every mode below 5.5 GHz; with the feed coils the growing mode lies at 6.1 GHz (Q −8.3, against
+  5.0 GHz and Q −3.7 without them), and the feed's own modes below it have loaded Q near 1. The test
+  now looks below 7 GHz and requires the growing mode and every mode whose loaded Q is above 1.5.
 
 ## The planted fault
 
