@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kick  # noqa: E402
-from tsura_bench import figure, log, main, trimmed  # noqa: E402
+from tsura_bench import figure, log, main, run_dir, trimmed  # noqa: E402
 
 CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 

@@ -11,11 +11,13 @@ specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias 
 the bridged design found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
 the faults and linearity, D11 and D12 among them. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
-the CI run (``.ci/run``) on a clean clone of commit 71c8e04 (extracted core, bias and resonator's
-kit devices as schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; SIGNOFF OPEN for
-``signoff/tsura.toml``, with every row of the specification met and, open in ``signoff/pending``,
-the design row terminations_both, the stretch row on compression and five fault entries that are
-listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
+the CI run (``.ci/run``) on a clean clone of commit 477b6c2 (extracted core, bias and resonator's
+kit devices as schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; for
+``signoff/tsura.toml`` every row of the specification met, its stretch row on compression among
+them, and, open in ``signoff/pending``, the design row terminations_both and five fault entries
+that are listed misses, with a sixth, ``coil_lines_swapped_model``, a miss that the run found and
+that ``signoff/pending`` lists since. It took 13 min 16 s of wall time and 79.2 CPU-minutes on 8
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -74,20 +76,21 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - medium
      - The model reads the core's complex 4 × 4 admittance against frequency, code and
        temperature from AC block runs of the bias and the extracted core.
-     - Row model_agreement: 0.058 dB at tt in the sign-off run; fault ``c3_wrong_line``, caught
+     - Row model_agreement: 0.046 dB at tt in the sign-off run; fault ``c3_wrong_line``, caught
        before the bridges (1.20 dB), is a listed miss since (C2).
    * - R8
      - The P1dB stretch row was out of reach at the first design's current.
      - medium
-     - Re = 2 × 64 Ω degeneration.
-     - Bench compression: −20.8 dBm at tt in the sign-off run, after the bridges of T1 (−18.5 dBm
-       before them, with trap kept after each reset); the stretch row is pending after three
-       recorded attempts (``doc/notes/terminations.md``).
+     - Re = 2 × 64 Ω degeneration at first; since D11, Re of about 215 Ω a side to a common tail
+       with no resistive feed to cancel.
+     - Bench compression: −14.9 dBm at tt in the sign-off run, after the feed coil and common tail
+       of D11; −20.8 dBm after the bridges of T1 (CI run on a clean clone of commit 71c8e04) and
+       −18.5 dBm before them. The stretch row is met.
    * - R9
      - No run-time budget; the kick as first written would take hours.
      - medium
      - Kick from the operating point; the ramp on tsura_bias alone; ``minutes`` caps.
-     - CI prints the wall and CPU time: the sign-off run's ``make test`` took 15 min 5 s and 78.6
+     - CI prints the wall and CPU time: the sign-off run's ``make test`` took 13 min 16 s and 79.2
        CPU-minutes on 8 cores, the model bench (40 mismatch block runs and 1000 model samples at
        ss_cold), the twelve termination kicks a corner and ten fault entries included (D13).
    * - D1
@@ -150,7 +153,7 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - The terminations run as three benches a corner (input, output, both ports; four kicks
        each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
        The power-down part belongs to the power-down work.
-     - ``.ci/run``'s printed wall time in the sign-off run: 15 min 5 s on 8 cores (22 min 13 s in
+     - ``.ci/run``'s printed wall time in the sign-off run: 13 min 16 s on 8 cores (22 min 13 s in
        the CI run of commit 16d69c5, before D13's fix).
    * - D9
      - Once the bias and the resonator are drawn, faults that patch their schematics no longer reach
@@ -196,7 +199,7 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
        the ring, a coarse run (20 ps step, 40 ns) for rest, latch and growth, each its own ngspice
        run; the trim sweep sets the code pins by alter instead of alterparam and reset. The
        termination cases stay at the five corners (``doc/notes/kick-fine-coarse.md``).
-     - ``.ci/run``'s printed wall and CPU time in the sign-off run: 15 min 5 s and 78.6 CPU-minutes
+     - ``.ci/run``'s printed wall and CPU time in the sign-off run: 13 min 16 s and 79.2 CPU-minutes
        on 8 cores; the kick bench at tt: 31 s for sweep, both runs and ramp, where the former bench
        took about 90 s a sample; the model and compression benches at half their CPU
        (``doc/notes/run-time.md``).
@@ -208,7 +211,7 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
        from one code to the next over codes 0 to the crossing + 1; its limit, 0.08 dB, is half the
        least rise of the design at the five corners (0.175 dB at ss_hot).
      - Fault ``code_bits_swapped`` (a patch to ``cells/tsura.sp``) fails dac_monotonic: rise_db
-       −0.449 dB (ff_hot) to −0.189 dB (ss_cold) at the five corners in the sign-off run.
+       −0.300 dB (ff_cold) to −0.152 dB (ss_hot) at the five corners in the sign-off run.
    * - V1
      - A second draw of 40 mismatch samples at ss_cold: two samples failed kick_decays_mismatch
        (+57 and +65 dB) on the rest check alone (0.7 and 1.9 µV of drift before the kick, 0.1 µV
@@ -227,8 +230,8 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - medium
      - decay_db is the ring's late over early amplitude in the fine run, and each case prints its
        ring's loaded Q, time constant, dB per ns and frequency.
-     - The three terminations benches at the five corners in the sign-off run: each port alone −13.2
-       dB (150 fF, ff_cold, ring Q 31) to −31.5 dB; the datasheet's table of the least margin per
+     - The three terminations benches at the five corners in the sign-off run: each port alone
+       −15.1 dB (150 fF, ff_cold) to −33.8 dB; the datasheet's table of the least margin per
        case.
    * - V3
      - Since the bridges the trim absorbs negative_conductance and c3_wrong_line: one circuit fault
@@ -237,10 +240,12 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - Two slips at the macro level, which stays a netlist: ``coil_lines_swapped`` (one coil's N
        line end for end) and ``code_bits_swapped``; a design row model_f0 on the model's f0
        against the transistors' (limit 0.5 %), which c3_wrong_line moves by 5.3 %.
-     - The faults' runs in the sign-off run: coil_lines_swapped fails model_agreement (7.11 dB at
-       tt), but rows 1 and 2 do not catch it (the trim absorbs it at tt and the fast corners, and
-       finds no crossing at the slow ones; listed misses, ``signoff/pending``); c3_wrong_line_f0
-       fails model_f0 (5.32 %); negative_conductance and c3_wrong_line stay listed misses.
+     - The faults' runs in the sign-off run: c3_wrong_line_f0 fails model_f0 (5.44 %);
+       negative_conductance and c3_wrong_line stay listed misses. coil_lines_swapped failed
+       model_agreement (7.11 dB at tt, CI run on a clean clone of commit 71c8e04); since the feed
+       coil of D11 no code reaches −1 dB at tt with the slip, so the model bench exits 1, and rows
+       1 and 2 and the model row all miss it (the trim absorbs it at the fast corners and finds no
+       crossing at the others; listed misses, ``signoff/pending``).
    * - V4
      - code0 and code1 swapped between the macro and the core passes every row (D14).
      - medium
@@ -338,8 +343,8 @@ listed misses. It took 15 min 5 s of wall time and 78.6 CPU-minutes on 8 cores.
      - medium
      - The fault stays in as a listed miss (``signoff/pending``); the model row judges \|S21\|
        only, as the specification states it. The design row model_f0 (V3) judges the model's f0.
-     - The faults' runs in the sign-off run: c3_wrong_line misses model_agreement (0.12 dB),
-       c3_wrong_line_f0 fails model_f0 (5.32 %).
+     - The faults' runs in the sign-off run: c3_wrong_line misses model_agreement (0.22 dB),
+       c3_wrong_line_f0 fails model_f0 (5.44 %).
    * - M1
      - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
        1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.

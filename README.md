@@ -29,82 +29,83 @@ tails, both pairs and the bridges are the drawn core, laid out in common centroi
 ## Results
 
 The specification's table below is the spec table of `signoff run signoff/tsura.toml` in the CI
-run (`.ci/run`) on a clean clone of commit 71c8e04: five corners from 1.08 V / 0 C slow to
+run (`.ci/run`) on a clean clone of commit 477b6c2: five corners from 1.08 V / 0 C slow to
 1.32 V / 85 C fast, and 40 fixed-seed mismatch samples at ss_cold. The core (DAC, tails, pairs and
 the bridges between the resonators) is the extracted layout of `layout/tsura_core.py`; the bias and
 the resonator's kit devices stay schematics with estimated wire loads, which is why signoff writes
-"on the schematic" after each status, and the coils are the specification's lumped model
-(`cells/tsura_coils.sp`). Every row of the specification is met. The kick rows judge the 15 GHz
-ring's decay from 0.1 to 0.3 ns to 1.0 to 1.2 ns after the kick, and a second, 40 ns run for
-growth, latch and rest (`doc/benches.md`). The model row compares the Python model with the
-transistors at tt, and the model's yield is an estimate over 1000 model samples at ss_cold
-(`doc/notes/model.md`). The last eight rows are the project's own design rows beyond the
-specification: stability with each port, and with both, open, shorted, 150 fF or 1 nH, no port
-reflecting more than it receives, the code trimmed once at 27 C and 1.2 V judged at each corner
-(`doc/notes/terminations.md`), the DAC's monotonicity through the macro, and the model's f0.
+"on the schematic" after each status, and the coils and feed coils are lumped models
+(`cells/tsura_coils.sp`). Every row of the specification is met, the stretch row on compression
+among them. The kick rows judge the 15 GHz ring's decay from 0.1 to 0.3 ns to 1.0 to 1.2 ns after
+the kick, and a second, 40 ns run for growth, latch and rest (`doc/benches.md`). The model row
+compares the Python model with the transistors at tt, and the model's yield is an estimate over
+1000 model samples at ss_cold (`doc/notes/model.md`). The last eight rows are the project's own
+design rows beyond the specification: stability with each port, and with both, open, shorted,
+150 fF or 1 nH, no port reflecting more than it receives, the code trimmed once at 27 C and 1.2 V
+judged at each corner (`doc/notes/terminations.md`), the DAC's monotonicity through the macro, and
+the model's f0.
 
-The verdict of that configuration is SIGNOFF OPEN, not SIGNOFF PASS. What stays open is listed in
-`signoff/pending`: with both ports shorted or both at 1 nH the macro oscillates (row
-terminations_both, after three recorded attempts; the datasheet gives the resistance that the
-other port needs when one is reactive); the input P1dB misses its stretch goal by 0.8 dB, which
-signoff prints and does not gate; and five planted faults are listed misses (`no_startup`;
-`negative_conductance` and `c3_wrong_line`, which the trim absorbs since the bridges; and
-`coil_lines_swapped` against rows 1 and 2, which the trim absorbs at three corners and which leaves
-no crossing at the slow ones). The other five fault entries are caught: `bias_resistor_open`,
-`dc_coupled_emitters`, `code_bits_swapped` (row dac_monotonic), `coil_lines_swapped` against the
-model row (7.11 dB) and `c3_wrong_line` against the model's f0 (5.3 %). The core's own
-configuration, `signoff/tsura_core.toml`, ended in SIGNOFF PASS in the same run: zero DRC errors,
-an LVS match, and its rows met.
+What stays open is listed in `signoff/pending`: with both ports at 1 nH, or both shorted at four
+of the five corners, the macro oscillates (row terminations_both, after three recorded attempts;
+the datasheet gives the resistance that the other port needs when one is reactive), and six
+planted faults are listed misses (`no_startup`; `negative_conductance` and `c3_wrong_line`, which
+the trim absorbs; and `coil_lines_swapped` against rows 1 and 2 and the model row, which the trim
+absorbs at the fast corners and which leaves no crossing at the others). The other four fault
+entries are caught: `bias_resistor_open`, `bridge_open` (a layout slip that opens one bridge, row
+port_reflection), `code_bits_swapped` (row dac_monotonic) and `c3_wrong_line` against the model's
+f0. In the run on 477b6c2 the verdict of this configuration was SIGNOFF FAIL, because
+`coil_lines_swapped_model` had become a miss not yet listed in `signoff/pending`, which now lists it. The
+core's own configuration, `signoff/tsura_core.toml`, ended in SIGNOFF PASS: zero DRC errors, an LVS
+match, and its rows met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1. Centre frequency after trim | at least 14, at most 16 | 15.433 | GHz | ff_cold | 14.656 | 15.433 | met on the schematic |
-| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.2805 | dB | ff_hot | -1.2805 | -1.1005 | met on the schematic |
-| \|S21\| at centre after trim, typical | at least -3, at most 1 | -1.1913 | dB | tt | -1.1913 | -1.1913 | met on the schematic |
-| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 16.638 | % | ff_cold | 16.638 | 20.167 | met on the schematic |
-| 4. Rejection at 30 GHz below the peak | at least 25 | 33.658 | dB | ss_hot | 33.658 | 35.119 | met on the schematic |
-| Change of \|S21\| for one code step near the trim point | at most 2 | 0.7204 | dB | ff_cold | 0.19694 | 0.7204 | met on the schematic |
-| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -30.656 | dB | ff_cold | -40.916 | -30.656 | met on the schematic |
-| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -39.575 | dB | ss_cold sample 14 | -41.405 | -39.575 | met on the schematic |
+| 1. Centre frequency after trim | at least 14, at most 16 | 15.373 | GHz | ff_cold | 14.691 | 15.373 | met on the schematic |
+| 2. \|S21\| at centre after trim | at least -3, at most 1 | -1.1749 | dB | ff_hot | -1.1749 | -1.0123 | met on the schematic |
+| \|S21\| at centre after trim, typical | at least -3, at most 1 | -1.1121 | dB | tt | -1.1121 | -1.1121 | met on the schematic |
+| 3. 3 dB fractional bandwidth after trim | at least 10, at most 30 | 18.127 | % | ff_cold | 18.127 | 20.761 | met on the schematic |
+| 4. Rejection at 30 GHz below the peak | at least 25 | 34.331 | dB | ss_cold | 34.331 | 35.492 | met on the schematic |
+| Change of \|S21\| for one code step near the trim point | at most 2 | 0.31726 | dB | ff_cold | 0.10941 | 0.31726 | met on the schematic |
+| 5. 1 mV differential kick at trimmed code + 2: late over early amplitude | at most 0 | -35.064 | dB | ff_cold | -42 | -35.064 | met on the schematic |
+| 5. Kick decays, every one of 40 mismatch samples | at most 0 | -39.864 | dB | ss_cold sample 24 | -42.702 | -39.864 | met on the schematic |
 | 5. Reference current after a supply ramp over its operating point | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 5. Reference starts, every one of 40 mismatch samples | at least 0.9, at most 1.1 | 1 |  | ss_cold sample 23 | 1 | 1 | met on the schematic |
 | 6. Samples whose trimmed code meets rows 2 and 5 (38 of 40) | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| 7. Supply power at code 31, which bounds every trimmed code | at most 3 | 0.63181 | mW | tt | 0.63181 | 0.63181 | met on the schematic |
-| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.058079 | dB | tt | 0.058079 | 0.058079 | met on the schematic |
-| Input 1 dB compression point (stretch) | at least -20 | -20.837 | dBm | tt | -20.837 | -20.837 | missed on the schematic (stretch) |
+| 7. Supply power at code 31, which bounds every trimmed code | at most 3 | 0.63385 | mW | tt | 0.63385 | 0.63385 | met on the schematic |
+| Model \|S21\| at f0 against the transistors, trimmed code | at most 0.5 | 0.045699 | dB | tt | 0.045699 | 0.045699 | met on the schematic |
+| Input 1 dB compression point (stretch) | at least -20 | -14.905 | dBm | tt | -14.905 | -14.905 | met on the schematic (stretch) |
 | Model-predicted yield over 1000 samples (stretch) | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic (stretch) |
-| Kick at trimmed code + 2, input open, shorted, 150 fF or 1 nH, output 100 ohm: worst late over early | at most 0 | -13.221 | dB | ff_cold | -18.409 | -13.221 | met on the schematic |
-| Kick at trimmed code + 2, output open, shorted, 150 fF or 1 nH, input 100 ohm: worst late over early | at most 0 | -13.207 | dB | ff_cold | -18.406 | -13.207 | met on the schematic |
-| Kick at trimmed code + 2, both ports open, shorted, 150 fF or 1 nH: worst late over early | at most 0 | 44.589 | dB | ss_hot | 41.294 | 44.589 | missed on the schematic |
-| Largest \|Sdd11\|, \|Sdd22\| from 0.1 to 40 GHz, trimmed code and code + 2 | at most 1 | 0.99887 |  | ff_cold | 0.99791 | 0.99887 | met on the schematic |
-| 2. \|S21\| at centre, code trimmed once at 27 C and 1.2 V, at the corner's supply and temperature | at least -3, at most 1 | -1.2959 | dB | ss_hot | -1.2959 | -0.72537 | met on the schematic |
-| 5. Kick at the once-trimmed code + 2, at the corner's supply and temperature: late over early | at most 0 | -29.932 | dB | ff_hot | -41.549 | -29.932 | met on the schematic |
-| Least rise of \|S21\| at f0 for one code step, codes 0 to crossing + 1 | at least 0.08 | 0.17523 | dB | ss_hot | 0.17523 | 0.26345 | met on the schematic |
-| Model f0 against the transistors' at the trimmed code, magnitude | at most 0.5 | 0.1404 | % | tt | 0.1404 | 0.1404 | met on the schematic |
+| Kick at trimmed code + 2, input open, shorted, 150 fF or 1 nH, output 100 ohm: worst late over early | at most 0 | -15.127 | dB | ff_cold | -20.037 | -15.127 | met on the schematic |
+| Kick at trimmed code + 2, output open, shorted, 150 fF or 1 nH, input 100 ohm: worst late over early | at most 0 | -15.142 | dB | ff_cold | -20.025 | -15.142 | met on the schematic |
+| Kick at trimmed code + 2, both ports open, shorted, 150 fF or 1 nH: worst late over early | at most 0 | 51.7 | dB | ss_hot | 48.927 | 51.7 | missed on the schematic |
+| Largest \|Sdd11\|, \|Sdd22\| from 0.1 to 40 GHz, trimmed code and code + 2 | at most 1 | 0.99972 |  | ff_hot | 0.99951 | 0.99972 | met on the schematic |
+| 2. \|S21\| at centre, code trimmed once at 27 C and 1.2 V, at the corner's supply and temperature | at least -3, at most 1 | -1.1217 | dB | ss_hot | -1.1217 | -0.89009 | met on the schematic |
+| 5. Kick at the once-trimmed code + 2, at the corner's supply and temperature: late over early | at most 0 | -34.952 | dB | ff_hot | -42.093 | -34.952 | met on the schematic |
+| Least rise of \|S21\| at f0 for one code step, codes 0 to crossing + 1 | at least 0.08 | 0.10425 | dB | ss_hot | 0.10425 | 0.27029 | met on the schematic |
+| Model f0 against the transistors' at the trimmed code, magnitude | at most 0.5 | 0.096693 | % | tt | 0.096693 | 0.096693 | met on the schematic |
 
 The core's own rows in the same run are given in the next table (`signoff/tsura_core.toml`, extracted
 core; the wire budget does not depend on the corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Core: differential conductance across each pair at 15 GHz, code 31 (the -1 dB crossing needs about -0.65 mS) | at most -0.8 | -1.0351 | mS | ss_hot | -1.3984 | -1.0351 | met |
-| Core: wiring at each x node, to ground plus twice its partner coupling, the worst | at most 12 | 9.994 | fF | tt | 9.994 | 9.994 | met |
-| Core: uncancelled differential coupling between the x1 and x2 nets | at most 0.2 | 0.05073 | fF | tt | 0.05073 | 0.05073 | met |
-| Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 15.11 | fF | tt | 15.11 | 15.11 | met |
+| Core: differential conductance across each pair at 15 GHz, code 31 (the -1 dB crossing needs about -0.62 mS at tt; the limit keeps the former margin of 1.23) | at most -0.76 | -0.89925 | mS | ss_hot | -1.1766 | -0.89925 | met |
+| Core: wiring at each x node, to ground plus twice its partner coupling, the worst | at most 12 | 7.804 | fF | tt | 7.804 | 7.804 | met |
+| Core: uncancelled differential coupling between the x1 and x2 nets | at most 0.2 | 0.05072 | fF | tt | 0.05072 | 0.05072 | met |
+| Core: wiring at each tail node, cascode drain included, the worst | at most 20 | 18.69 | fF | tt | 18.69 | 18.69 | met |
 
-Trimmed codes in that run: 14 at tt, 18 at ss_cold and ss_hot, 11 at ff_cold, 10 at ff_hot. The
-whole of `make test` (pytest, the layout and both configurations) took 15 min 5 s of wall time and
-78.6 CPU-minutes on 8 cores. The kick at code 31 decays at the five corners (bench kick31,
-`signoff sim` once a corner on a clean clone of commit 71c8e04, extracted core: -33.4 dB at ss_hot
-to -0.40 dB at ff_hot), but at the fast corners its ring falls only about 0.35 dB a nanosecond (a
-loaded Q of about 1300 from the fit over 1.4 ns, which the former fit over 3 ns read as about 630);
-at the crossing ff, 85 C, 1.08 V, which the sign-off corners do not include, code 31 oscillates
-while the trimmed code + 2 is stable (`doc/notes/crossings.md`). Two-tone IIP3
-at tt is -14.0 dBm in band and +17.4 dBm out of band (bench iip3; datasheet Section 7).
+Trimmed codes in that run: 8 at tt, 12 at ss_cold, 13 at ss_hot, 5 at ff_cold, 4 at ff_hot. The
+whole of `make test` (pytest, the layout and both configurations) took 13 min 16 s of wall time and
+79.2 CPU-minutes on 8 cores. The collectors are fed by centre-tapped feed coils at the port-side
+feeds, and the pairs' emitters run through Re to a common tail (`doc/notes/collector-feed.md`), so
+the input P1dB at tt rose from -20.8 dBm to -14.9 dBm, the noise figure fell from 7.9 dB to
+6.7 dB, and the kick at code 31 decays at the five corners, from -20.6 dB (ff_cold) to -38.7 dB
+(ss_hot), and at the crossing ff, 85 C, 1.08 V, where it oscillated before (bench kick31,
+`signoff sim` once a corner on a clean clone of commit 477b6c2, extracted core;
+`doc/notes/crossings.md`). Two-tone IIP3 at tt is -9.1 dBm in band and +23.4 dBm out of band (bench iip3, `signoff sim` on the same clone; datasheet Section 7).
 
-The drawn core, 103 x 259 um: the pair quad at the top with the two bridges on its axis, the tail
-cascodes under it, the common-centroid mirror array, and the switch drivers and pins at the bottom
-(`make layout`).
+The drawn core, 103.0 x 254.4 um: the pair quad at the top with the two bridges on its axis, the
+four Re in one row under it, the tail cascodes, the common-centroid mirror array, and the switch
+drivers and pins at the bottom (`make layout`).
 
 <img src="doc/tsura_core.png" alt="layout of tsura_core" width="240">
 

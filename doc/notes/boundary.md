@@ -117,9 +117,19 @@ the earlier design at tt (table above, extracted core), the shorted edge is lowe
 the feed, and in the core's view, so neither change can be put down to the feed alone. The other
 corners and the kicks on transistors were not rerun.
 
+## The extracted core with the feed coil, five corners
+
+`signoff sim signoff/tsura.toml boundary --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5` on a clean
+clone of commit 477b6c2 (extracted core, the final Iref of 10 uA and coils of 618 and 137.3 pH)
+gives the datasheet's table: with one port shorted or at 1 nH the other needs at least 8.2 and
+11.6 Ω at tt and 16.5 and 19.5 Ω at ff_cold, the worst corner; open and 150 fF are stable over the
+whole search at every corner. The kicks on transistors (`--at confirm=1` at ff_cold, same clone)
+put the narrowest edge, the input at 1 nH, between 16.3 Ω (+31.9 dB, ring Q -214 at 15.35 GHz)
+and 23.4 Ω (-3.1 dB, ring Q 218 to 565), around the model's 19.5 Ω.
+
 ## What it means for the integrator
 
-By the model, a differential resistance from 27.1 Ω to 100 kΩ at one port keeps every mode
+By the model, a differential resistance from 19.5 Ω to 100 kΩ at one port keeps every mode
 decaying at every corner with the other port open, shorted, at 150 fF or at 1 nH, and the kicks
 confirm the edge of the narrowest case at ff_cold. The macro has no power-down input. A receiver that powers a neighbour
 down must therefore keep the other port resistive within that range; both ports reactive remain

@@ -111,3 +111,25 @@ lands where the current gives the conductance that the network needs.
 - `cells/tsura_res.sp`: Rd, rppd 4 x 1.1 um (about 90 ohm), between each feed coil end and its feed
   node a1 or b2.
 - The reference (10 uA) and the DAC are unchanged.
+
+## The goals, on the extracted core
+
+The design above met every goal at its first attempt on the extracted core. The following table
+gives the figures of the CI run on a clean clone of commit 477b6c2 (five corners, 40 samples at
+ss_cold) and of `signoff sim` runs of bench iip3 and kick31 on the same clone.
+
+| Goal | Limit | Figure | Run |
+|---|---|---|---|
+| Input P1dB at tt | at least -17 dBm (stretch row -20 dBm) | -14.9 dBm | bench compression, CI run |
+| In-band IIP3 at tt | at least -10 dBm | -9.1 dBm (out of band +23.4 dBm) | bench iip3 |
+| Power at code 31, tt | at most 2.0 mW | 0.634 mW | bench power, CI run |
+| NF at tt | at most 7.9 dB | 6.68 dB (model 6.68 dB) | bench model, CI run |
+| Rejection at 30 GHz | at least 33.7 dB | 34.33 dB (ss_cold) | bench trim, CI run |
+| Trim step | at most 0.4 dB | 0.32 dB (ff_cold) | bench trim, CI run |
+| Trimmed codes with code + 2 inside the DAC | 0 to 31 | 4 to 13, samples 12 and 13 | benches trim and kick, CI run |
+| Kick at code 31 | decays | -20.6 dB (ff_cold) to -38.7 dB | bench kick31 |
+
+The row dac_monotonic (least rise 0.104 dB at ss_hot, limit 0.08 dB) and the single-port
+termination rows (worst -15.1 dB, ff_cold) hold. Two attempts before it are recorded above: the
+feed coil at the open ends (band too narrow, 10.4 to 10.7 %), and the reference at 7.7 uA (least
+rise 0.0796 dB at ss_hot on the extracted core, under the row).

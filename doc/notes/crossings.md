@@ -197,8 +197,8 @@ The collectors then moved to feed coils with Rd, and the pairs to a common tail 
 215 ohm (`doc/notes/collector-feed.md`). Kick31, the shortest bench that judges code 31, was run
 once at each of the two crossings that the supply box pairs against the process, on the extracted
 core (bias and resonator as schematics; `signoff sim` of a scratch configuration like the one above
-with the corners x_ss_cold_hv and x_ff_hot_lv, no mismatch), on the commit that brought the feed
-coil. The following table gives the figures.
+with the corners x_ss_cold_hv and x_ff_hot_lv, no mismatch), on a clean clone of commit 477b6c2,
+the commit that brought the feed coil. The following table gives the figures.
 
 | Crossing | kick31, late over early | ring loaded Q | ring frequency |
 |---|---|---|---|
@@ -207,5 +207,5 @@ coil. The following table gives the figures.
 
 **Code 31 now decays at x_ff_hot_lv.** The degeneration bounds the pair's conductance near
 1/(2 Re), so the highest code no longer over-enhances the fast corners; at the five sign-off corners
-kick31 reads -20.6 dB (ff_cold) to -38.7 dB (ss_hot), with ring Q 18.8 to 9.5 (bench kick31,
-extracted core).
+kick31 reads -20.6 dB (ff_cold) to -38.7 dB (ss_hot), with ring Q 19.1 to 9.5 (bench kick31,
+extracted core, the same clone).

@@ -134,3 +134,16 @@ damped mode; positive grows):
 
 The row terminations_both therefore stays in `signoff/pending` with its figures; the datasheet
 states that the two ports must not both be left reactive.
+
+## After the collector feed
+
+The pairs' collectors then moved from resistive feeds to feed coils with Rd, and the pairs' emitters
+to a common tail (`doc/notes/collector-feed.md`). Each port alone still decays in every case at
+every corner, with both ports open the ring decays faster than before (-18.7 to -22.2 dB), and both
+at 150 fF decays at every corner. Both shorted now decays at ss_cold, by only -1.1 dB (its ring's
+loaded Q changes sign within the fine run), and grows at the other four corners; both at 1 nH grows
+at every corner, near 13.2 to 14.0 GHz with ring Q -16 to -18.5 (bench terminations_both at the
+five corners on the extracted core; the CI run named in `signoff/pending`). The cause above is
+unchanged: with both ports reactive nothing external damps the passband's modes, and the trim
+leaves the pairs cancelling all but about 1 dB of the coils' loss. The row stays in
+`signoff/pending`.
