@@ -17,7 +17,8 @@ kit devices as schematics): SIGNOFF PASS for ``signoff/tsura_core.toml``; for
 them, and, open in ``signoff/pending``, the design row terminations_both and five fault entries
 that are listed misses, with a sixth, ``coil_lines_swapped_model``, a miss that the run found and
 that ``signoff/pending`` lists since. It took 13 min 16 s of wall time and 79.2 CPU-minutes on 8
-cores.
+cores. The CI run on a clean clone of commit 531fa78, with that row listed, gave the same spec
+tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-minutes).
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,9 @@ absorbs at the fast corners and which leaves no crossing at the others). The oth
 entries are caught: `bias_resistor_open`, `bridge_open` (a layout slip that opens one bridge, row
 port_reflection), `code_bits_swapped` (row dac_monotonic) and `c3_wrong_line` against the model's
 f0. In the run on 477b6c2 the verdict of this configuration was SIGNOFF FAIL, because
-`coil_lines_swapped_model` had become a miss not yet listed in `signoff/pending`, which now lists it. The
+`coil_lines_swapped_model` had become a miss not yet listed in `signoff/pending`. With it listed, the CI run on a clean clone
+of commit 531fa78 ends this configuration in SIGNOFF OPEN with the same spec tables (13 min 52 s of
+wall time, 81.0 CPU-minutes on 8 cores). The
 core's own configuration, `signoff/tsura_core.toml`, ended in SIGNOFF PASS: zero DRC errors, an LVS
 match, and its rows met.
 

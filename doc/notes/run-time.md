@@ -114,3 +114,12 @@ ring_ghz, model_worst_q, model_worst_sigma, model_worst_ghz, sdd11_max, sdd22_ma
 sdd11_model, sdd22_model, mu_model, sdd11_err, rppd_noise_pct) printed the same at both corners.
 The tolerances that these changes were held to are 0.001 dB on err_db, 0.001 % on f0_err_pct,
 0.01 dB on P1dB and the noise figures, and an unchanged yield.
+
+## Bench ring failed after its kicks
+
+`make plots` ran bench ring at tt after the collector feed changed, and the bench exited 1 after
+all ten kicks with `NameError: name 'run_dir' is not defined`: it wrote its table with
+`run_dir()`, which it had never imported from `tsura_bench`. No row reads bench ring, so no CI run
+had reached that line. Fix: the import; the rerun wrote `ring.txt` and the datasheet's ring plot
+(`signoff sim signoff/tsura.toml ring --corner tt`, extracted core, ring Q 7.7 at code 0 to 12.5 at
+code 31).
