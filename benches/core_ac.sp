@@ -9,10 +9,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iin 10u
 
 * collector feed: the feed coils sit at the macro level; here one ideal choke a pair, open at
-* 15 GHz, and the drive's 0 V carries the other side's current (two chokes and the drive would
-* form a loop with no DC solution; a choke of 100 mH or more fails the operating point)
-Lf1 vdd x1p 1m
-Lf2 vdd x2p 1m
+* 15 GHz, and the drive's 0 V carries the other side's current (two chokes and the drive form a
+* loop of inductors and a source, which has no DC solution)
+Lf1 vdd x1p 1
+Lf2 vdd x2p 1
 
 * code pins
 Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}

@@ -133,3 +133,12 @@ The row dac_monotonic (least rise 0.104 dB at ss_hot, limit 0.08 dB) and the sin
 termination rows (worst -15.1 dB, ff_cold) hold. Two attempts before it are recorded above: the
 feed coil at the open ends (band too narrow, 10.4 to 10.7 %), and the reference at 7.7 uA (least
 rise 0.0796 dB at ss_hot on the extracted core, under the row).
+
+## A bench failure on the way
+
+The core's block bench core_ac lost its collectors' DC feed with Rf. The first fix fed each x node
+from vdd through an ideal choke; with the drive's 0 V source across each pair, the two chokes and
+the source formed a loop of inductors and a source, which has no DC solution: ngspice's operating
+point left the x nodes near 0.71 V, and the bench read -0.07 mS at code 31. Fix: one choke a pair,
+the drive carrying the other side's current (1 H; -1.051 mS at tt, as in the CI run on a clean
+clone of commit 531fa78, which used 1 mH).
