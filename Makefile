@@ -20,9 +20,10 @@ $(BENCHES): layout
 
 sim: $(BENCHES)
 
-# the drawn core: build/layout/tsura_core.gds and doc/tsura_core.png
+# the drawn blocks: build/layout/CELL.gds and doc/CELL.png for each script in layout/
+LAYOUTS   := $(sort $(wildcard layout/tsura_*.py))
 layout:
-	$(KLAYOUT_PY) layout/tsura_core.py
+	@for s in $(LAYOUTS); do echo "$(KLAYOUT_PY) $$s"; $(KLAYOUT_PY) $$s || exit 1; done
 
 # unit tests, then the whole sign-off of each configuration
 test: pytest signoff

@@ -1,7 +1,8 @@
 *-----------------------------------------------------------------------------------------------
 * bias_op.sp              tsura_bias operating point, DAC-input load
 *-----------------------------------------------------------------------------------------------
-xb iout vdd 0 tsura_bias
+xb iout pd vdd 0 tsura_bias
+vpd pd 0 0                                                   $ on
 vdd vdd 0 {vdd}
 vm iout io 0
 * load: a replica of tsura_dac's input branch (cells/tsura_dac.sp, XRB, XMCI, XMI_0..2, same

@@ -3,7 +3,8 @@
 *-----------------------------------------------------------------------------------------------
 .include cells/tsura.sp
 * the macro is the first instance (its reference draws mismatch first)
-Xdut inp inn outp outn c4 c3 c2 c1 c0 vdd 0 tsura
+Xdut inp inn outp outn c4 c3 c2 c1 c0 pd vdd 0 tsura
+Vpd pd 0 0                                                         $ on
 Vdd vdd 0 {vdd}
 Vc4 c4 0 {vdd}
 Vc3 c3 0 {vdd}

@@ -71,18 +71,21 @@ def code_sources(param: str = "code") -> List[str]:
     return lines
 
 
+# power-down pin: low (on) in every bench but the power-down bench
+PD_LOW = ("Vpd pd 0 0",)
+
 # the 100-ohm differential source's resistance and the 100-ohm load
 PORT_LOADS = ("Rsp sp inp 50", "Rsn sn inn 50", "Rlp outp 0 50", "Rln outn 0 50")
 
 
 def macro_deck(title: str, ports: Sequence[str], control: Sequence[str], code: int = 0,
                extra: Sequence[str] = (), loads: Sequence[str] = PORT_LOADS,
-               header: str = "") -> str:
+               header: str = "", pd: Sequence[str] = PD_LOW) -> str:
     """A deck around the whole macro: header, cells, the macro first, supply, code pins, ports.
 
     `ports` drive inp/inn through 2 x 50 ohm from nodes sp/sn (the 100-ohm differential source) and
     the deck loads outp/outn with 2 x 50 ohm; `loads` replaces these four resistors, and `header`
-    the corner's header file.
+    the corner's header file; `pd` replaces the source that ties the power-down pin low.
     """
     lines = [
         f"* {title}",
@@ -90,8 +93,9 @@ def macro_deck(title: str, ports: Sequence[str], control: Sequence[str], code: i
         f".include {env('SIGNOFF_NETLIST')}",
         f".include {ROOT}/cells/tsura.sp",
         "* the macro is the first instance (its reference draws mismatch first)",
-        "Xdut inp inn outp outn c4 c3 c2 c1 c0 vdd 0 tsura",
+        "Xdut inp inn outp outn c4 c3 c2 c1 c0 pd vdd 0 tsura",
         "Vdd vdd 0 {vdd}",
+        *pd,
         f".param code={code}",
         *code_sources(),
         "* port terminations",

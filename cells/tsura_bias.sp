@@ -1,7 +1,10 @@
 *-----------------------------------------------------------------------------------------------
-* tsura_bias.sp           PTAT beta-multiplier reference with start-up
+* tsura_bias.sp           PTAT beta-multiplier reference with start-up and power-down
 *-----------------------------------------------------------------------------------------------
-.subckt tsura_bias iout vdd vss
+.subckt tsura_bias iout pd vdd vss
+* pd high = off. The header cuts every branch of the loop from vdd: the mirror, xm2's leakage and the
+* start-up's injection path (pb from xm4's diode into nb). The pull-up stack stays on vdd, so x
+* stays high in power-down and the start-up fires on the release edge.
 
 * NMOS pair, K = 8, weak inversion: I = n VT ln(K) / R
 xm1    nb   nb  vss  vss  sg13_lv_nmos  w=40u   l=1u  ng=8      $ W/L = 40, VGS 0.23 V at 10 uA
@@ -13,19 +16,22 @@ xm2    pb   nb  r    vss  sg13_lv_nmos  w=320u  l=1u  ng=64     $ 8 units of xm1
 xr     r    vss vss  rppd  w=1u  l=30u                          $ 7.8 kohm: Iref 10.03 uA, tt
 
 * PMOS mirror
-xm3    nb   pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSG about 0.5 V; L = 2 um for matching
+xm3    nb   pb  vb   vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSG about 0.5 V; L = 2 um for matching
 + as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
-xm4    pb   pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4
+xm4    pb   pb  vb   vdd  sg13_lv_pmos  w=20u   l=2u  ng=4
 + as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 
 * output, 1:1
-xm5    iout pb  vdd  vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSD 0.75 V or more at every corner
+xm5    iout pb  vb   vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSD 0.75 V or more at every corner
 + as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 
-* estimated wire loads (schematic level)
-Cwnb   nb   vss  5f                                             $ gates of xm1, xm2, xs5: about 50 um of Metal1
-Cwpb   pb   vss  4f                                             $ gates of xm3 to xm5: about 40 um
-Cwr    r    vss  2f                                             $ xm2's source to R: about 20 um
+* power-down
+xph    vb   pd  vdd  vdd  sg13_lv_pmos  w=40u   l=0.5u  ng=8    $ header: the loop's only path from vdd
++ as=7.5p  ad=6.8p  ps=60u  pd=53u
+xpn    nb   pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ holds the loop off
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xpo    iout pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ iin and, through RB, vg to vss: DAC and pairs off
++ as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * start-up: weak pull-up holds x high while nb is low
 xs1    s1   vss vdd  vdd  sg13_lv_pmos  w=0.15u l=40u           $ 4 x 40 um: 19 to 57 nA, under 0.6 % of Iref

@@ -5,15 +5,11 @@
 + ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd vss
 + cpa=12.857u cka=5.72u c3a=3.598u
 * pins where the coils attach: feeds a1 and b2, the feed coils' ends f1 and f2, the island N,
-* the lines' mid taps
+* the lines' mid taps (the wires from these pins to the coils are loads of the macro level)
 .param rnw = 0.5u                   $ Rn: 20.5 kohm of rppd, 0.05 mS a side
 .param rnl = 40u
-.param cwa = 2f                     $ wire, Cp to coil: about 20 um of Metal5, 0.1 fF/um
-.param cwn = 4f                     $ wire at N: Ck, Rn and two coils, about 40 um
-.param cwm = 1f                     $ wire, C3 to the coil's mid tap: about 10 um
 .param rdw = 4u                     $ Rd: about 90 ohm of rppd a side
 .param rdl = 1.1u
-.param cwf = 2f                     $ wire, Rd to the feed coil: about 20 um
 
 * Cp, one a side
 XCpip  inp   a1p   cap_cmim  w={cpa}  l={cpa}         $ 250 fF: external Q and FBW
@@ -42,24 +38,5 @@ XC3b1  mb1p  mb1n  cap_cmim  w={c3a}  l={c3a}
 XC3a2  ma2p  ma2n  cap_cmim  w={c3a}  l={c3a}
 XC3b2  mb2p  mb2n  cap_cmim  w={c3a}  l={c3a}
 
-* estimated wire loads (values above)
-Cwa1p  a1p   vss   {cwa}
-Cwa1n  a1n   vss   {cwa}
-Cwb2p  b2p   vss   {cwa}
-Cwb2n  b2n   vss   {cwa}
-Cwf1p  f1p   vss   {cwf}
-Cwf1n  f1n   vss   {cwf}
-Cwf2p  f2p   vss   {cwf}
-Cwf2n  f2n   vss   {cwf}
-Cwnp   np    vss   {cwn}
-Cwnn   nn    vss   {cwn}
-Cwma1p ma1p  vss   {cwm}
-Cwma1n ma1n  vss   {cwm}
-Cwmb1p mb1p  vss   {cwm}
-Cwmb1n mb1n  vss   {cwm}
-Cwma2p ma2p  vss   {cwm}
-Cwma2n ma2n  vss   {cwm}
-Cwmb2p mb2p  vss   {cwm}
-Cwmb2n mb2n  vss   {cwm}
 
 .ends tsura_res

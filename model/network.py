@@ -31,6 +31,7 @@ from .values import ModelError, subckt_params
 ROOT = Path(__file__).resolve().parent.parent
 RES_CELL = ROOT / "cells" / "tsura_res.sp"
 COIL_CELL = ROOT / "cells" / "tsura_coils.sp"
+MACRO_CELL = ROOT / "cells" / "tsura.sp"
 CORE_PORTS = ("x1p", "x1n", "x2p", "x2n")
 PORT_OHMS = 50.0                    # each side of the 100-ohm differential ports
 SIDES = ("p", "n")
@@ -95,7 +96,7 @@ def nominal_kit(params: Mapping[str, float]) -> Dict[str, float]:
 COIL_VALUES = ("l2", "l3", "rl2", "rl3", "k", "c1", "c2", "c2x")
 FEED_VALUES = ("lf", "kf", "rlf", "cfe")
 WIRE_VALUES = ("cwa", "cwn", "cwm", "cwf")
-RES_VALUES = WIRE_VALUES + ("cpa", "cka", "c3a", "rnw", "rnl", "rdw", "rdl")
+RES_VALUES = ("cpa", "cka", "c3a", "rnw", "rnl", "rdw", "rdl")
 
 
 def _params(path: Path, name: str, need: Sequence[str]) -> Dict[str, float]:
@@ -107,14 +108,16 @@ def _params(path: Path, name: str, need: Sequence[str]) -> Dict[str, float]:
 
 
 def read_values(path: Path = RES_CELL, kit: Optional[Mapping[str, float]] = None,
-                coils: Path = COIL_CELL) -> Values:
-    """The network's values: the coils' and the feed coils' from the coil cell, the wire loads and
-    the kit devices' sizes from the resonator cell; kit devices measured or nominal."""
+                coils: Path = COIL_CELL, macro: Path = MACRO_CELL) -> Values:
+    """The network's values: the coils' and the feed coils' from the coil cell, the kit devices'
+    sizes from the resonator cell, the wire loads between the blocks from the macro level; kit
+    devices measured or nominal."""
     c = _params(coils, "tsura_coil", COIL_VALUES)
     f = _params(coils, "tsura_feed", FEED_VALUES)
     p = _params(path, "tsura_res", RES_VALUES)
+    w = _params(macro, "tsura", WIRE_VALUES)
     v = Values(**{n: c[n] for n in COIL_VALUES}, **{n: f[n] for n in FEED_VALUES},
-               **{n: p[n] for n in WIRE_VALUES}, kit=nominal_kit(p))
+               **{n: w[n] for n in WIRE_VALUES}, kit=nominal_kit(p))
     return v.with_kit(kit) if kit else v
 
 

@@ -449,12 +449,13 @@ def test_values_come_from_the_cells():
     c = subckt_params(cells / "tsura_coils.sp", "tsura_coil")
     f = subckt_params(cells / "tsura_coils.sp", "tsura_feed")
     r = subckt_params(cells / "tsura_res.sp", "tsura_res")
+    m = subckt_params(cells / "tsura.sp", "tsura")
     v = read_values()
     assert v.l2 == c["l2"] and v.k == c["k"] and v.c2x == c["c2x"]
     assert v.rl2 == pytest.approx(2 * math.pi * 15e9 * c["l2"] / 10)
     assert v.lf == f["lf"] and v.kf == f["kf"] and v.cfe == f["cfe"]
     assert v.rlf == pytest.approx(2 * math.pi * 15e9 * f["lf"] * (1 - f["kf"]) / 10)
-    assert v.cwn == r["cwn"] and v.cwf == r["cwf"]
+    assert v.cwn == m["cwn"] and v.cwf == m["cwf"] and v.cwa == m["cwa"] and v.cwm == m["cwm"]
     assert v.kit["Ck"] == pytest.approx(1.5e-15 * (r["cka"] * 1e6) ** 2 + 40e-18 * 4 * r["cka"] * 1e6)
     for rd in ("Rd1p", "Rd1n", "Rd2p", "Rd2n"):
         assert v.kit[rd] == pytest.approx(260.0 * r["rdl"] / r["rdw"])
@@ -534,12 +535,17 @@ def test_feed_coil_missing_its_parameters():
 
 
 def test_resonator_cell_missing_a_parameter():
-    # the cell before Rd, without its wire load at N
-    with pytest.raises(ModelError,
-                       match="res_without_cwn.sp lacks the parameters cwn, cwf, rdw, rdl of tsura_res"):
+    # an older cell, before Rd, whose wire loads are no longer the resonator cell's
+    with pytest.raises(ModelError, match="res_without_cwn.sp lacks the parameters rdw, rdl of tsura_res"):
         read_values(CASES / "res_without_cwn.sp")
     with pytest.raises(ModelError, match="res_without_rd.sp lacks the parameters rdw, rdl of tsura_res"):
         read_values(CASES / "res_without_rd.sp")
+
+
+def test_macro_missing_a_wire_load():
+    # the macro level without its wire load at N
+    with pytest.raises(ModelError, match="macro_without_cwn.sp lacks the parameters cwn of tsura"):
+        read_values(macro=CASES / "macro_without_cwn.sp")
 
 
 def test_missing_cell():
