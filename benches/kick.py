@@ -47,9 +47,34 @@ RING_STEP = 0.05e9
 RING_DT = 1e-12         # the grid that the records are resampled on
 
 # one mismatch draw of the reference and one of pair A
-BIAS_DRAW = "@n.xdut.xbias.xm1.nsg13_lv_nmos[delvto]"
 PAIR_DRAW = "@q.xdut.xcore.xa_xq1.qnpn13g2[area]"           # the extracted core's name
-STARTUP_BIAS_DRAW = "@n.xb.xm1.nsg13_lv_nmos[delvto]"
+
+
+def bias_unit() -> str:
+    """One of the reference's NMOS devices with drain and gate on nb (xm1 in the schematic, one of
+    its unit fingers in the extracted layout), named as in the netlist that signoff hands the bench."""
+    path = Path(env("SIGNOFF_NETLIST"))
+    if not path.exists():
+        raise SimError(f"the netlist {path} does not exist")
+    inside = False
+    for line in path.read_text().split("\n"):
+        w = line.split()
+        if not w:
+            continue
+        head = w[0].lower()
+        if head == ".subckt" and len(w) > 1 and w[1].lower() == "tsura_bias":
+            inside = True
+        elif inside and head == ".ends":
+            break
+        elif inside and head.startswith("x") and len(w) >= 6 and w[5].lower() == "sg13_lv_nmos" \
+                and [x.lower() for x in w[1:4]] == ["nb", "nb", "vss"]:
+            return head
+    raise SimError("the netlist holds no NMOS of tsura_bias with drain and gate on nb and source on vss")
+
+
+def bias_draw(prefix: str = "xdut.xbias") -> str:
+    """The probe of that device's mismatch draw, in the macro (xdut.xbias) or alone (xb)."""
+    return f"@n.{prefix}.{bias_unit()}.nsg13_lv_nmos[delvto]"
 
 
 RUNS = {"fine": (FINE_STEP, FINE_END), "coarse": (COARSE_STEP, COARSE_END)}
@@ -74,7 +99,7 @@ def kick_deck(code: int, run: str) -> str:
     tk, te = KICK_AT, KICK_AT + EDGE
     ports = [f"Vsp sp 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} 0.5m)",
              f"Vsn sn 0 dc 0 pwl(0 0 {tk:g} 0 {te:g} -0.5m)"]
-    return macro_deck(f"Tsura kick at code {code}, {run} run", ports, transient(run, [BIAS_DRAW, PAIR_DRAW]),
+    return macro_deck(f"Tsura kick at code {code}, {run} run", ports, transient(run, [bias_draw(), PAIR_DRAW]),
                       code=code)
 
 
@@ -302,10 +327,11 @@ def ring_figures(ring, suffix: str = ""):
 def ramp_run():
     """benches/startup.sp on tsura_bias alone, with this sample's header: (ratio, draw)."""
     deck = (ROOT / "benches" / "startup.sp").read_text().split("\n")
+    probe = bias_draw("xb")
     body = []
     for line in deck[1:]:                       # the deck's title line is replaced
         if line.strip().lower() == ".endc":     # after its runs: instance values are set by then
-            body.append(f"print {STARTUP_BIAS_DRAW}")
+            body.append(f"print {probe}")
         body.append(line)
     text = "\n".join([
         "* Tsura kick bench: the reference's supply ramp (benches/startup.sp)",
@@ -316,7 +342,7 @@ def ramp_run():
     ratios = printed(out, "iref_ratio")
     if len(ratios) != 1:
         raise SimError(f"the ramp run printed {len(ratios)} values of iref_ratio")
-    return ratios[0], printed(out, STARTUP_BIAS_DRAW)
+    return ratios[0], printed(out, probe)
 
 
 def same(name, *runs):
@@ -337,7 +363,8 @@ def body(args=()):
         return
     if args:
         raise SimError(f"usage: kick.py [--code N], not {list(args)}")
-    bands, sweep_log = trim_sweep(probes=[BIAS_DRAW, PAIR_DRAW])
+    bias_probe = bias_draw()
+    bands, sweep_log = trim_sweep(probes=[bias_probe, PAIR_DRAW])
     try:
         r = run_trim(bands)
         trimmed = r.code
@@ -351,7 +378,7 @@ def body(args=()):
     k = kick_run(kicked)
 
     ratio, ramp_draw = ramp_run()
-    bias = same("of the reference", printed(sweep_log, BIAS_DRAW), printed(k.log, BIAS_DRAW), ramp_draw)
+    bias = same("of the reference", printed(sweep_log, bias_probe), printed(k.log, bias_probe), ramp_draw)
     pair = same("of pair A", printed(sweep_log, PAIR_DRAW), printed(k.log, PAIR_DRAW))
     log(f"mismatch draws, identical in every run: reference {bias:.6g}, pair A {pair:.6g}")
 

@@ -28,13 +28,24 @@ def write_records(folder, mod, deck):
     (folder / f"kick_{run}.txt").write_text("\n".join(lines) + "\n")
 
 
+# the reference as an extracted netlist names it: unit fingers, numbered devices
+BIAS_NETLIST = """* tsura_bias, extracted
+.subckt tsura_bias iout pd vdd vss
+X0 pb nb r vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=5u l=1u
+X7 nb nb vss vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=5u l=1u
+X8 nb nb vss vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=5u l=1u
+.ends
+"""
+
+
 @pytest.fixture
 def kick(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(BIAS_NETLIST)
     mod = load_kick()
-    draws = f"{mod.BIAS_DRAW} = 1.0e-03\n{mod.PAIR_DRAW} = 1.02\n"
+    draws = f"{mod.bias_draw()} = 1.0e-03\n{mod.PAIR_DRAW} = 1.02\n"
     decks = []
 
     def fake_run(deck, name, minutes=0):
@@ -251,3 +262,14 @@ def test_a_growing_ring_reads_a_negative_q(bench):
 def test_no_ring_fails_the_fit(bench):
     with pytest.raises(bench.SimError):
         bench.ring_of(*fine(bench, [settling(1e-6, 1e-9)]))
+
+
+def test_bias_draw_names_the_extracted_unit(kick):
+    assert kick.bias_draw() == "@n.xdut.xbias.x7.nsg13_lv_nmos[delvto]"
+    assert kick.bias_draw("xb") == "@n.xb.x7.nsg13_lv_nmos[delvto]"
+
+
+def test_bias_draw_without_the_pair_fails(kick, tmp_path):
+    (tmp_path / "cells.spice").write_text(BIAS_NETLIST.replace(" nb nb vss vss", " nb nb r vss"))
+    with pytest.raises(kick.SimError, match="no NMOS of tsura_bias"):
+        kick.bias_draw()
