@@ -148,7 +148,8 @@ def core_deck(head: Path, codes, freqs, noise: bool, kit: bool, name: str = "cor
         f".include {head}",
         f".include {env('SIGNOFF_NETLIST')}",
         "* the reference first, as in the macro (mismatch is drawn in instance order)",
-        "Xbias iref 0 vdd 0 tsura_bias",                    # pd low: on
+        "Xbias iref pd vdd 0 tsura_bias",
+        "Vpd pd 0 0",                                       # pd low: on
         "Xcore x1p x1n x2p x2n iref c4 c3 c2 c1 c0 vdd 0 tsura_core",
         "Vdd vdd 0 {vdd}",
         f".param code={codes[0] if codes else 0}",

@@ -4,8 +4,8 @@
 .subckt tsura_coil pf mf xf pn mn xn vss
 * Line f runs from a port's feed to the open end that a pair loads, line n from N to a free open
 * end. Each line is L2 from its port side to the mid tap, then L3 to the open end.
-.param l2  = 618p                   $ customer's 450 pH x 1.373: f0 at 15 GHz, tt, extracted core
-.param l3  = 137.3p                 $ customer's 100 pH x 1.373
+.param l2  = 613.9p                 $ customer's 450 pH x 1.364: f0 at 15 GHz, tt, every block extracted
+.param l3  = 136.4p                 $ customer's 100 pH x 1.364
 .param rl2 = {6.283185*15g*l2/10}   $ coil loss, Q = 10 at 15 GHz
 .param rl3 = {6.283185*15g*l3/10}
 .param k   = -0.9                   $ coupling of the two lines: inverting

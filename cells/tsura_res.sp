@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------------------------------------
 .subckt tsura_res inp inn outp outn a1p a1n b2p b2n f1p f1n f2p f2n np nn
 + ma1p ma1n mb1p mb1n ma2p ma2n mb2p mb2n vdd vss
-+ cpa=12.857u cka=5.72u c3a=3.598u
++ cpa=12.855u cka=5.72u c3a=3.6u
 * pins where the coils attach: feeds a1 and b2, the feed coils' ends f1 and f2, the island N,
 * the lines' mid taps (the wires from these pins to the coils are loads of the macro level)
 .param rnw = 0.5u                   $ Rn: 20.5 kohm of rppd, 0.05 mS a side
