@@ -10,7 +10,7 @@ BENCHES   := bias_op dac_op ngm_ac ngm_kick startup trim kick kick31 power compr
 PYTHON    ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all sim trim test pytest signoff configs lock layout touchstone plots datasheet $(BENCHES)
+.PHONY: all sim trim test pytest signoff configs lock layout floorplan touchstone plots datasheet $(BENCHES)
 
 all: test
 
@@ -20,10 +20,17 @@ $(BENCHES): layout
 
 sim: $(BENCHES)
 
-# the drawn blocks: build/layout/CELL.gds and doc/CELL.png for each script in layout/
+# the drawn blocks: build/layout/CELL.gds and doc/CELL.png for each script in layout/. The kit's
+# PCell library writes its preprocessed modules to a fixed name in the temporary folder, so each
+# build gets a folder of its own: builds that run side by side (fault copies) would race there.
 LAYOUTS   := $(sort $(wildcard layout/tsura_*.py))
 layout:
-	@for s in $(LAYOUTS); do echo "$(KLAYOUT_PY) $$s"; $(KLAYOUT_PY) $$s || exit 1; done
+	@tmp=$$(mktemp -d) && for s in $(LAYOUTS); do echo "$(KLAYOUT_PY) $$s"; \
+	  TMPDIR=$$tmp $(KLAYOUT_PY) $$s || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
+
+# the macro's floorplan: the three blocks and where the coils attach, doc/floorplan.png
+floorplan: layout
+	$(KLAYOUT_PY) doc/floorplan.py
 
 # unit tests, then the whole sign-off of each configuration
 test: pytest signoff

@@ -143,7 +143,7 @@ def body():
 
     # 1. the core's table and the kit devices, then the trim on transistors
     wide, kits = core_table()
-    pn = PortNetwork(read_values(kit=kits))
+    pn = PortNetwork(read_values(kit=kits).with_wiring(model_bench.res_wiring(model_bench.header())))
     _, r = trimmed()
     kick_code = min(r.code + 2, 31)
     log(f"trimmed code {r.code}; the model at code {kick_code}, {temp:g} C")

@@ -7,13 +7,14 @@ import re
 import sys
 import time
 from pathlib import Path
+from typing import Dict
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (AC_POINTS, AC_START, AC_STOP, CODES, ROOT, SimError, TrimError,  # noqa: E402
                          code_alters, code_sources, env, figure, log, macro_deck, main, read_columns,
-                         read_sweep, run_dir, run_ngspice, trimmed)
+                         printed, read_sweep, run_dir, run_ngspice, trimmed)
 import touchstone                                                   # noqa: E402
 
 from model import core as coremod                                   # noqa: E402
@@ -285,6 +286,48 @@ def core_run(name, head, codes, freqs, noise=True, kit=True):
 
 
 # -----------------------------------------------------------------------------------------------
+# the drawn resonator block's own capacitance at its pins: wiring and the MIMs' bottom plates
+
+RES_PINS = ("inp inn outp outn a1p a1n b2p b2n f1p f1n f2p f2n np nn ma1p ma1n mb1p mb1n ma2p ma2n "
+            "mb2p mb2n").split()
+WIRING_FREQ = 15e9
+
+
+def res_wiring(head: Path) -> Dict[str, float]:
+    """Each pin's capacitance to AC ground, every other pin grounded, of the block in the netlist
+    that signoff hands the bench (the extracted layout) less that of its schematic, at 15 GHz."""
+    sch = (ROOT / "cells" / "tsura_res.sp").read_text()
+    sch, n = re.subn(r"(?im)^(\.subckt|\.ends)\s+tsura_res\b", r"\1 tsura_res_schematic", sch)
+    if n != 2:
+        raise SimError("cells/tsura_res.sp: no .subckt and .ends of tsura_res to rename")
+    (run_dir() / "tsura_res_schematic.sp").write_text(sch)
+    lines = ["* Tsura model: the resonator block's pin capacitance, drawn and schematic",
+             f".include {head}", f".include {env('SIGNOFF_NETLIST')}",
+             f".include {run_dir() / 'tsura_res_schematic.sp'}", "Vdd vdd 0 {vdd}"]
+    for tag, cell in (("e", "tsura_res"), ("s", "tsura_res_schematic")):
+        lines.append(f"X{tag} " + " ".join(f"{tag}_{p}" for p in RES_PINS) + f" vdd 0 {cell}")
+        lines += [f"V{tag}_{p} {tag}_{p} 0 dc 0 ac 0" for p in RES_PINS]
+    control = [".control", "set wr_singlescale", "op"]
+    for p in RES_PINS:
+        for tag in "es":
+            control.append(f"alter v{tag}_{p} ac = 1")
+        control += [f"ac lin 1 {WIRING_FREQ:g} {WIRING_FREQ:g}",
+                    f"let ce = -imag(i(ve_{p}))/(2*pi*{WIRING_FREQ:g})",
+                    f"let cs = -imag(i(vs_{p}))/(2*pi*{WIRING_FREQ:g})",
+                    f"print ce cs"]
+        for tag in "es":
+            control.append(f"alter v{tag}_{p} ac = 0")
+    text = run_ngspice("\n".join(lines + control + [".endc", ".end"]) + "\n", "res_wiring")
+    ce, cs = printed(text, "ce"), printed(text, "cs")
+    if len(ce) != len(RES_PINS) or len(cs) != len(RES_PINS):
+        raise SimError(f"the pin run printed {len(ce)} and {len(cs)} capacitances, not {len(RES_PINS)}")
+    out = {p: e - c for p, e, c in zip(RES_PINS, ce, cs)}
+    log("resonator block's own capacitance at its pins: "
+        + ", ".join(f"{p} {out[p] * 1e15:+.2f} fF" for p in RES_PINS))
+    return out
+
+
+# -----------------------------------------------------------------------------------------------
 # the macro's own output noise at one code
 
 RPPD_NOISE = re.compile(r"^onoise_total_(\S+\.nr1)_(?:body thermal noise|end \d resistance thermal noise)"
@@ -412,7 +455,7 @@ def bench():
     coremod.save(wide, run_dir() / "core_table.txt", f"corner {env('SIGNOFF_CORNER')}")
     table = wide.restricted(FREQS)              # the band figures stay on the trim's own grid
     kits = core_run("kit", header(), (), FREQS, noise=False)[2]
-    values = read_values(kit=kits)
+    values = read_values(kit=kits).with_wiring(res_wiring(header()))
     log("kit devices: " + ", ".join(f"{k} {v * 1e15:.2f} fF" if k[0] == "C" else f"{k} {v:.1f} ohm"
                                     for k, v in kits.items()))
 

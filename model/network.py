@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Dict, Mapping, Optional, Sequence
 
@@ -71,12 +71,21 @@ class Values:
     cfe: float
     cwf: float
     kit: Mapping[str, float]
+    wiring: Mapping[str, float] = field(default_factory=dict)   # node -> the drawn block's own C to ground
 
     def with_kit(self, measured: Mapping[str, float]) -> "Values":
         unknown = set(measured) - set(KIT_DEVICES)
         if unknown:
             raise ModelError(f"no kit device named {sorted(unknown)} in the network")
         return replace(self, kit={**self.kit, **measured})
+
+    def with_wiring(self, extra: Mapping[str, float]) -> "Values":
+        """The drawn resonator block's own capacitance at its pins, beyond its kit devices: each
+        pin's extracted capacitance less the schematic's, to ground at that node."""
+        unknown = set(extra) - set(WIRING_NODES)
+        if unknown:
+            raise ModelError(f"no pin named {sorted(unknown)} in the network")
+        return replace(self, wiring={**self.wiring, **extra})
 
     @property
     def l1(self) -> float:
@@ -92,6 +101,10 @@ def nominal_kit(params: Mapping[str, float]) -> Dict[str, float]:
             else RPPD_SHEET * l / w
     return out
 
+
+# the resonator block's pins that are nodes of the network (its vdd and vss are the network's ground)
+WIRING_NODES = tuple(f"{pin}{s}" for pin in ("in", "out", "a1", "b2", "f1", "f2", "n", "ma1", "mb1", "ma2", "mb2")
+                     for s in SIDES)
 
 COIL_VALUES = ("l2", "l3", "rl2", "rl3", "k", "c1", "c2", "c2x")
 FEED_VALUES = ("lf", "kf", "rlf", "cfe")
@@ -158,6 +171,8 @@ def build(v: Values, ports: bool = True) -> Network:
     for line in ("a1", "b1", "a2", "b2"):
         n.capacitor(f"m{line}p", f"m{line}n", v.kit[f"C3{line}"])
     feed_coils(n, v)
+    for node, c in v.wiring.items():
+        n.capacitor(node, "0", c)
     if ports:
         for p in ("inp", "inn", "outp", "outn"):
             n.resistor(p, "0", PORT_OHMS)

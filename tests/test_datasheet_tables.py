@@ -79,7 +79,7 @@ def test_rows_of_the_ports_terminations_and_trim_once(tmp_path):
     cells = row_cells(text, "| Largest port reflection \\|Sdd11\\|, \\|Sdd22\\| |")
     assert cells[1] == "0.1 to 40 GHz, trimmed code and code + 2"
     assert cells[2:5] == ["10.0000", "10.0000", "14.0000"] and cells[6] == ", ".join(dt.CORNERS)
-    assert row_cells(text, "| Stability factor mu, least")[-1] == "extracted core, bench ports"
+    assert row_cells(text, "| Stability factor mu, least")[-1] == "extracted blocks, bench ports"
     for port in ("in", "out", "both"):
         assert f"bench terminations_{port} |" in text
     once = [ln for ln in text.splitlines() if ln.endswith("bench trim_once |")]

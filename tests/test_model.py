@@ -605,3 +605,20 @@ def test_sample_judged_on_gain_and_ring():
     r = judge_sample(v, good, 0.0, FREQS)
     assert r.code is not None and r.mode_q is not None
     assert r.passed == (-3 <= r.gain_db <= 1 and r.mode_q > 0)
+
+
+def test_drawn_block_wiring_loads_its_pins():
+    """The resonator block's own capacitance at a pin enters the network at that node, and a pin
+    that the network lacks is refused."""
+    v = read_values()
+    w = v.with_wiring({"a1p": 5e-15, "nn": 1e-15})
+    assert w.wiring == {"a1p": 5e-15, "nn": 1e-15} and v.wiring == {}
+    f0 = Filter(v, [15e9]).net.matrices()[1]
+    f1 = Filter(w, [15e9]).net.matrices()[1]
+    idx = Filter(w, [15e9]).net.index
+    d = f1 - f0
+    assert d[idx["a1p"], idx["a1p"]] == pytest.approx(5e-15)
+    assert d[idx["nn"], idx["nn"]] == pytest.approx(1e-15)
+    assert np.count_nonzero(d) == 2
+    with pytest.raises(ModelError, match="no pin named"):
+        v.with_wiring({"vdd": 1e-15})
