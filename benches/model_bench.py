@@ -294,36 +294,52 @@ WIRING_FREQ = 15e9
 
 
 def res_wiring(head: Path) -> Dict[str, float]:
-    """Each pin's capacitance to AC ground, every other pin grounded, of the block in the netlist
-    that signoff hands the bench (the extracted layout) less that of its schematic, at 15 GHz."""
-    sch = (ROOT / "cells" / "tsura_res.sp").read_text()
-    sch, n = re.subn(r"(?im)^(\.subckt|\.ends)\s+tsura_res\b", r"\1 tsura_res_schematic", sch)
-    if n != 2:
-        raise SimError("cells/tsura_res.sp: no .subckt and .ends of tsura_res to rename")
-    (run_dir() / "tsura_res_schematic.sp").write_text(sch)
-    lines = ["* Tsura model: the resonator block's pin capacitance, drawn and schematic",
-             f".include {head}", f".include {env('SIGNOFF_NETLIST')}",
-             f".include {run_dir() / 'tsura_res_schematic.sp'}", "Vdd vdd 0 {vdd}"]
-    for tag, cell in (("e", "tsura_res"), ("s", "tsura_res_schematic")):
-        lines.append(f"X{tag} " + " ".join(f"{tag}_{p}" for p in RES_PINS) + f" vdd 0 {cell}")
-        lines += [f"V{tag}_{p} {tag}_{p} 0 dc 0 ac 0" for p in RES_PINS]
-    control = [".control", "set wr_singlescale", "op"]
+    """Each pin's capacitance to AC ground, every other pin grounded, of the block's wiring alone: the
+    resonator block of the netlist that signoff hands the bench (the extracted layout) with its
+    devices (X lines) left out, so that its parasitic capacitors (wires, the MIMs' bottom plates)
+    remain, at 15 GHz. The model keeps its own devices: a slip that moves one is not taken in."""
+    logical = []                                        # continuation lines joined
+    for line in Path(env("SIGNOFF_NETLIST")).read_text().split("\n"):
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    body, inside, found = [], False, False
+    for line in logical:
+        w = line.split()
+        word = w[0].lower() if w else ""
+        if word == ".subckt" and len(w) > 1 and w[1].lower() == "tsura_res":
+            inside = found = True
+            body.append(".subckt tsura_res_wiring " + " ".join(w[2:]))
+        elif not inside or word in ("", "*") or word.startswith("*") or word[:1] == "x":
+            continue
+        elif word == ".ends":
+            body.append(".ends tsura_res_wiring")
+            break
+        elif word[:1] in ("c", "r"):
+            body.append(line)
+        else:
+            raise SimError(f"tsura_res in the netlist: an element this bench does not know: {line!r}")
+    if not found or not body[-1].startswith(".ends"):
+        raise SimError("the netlist holds no whole subcircuit tsura_res")
+    (run_dir() / "tsura_res_wiring.sp").write_text("\n".join(body) + "\n")
+    lines = ["* Tsura model: the resonator block's wiring at its pins",
+             f".include {head}", f".include {run_dir() / 'tsura_res_wiring.sp'}", "Vdd vdd 0 {vdd}",
+             "Xw " + " ".join(f"w_{p}" for p in RES_PINS) + " vdd 0 tsura_res_wiring",
+             *[f"Vw_{p} w_{p} 0 dc 0 ac 0" for p in RES_PINS]]
+    control = [".control", "op"]
     for p in RES_PINS:
-        for tag in "es":
-            control.append(f"alter v{tag}_{p} ac = 1")
-        control += [f"ac lin 1 {WIRING_FREQ:g} {WIRING_FREQ:g}",
-                    f"let ce = -imag(i(ve_{p}))/(2*pi*{WIRING_FREQ:g})",
-                    f"let cs = -imag(i(vs_{p}))/(2*pi*{WIRING_FREQ:g})",
-                    f"print ce cs"]
-        for tag in "es":
-            control.append(f"alter v{tag}_{p} ac = 0")
-    text = run_ngspice("\n".join(lines + control + [".endc", ".end"]) + "\n", "res_wiring")
-    ce, cs = printed(text, "ce"), printed(text, "cs")
-    if len(ce) != len(RES_PINS) or len(cs) != len(RES_PINS):
-        raise SimError(f"the pin run printed {len(ce)} and {len(cs)} capacitances, not {len(RES_PINS)}")
-    out = {p: e - c for p, e, c in zip(RES_PINS, ce, cs)}
-    log("resonator block's own capacitance at its pins: "
-        + ", ".join(f"{p} {out[p] * 1e15:+.2f} fF" for p in RES_PINS))
+        control += [f"alter vw_{p} ac = 1",
+                    f"ac lin 1 {WIRING_FREQ:g} {WIRING_FREQ:g}",
+                    f"let cw = -imag(i(vw_{p}))/(2*pi*{WIRING_FREQ:g})",
+                    "print cw",
+                    f"alter vw_{p} ac = 0"]
+    log_text = run_ngspice("\n".join(lines + control + [".endc", ".end"]) + "\n", "res_wiring")
+    cw = printed(log_text, "cw")
+    if len(cw) != len(RES_PINS):
+        raise SimError(f"the wiring run printed {len(cw)} capacitances, not {len(RES_PINS)}")
+    out = dict(zip(RES_PINS, cw))
+    log("resonator block's wiring at its pins: " + ", ".join(f"{p} {out[p] * 1e15:.2f} fF" for p in RES_PINS))
     return out
 
 

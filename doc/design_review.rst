@@ -132,37 +132,47 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
      - In power-down the start-up device would inject about 92 µA from pb into nb, fighting the
        switches that hold the loop off.
      - high
-     - Open: the power-down mode is not built yet; its design opens the start-up's injection path
-       with a series switch while pd is high.
-     - None yet.
+     - Fixed: a PMOS header between vdd and the loop's rail vb (gate pd) opens the injection path
+       at its source, with xm4's diode, while the pull-up keeps x high at tt and the slow corners,
+       so the start-up fires on the release (``cells/tsura_bias.sp``, ``doc/notes/power-down.md``).
+     - Rows pd_current and pd_current_tt (bench powerdown) at every corner in the sign-off run; the
+       planted slip ``pd_header_shorted`` (the header strapped over in the layout) must fail
+       pd_current_tt; the start-up bench's release run (row reference_starts).
    * - D6
      - Leakage alone (xm2 2.7 µA at ff_hot, the DAC's units) exceeds 1 µA of power-down current.
      - medium
-     - Open: the power-down mode is not built yet; its budget is 1 µA at tt and 10 µA at every
-       corner, with no held-off branch keeping a drain path from vdd.
-     - None yet.
+     - Fixed: the header cuts xm2's drain path and the mirror line from vdd; clamps hold nb and
+       iout (so iin and, through RB, vg) at vss. The power-down operating point was run at ff_hot,
+       ss_cold and tt before the design was fixed: 4.79, 0.0055 and 0.135 µA, the ff_hot figure
+       almost all the HBTs' leakage through the off cascodes. The budget is 1 µA at tt and 10 µA at
+       every corner.
+     - Rows pd_current (10 µA, every corner) and pd_current_tt (1 µA) in the sign-off run.
    * - D7
      - In power-down the HBTs carry near-zero current, where the kit's self-heating model can stall.
      - medium
-     - Open: the power-down mode is not built yet; its operating point is to be run at ss_cold
-       first.
-     - None yet.
+     - Checked, no change: at ss_cold each HBT carries about 1.2 nA in power-down, and the operating
+       point, the release and the assert all ran to their ends; no keep-alive current is needed.
+     - Bench powerdown at ss_cold in the sign-off run (a failed run voids the row).
    * - D8
      - The terminations and the power-down transitions, as first planned, did not fit CI's 30
        minutes: twelve kicks in series a corner, and a 2 ps step over 1 µs.
      - medium
      - The terminations run as three benches a corner (input, output, both ports; four kicks
        each), so that corners and ports run side by side; iip3 runs at tt only and gates nothing.
-       The power-down part belongs to the power-down work.
+       The power-down transitions run with a coarse step (at most 5 ns over 2 and 3 µs), and each
+       is judged by the kick bench's 2 ps run from the operating point that its end state leads
+       to: bench powerdown took 1.5 to 3 CPU-minutes a corner (``signoff sim``).
      - ``.ci/run``'s printed wall time in the sign-off run: 13 min 16 s on 8 cores (22 min 13 s in
        the CI run of commit 16d69c5, before D13's fix).
    * - D9
      - Once the bias and the resonator are drawn, faults that patch their schematics no longer reach
        the simulated netlist.
      - medium
-     - Open: the bias and the resonator's capacitors are not drawn yet, so the faults
-       ``bias_resistor_open``, ``no_startup`` and ``c3_wrong_line`` still patch what is simulated.
-     - The faults' runs in the sign-off run.
+     - Fixed: ``bias_resistor_open`` (R's strap left out) and ``no_startup`` (xstart's source strap
+       left out) are slips in ``layout/tsura_bias.py``, ``c3_wrong_line`` (one plate of C3a1 on
+       line b1's pin) a slip in ``layout/tsura_res.py``, each rebuilt by ``make layout``; the kick
+       bench finds the reference's device by its nets in the netlist it simulates.
+     - The faults' runs in the sign-off run; ``tests/test_kick_bench.py`` on an extracted netlist.
    * - D10
      - μ ≥ 1 cannot hold at code + 2: the macro is reciprocal and its peak \|S21\| there exceeds
        0 dB.

@@ -4,7 +4,7 @@ Every bench runs through `signoff` (`signoff sim signoff/tsura.toml BENCH --corn
 designing, `signoff run signoff/tsura.toml` for the sign-off). Each feeds the supply from `{vdd}`,
 drives the ports from a 100-ohm differential source (2 x 50 ohm) and loads them with 2 x 50 ohm,
 and saves only what it measures. The command benches (trim, kick, kick31, terminations_in, terminations_out, terminations_both,
-ports, compression, iip3, trim_once, model, touchstone, ring) include
+ports, compression, iip3, trim_once, model, touchstone, ring, powerdown) include
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of their own, place the macro as the first
 instance, and compute every figure in Python from raw data that ngspice writes with `wrdata`, so
 that nothing from one code or run can stand in for a missing one. A run whose log shows an error, a
@@ -16,7 +16,8 @@ The block benches check each block on its own at one corner. No row of the speci
 
 | Bench | Deck | What it does |
 |---|---|---|
-| bias_op | `benches/bias_op.sp` | operating point of tsura_bias loaded by a replica of the DAC's input branch; Iref, the start-up current and the node voltages |
+| bias_op | `benches/bias_op.sp` | operating point of tsura_bias loaded by a replica of the DAC's input branch, pd low; Iref, the supply current and the node voltages (nets only: the drawn block's devices carry the extractor's names). Row reference_current of `signoff/tsura_bias.toml` |
+| res_pins | `benches/res_pins.sp` | tsura_res alone at 15 GHz: each pin's capacitance to AC ground with every other pin grounded; the largest difference between mirrored pins (row res_mirror of `signoff/tsura_res.toml`) and between the p and n copies of one pin |
 | dac_op | `benches/dac_op.sp` | tsura_dac from an ideal 10 uA with the tails held at 0.25 V: tail currents at codes 0, 1, 15, 16 and 31, the steps of all 31 codes, compliance at 0.19 V and 0.6 V, the unit's saturation voltage, and the tail capacitance at 15 GHz |
 | ngm_ac | `benches/ngm_ac.sp` | the resonator with its feed coils and both pairs on ideal common tails of 2 x (20 uA + 3.33 uA a step): the band figures of each step and the -1 dB crossing (no bridges: they are in the core) |
 | ngm_kick | `benches/ngm_kick.sp` | the same circuit kicked at 53 uA and 123 uA a device (the trimmed code + 2 at tt and code 31): late over early amplitude and the end's distance from the operating point |
@@ -27,7 +28,8 @@ The block benches check each block on its own at one corner. No row of the speci
 |---|---|---|
 | trim | 1 to 4, trim step, dac_monotonic | one ngspice run sweeps all 32 codes (each code's pins set by alter, AC 5 to 35 GHz in 100 MHz steps) and writes each code's raw S21; `trim/procedure.py` computes each code's band, runs the production trim and gives rise_db, the least rise of \|S21\| at f0 from one code to the next over codes 0 to the crossing + 1 |
 | kick | 5, 6 | the trim sweep, then two transients of the whole macro from its operating point at min(code + 2, 31), each a run of its own, with trap and vntol 1e-10 V (`doc/notes/kick-at-rest.md`): a fine run to 1.6 ns after the kick with a 2 ps step, for the ring, and a coarse run to 40 ns after it with a 20 ps step, for rest, latch and growth; the kick is a 1 mV differential step of the port source with a 10 ps edge at 1 ns; then the reference's supply ramp as a separate run of tsura_bias alone (`benches/startup.sp`) |
-| startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0; Iref at each end over Iref at the forced operating point, the worse of the two |
+| startup | 5 | tsura_bias alone, loaded like the DAC's input: the supply ramps from 0 in 10 ns and in 1 ms from every node at 0, and a release of pd (high until 20 ns) with the supply at vdd from the operating point in power-down; Iref at a fixed time after each start (10 µs, 1.1 ms, 10 µs after the release) over Iref at the forced operating point, the worst of the three |
+| powerdown | pd_current, pd_current_tt, wake_up, pd_release_kick, pd_assert_kick | the trim sweep, then at the trimmed code and at code 31, pd driven through the kit's inverter `sg13g2_inv_1`: the operating points with pd high (the supply current) and low (the final values); a coarse release run (2 µs, steps of at most 5 ns) whose wake-up runs from pd through vdd/2 to the last time that Iref (the voltage across R) or one of the four HBTs' currents (in the feed coils) lies outside 1 % of its final value; a coarse assert run (3 µs) whose supply current at its end counts as power-down current; and from the node voltages at the end of each coarse run, written by ngspice as a raw file and given as the .nodeset of an operating point, the kick bench's fine and coarse kick runs, judged as there (`doc/notes/power-down.md`) |
 | terminations_in, terminations_out, terminations_both | terminations_in, terminations_out, terminations_both | the trim, then at min(code + 2, 31) a 20 uA, 20 ps current kick across x1p/x1n at 1 ns with the input port, the output port, or both, open (1 Mohm to ground each side), shorted (1 ohm), 150 fF (with 1 Gohm for DC) or 1 nH, the other port at 2 x 50 ohm; the fine and the coarse run of the kick for each case, judged like the kick; decay_db is the worst case, and each case's decay_KIND_db and its ring (ring_q_KIND, ring_db_ns_KIND, ring_ghz_KIND) are printed |
 | ports | port_reflection | the trim, then the macro's single-ended 4-port at the trimmed code and code + 2 from 0.1 to 40 GHz in 0.1 GHz steps (each port driven in turn, as touchstone), converted to Sdd with scikit-rf; the largest \|Sdd11\| and \|Sdd22\| (reflection_max) and the least stability factor mu of Edwards and Sinsky, each with its frequency; mu gates nothing |
 | power | 7 | code 31, which bounds every trimmed code, idle ports; average supply power from 200 to 250 ns of a transient |
@@ -86,5 +88,7 @@ so it draws the same devices first.
 iref_ratio is the ratio, fast ramp or slow ramp over the forced operating point, that lies farther
 from 1. It is 0 when the forced Iref is under half of n VT ln(K) / R (n = 1.4, K = 8, R = 7.8 kohm,
 VT at the simulation's temperature), since a failed forced operating point falls back to a
-transient that settles at zero current, and 0 when a ramp run stops before its end. istart_ratio is
-the start-up branch's current over Iref (design: under 1 %).
+transient that settles at zero current, and 0 when a run stops before its end. The release run's
+ratio joins the two ramps'. The start-up branch's current, which needs the devices' names, is not
+printed since the reference is drawn; on the schematic it was under 0.6 % of Iref
+(`doc/notes/bias-first-cut.md`).

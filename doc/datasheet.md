@@ -11,8 +11,9 @@ from vdd by a centre-tapped feed coil at each port-side feed, through Rd and the
 so no resistor drops the tail current. A 5-bit current DAC, fed by a PTAT beta-multiplier
 reference, sets the pairs' tail currents, and production trim picks the code that brings the
 insertion loss to about 0 dB. Two rppd bridges of about 709 Ω between the resonators' open ends
-damp every mode below the passband, so that neither port reflects more than it receives. The coils
-and the feed coils stay a lumped model with Q = 10 outside the drawn core.
+damp every mode below the passband, so that neither port reflects more than it receives. A pin pd
+powers the macro down for a duty-cycled radar. The coils and the feed coils stay a lumped model with
+Q = 10 outside the three drawn blocks.
 
 ```
            vdd ── feed coil + Rd                           feed coil + Rd ── vdd
@@ -26,7 +27,7 @@ and the feed coils stay a lumped model with Q = 10 outside the drawn core.
                  └──Re─ta─Re───┘                     └──Re─tb─Re───┘
                  ┌──────┴──────────────────────────────────┴──────┐
  code[4:0] ──────┤ 5-bit DAC: four tails of I0 + code·ILSB, two a pair ├── iin ◄── PTAT reference
-                 └──────────────────── drawn core ─────────────────┘
+                 └──────────────────── drawn core ─────────────────┘          ▲ pd (high = off)
 ```
 
 ## 2. Pins
@@ -38,10 +39,12 @@ The macro's pins are listed in the following table (SPICE order of `cells/tsura.
 | inp, inn | input | differential RF input, 100 ohm, AC-coupled through Cp (250 fF a side) |
 | outp, outn | output | differential RF output into 100 ohm, AC-coupled through Cp |
 | code4 to code0 | input | trim code, static CMOS levels in the vdd domain, code4 the MSB; code 0 is the least gain |
+| pd | input | power-down, static CMOS level in the vdd domain: high = off, low = on (Section 9) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
-The ports carry no DC. The code pins drive MOS gates only.
+The ports carry no DC. The code pins and pd drive MOS gates only; pd loads its driver with the
+header's gate (40 µm × 0.5 µm) and two 1 µm × 0.5 µm clamps.
 
 ## 3. Electrical characteristics
 
@@ -262,7 +265,37 @@ At code 31, which bounds every trimmed code, the macro draws 0.634 mW from 1.2 V
 power, average over 200 to 250 ns of a transient with idle ports). The feed coils carry the pairs'
 current with no resistor's drop, so the supply's whole headroom is left to the tails.
 
-## 9. Yield
+## 9. Power-down
+
+With pd high, a PMOS header cuts the reference's loop from vdd (its mirror, xm2's drain path and
+the start-up's injection path), a clamp holds nb at vss, and a second holds iout, and so the DAC's
+iin and vg, at vss: the DAC's units, the cascodes and both pairs carry leakage only. The start-up's
+pull-up stays on vdd, so on the release the start-up finds x high and restarts the loop. The core
+is not switched; no keep-alive current is needed (the power-down operating point and the release
+converge at ss_cold, where each HBT carries about 1 nA; `doc/notes/power-down.md`).
+
+The figures below come from bench powerdown in the sign-off run, with pd driven through the kit's
+inverter `sg13g2_inv_1`, at the trimmed code and at code 31:
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Supply current in power-down | pd high, operating point and 3 µs after the assert | @PD_MIN@ | @PD_TYP@ | @PD_MAX@ | µA |
+| Wake-up | pd edge to Iref and each HBT's current within 1 %, trimmed code | @WK_MIN@ | @WK_TYP@ | @WK_MAX@ | µs |
+| Wake-up | the same, code 31 | @W31_MIN@ | @W31_TYP@ | @W31_MAX@ | µs |
+| Kick after the release: late over early | trimmed code and code 31 | @KR_MIN@ | @KR_TYP@ | @KR_MAX@ | dB |
+| Kick after the assert: late over early | trimmed code and code 31 | @KA_MIN@ | @KA_TYP@ | @KA_MAX@ | dB |
+
+Min and Max are over the five corners, Typ is tt. The supply current at ff_hot is almost all the
+four HBTs' leakage through the DAC's cascodes. The wake-up is timed from pd through vdd/2 at the
+inverter's output to the last time that Iref (read as the voltage across the reference's R) or one
+of the four HBTs' currents (read in the feed coils) lies outside 1 % of its running value, in a
+coarse run with steps of at most 5 ns; the reference settles within about 0.1 µs, and the rest is
+the DAC's vg charging the units' gates through RB, which at code 31 are all 148 units. The design
+rows judge the wake-up at the trimmed code, where a part runs; code 31, which no part at the five
+corners is trimmed to, is printed and not gated. Each kick is the kick bench's, from the operating
+point that the node voltages at the end of the coarse run lead to.
+
+## 10. Yield
 
 The model estimates the share of parts that meet the gain after trim and the kick's decay at the
 trimmed code plus two, under the conditions of ss_cold (1.08 V, slow, 0 C). It draws 1000 samples
@@ -274,7 +307,7 @@ measurement; the transistors' own 40 samples at ss_cold (bench kick) all pass, w
 and 13. The model does not cover the reference's start-up, which the transistors show on every
 sample.
 
-## 10. The model
+## 11. The model
 
 `model/` implements the resonance equations of the coupled-inductor resonator (the odd- and
 even-mode resonances f1 and f2 and the Cp-shifted f0' of "Miniaturized on-chip resonators using
@@ -296,44 +329,73 @@ tests (`tests/test_model.py`, `tests/test_ports_model.py`) check the known answe
 specification, a passive network that never reflects more than it receives, and hand-worked values.
 `doc/notes/model.md` says how the model is built.
 
-## 11. Layout
+## 12. Layout
 
-The drawn core (DAC, tails, both pairs with their Re and the two bridges) measures 103.0 × 254.4 µm
-(26,209 µm²). The four HBTs form one 2 × 2 cross-quad at the top, with the bridges on its axis
-between the two resonators' nets; the four Re lie in one row under the quad, mirror-symmetric about
-its axis, the tail cascodes sit under them, and the DAC's units form a 9 × 17 common-centroid array
-with a ring of dummies. DRC and LVS are clean (`signoff/tsura_core.toml`). The coils and the feed
-coils are not drawn; the resonator's capacitors and resistors and the bias are schematics.
+Every block of the macro but the coils is drawn, and the sign-off simulates the three extracted
+layouts (Magic, capacitance only); the coils and the feed coils stay the specification's lumped
+model (`cells/tsura_coils.sp`) at the macro level, with estimated wire loads from the resonator
+block's pins to the coils' terminals and on the iref line. Each block passes DRC and LVS in its own
+configuration (`signoff/tsura_core.toml`, `signoff/tsura_bias.toml`, `signoff/tsura_res.toml`).
 
-<img src="tsura_core.png" alt="layout of the drawn core" width="240">
+- **Core** (`layout/tsura_core.py`), 103.0 × 254.4 µm (26,209 µm²): the four HBTs in one 2 × 2
+  cross-quad at the top with the bridges on its axis, the four Re in one row under it, the tail
+  cascodes, and the DAC's units in a 9 × 17 common-centroid array with a ring of dummies.
+- **Reference** (`layout/tsura_bias.py`), 52.8 × 83.8 µm (4,423 µm²): the K = 8 pair as 72 unit
+  fingers (5 µm / 1 µm) in a 4 × 18 common-centroid array inside a ring of dummies, the centroids of
+  xm1's 8 and xm2's 64 units both on the array's centre; the PMOS mirror's 12 fingers on six
+  shared drain strips in the order xm3, xm4, xm5, xm5, xm4, xm3, between dummies, each device's
+  centroid on the centre; R as one
+  30 µm rppd strip between two dummy strips; the header, the clamps and the start-up beside them;
+  the pins iout, pd, vdd and vss on Metal3 at the top edge, which faces the core's iin.
+- **Resonator's kit devices** (`layout/tsura_res.py`), 113.2 × 21.3 µm (2,409 µm²): the four Cp,
+  Ck, the four C3, the two Rn and the four Rd, mirror-symmetric about the macro's axis (resonator 1
+  onto resonator 2), with the coils' pads in a row on TopMetal2 along the top edge and the feed
+  coils' pads along the bottom. Cp and C3 are drawn at 12.855 µm and 3.6 µm, the kit's 5 nm grid.
+  The drawn block adds its own wiring and the MIMs' bottom plates to its pins: 5.8 fF at a1 and b2,
+  4.0 fF at N+ and 5.3 fF at N−, 0.9 to 1.8 fF at the mid taps (the floating Ck and C3 put their
+  bottom plates on the n copy), 1.7 fF at the feed pins; the model adds the same at each node
+  (bench model).
 
-## 12. Views
+The floorplan (`doc/floorplan.py`, `make floorplan`) places the three blocks and draws each coil as
+an outline with a line from each terminal to its pin; the outlines show where the coils attach and
+are not drawn to any inductance.
+
+<img src="floorplan.png" alt="floorplan: blocks and coil terminals" width="420">
+
+<img src="tsura_core.png" alt="layout of the drawn core" width="200">
+<img src="tsura_bias.png" alt="layout of the reference" width="200">
+
+<img src="tsura_res.png" alt="layout of the resonator's kit devices" width="640">
+
+## 13. Views
 
 The macro is delivered with these views:
 
 | View | File |
 |---|---|
 | SPICE netlists, one block a file | `cells/` |
-| Layout of the core (klayout.db script; `make layout` writes the GDS) | `layout/tsura_core.py` |
+| Layouts of the core, the reference and the resonator's kit devices (klayout.db scripts; `make layout` writes the GDS) | `layout/tsura_core.py`, `layout/tsura_bias.py`, `layout/tsura_res.py` |
+| Floorplan of the blocks and the coils' terminals | `doc/floorplan.png` (`make floorplan`) |
 | Differential S-parameters of the trimmed filter at tt, 100-ohm reference | `doc/tsura_tt.s2p` (`make touchstone`) |
 | Python model | `model/` |
 
-## 13. What is not met
+## 14. What is not met
 
 Every row of the specification, its stretch goal on compression among them, is met in the sign-off
-run, on the extracted core with the bias and the resonator network as schematics. The following
-items stay open (`signoff/pending`):
+run, with the core, the reference and the resonator's kit devices all extracted, and so are the
+power-down rows. The following items stay open (`signoff/pending`):
 
-- With both ports loaded by 1 nH, and with both shorted at four of the five corners, the macro
-  oscillates (Section 5); each port alone is stable with any of these terminations, and Section 5
-  gives the resistance that the other port needs when one is reactive.
-- The planted fault that removes the reference's start-up device is not caught: with this kit's
-  models the reference starts from both supply ramps without it. The planted fault that adds an
-  ideal -0.5 mS across one resonator is not caught either: the trim absorbs it with a lower code.
-  A C3 on the wrong line and one coil's line connected end for end are absorbed by the trim as
-  well; the model's f0 and |S21| against the transistors catch them.
-- The coils, the feed coils, the resonator's capacitors and resistors and the bias are not drawn,
-  so rows stated on the extracted layout rest on the extracted core and on estimated wire loads for
-  the rest.
+- With both ports loaded by 1 nH, and with both shorted at most corners, the macro oscillates
+  (Section 5); each port alone is stable with any of these terminations, and Section 5 gives the
+  resistance that the other port needs when one is reactive.
+- The planted fault that leaves out the reference's start-up device (a layout slip) is not caught:
+  with this kit's models the reference starts from both supply ramps and from a pd release without
+  it. The planted fault that adds an ideal -0.5 mS across one resonator is not caught either: the
+  trim absorbs it with a lower code. A C3 on the wrong line and one coil's line connected end for
+  end are absorbed by the trim as well; the model's f0 catches the first.
+- The coils and the feed coils are not drawn: the rows rest on their lumped model with Q = 10 and
+  on estimated wire loads between the blocks.
 - Codes more than two steps above the trimmed code are not guaranteed stable with reactive ports
   (Section 5); with 100-ohm ports code 31 decays at the five corners.
+- The wake-up at code 31 takes up to about 1.4 µs (Section 9), over the 1 µs that the trimmed code
+  meets; code 31 is not an operating code of a trimmed part at the five corners.

@@ -117,3 +117,22 @@ with it.
    draw and the kit notes: a poly head, a contact and Metal1 of the script's own on each gate that
    is wired, a ptap1 every 4.4 um on each NMOS rail, ntap1 taps 1 um wide, and dummies whose
    every terminal is on one net, which LVS drops.
+
+## Failures at the macro's sign-off, with cause and fix
+
+4. **One mismatch sample's trim sweep failed.** In `signoff run signoff/tsura.toml` with every
+   block drawn (commit 771b986), the kick bench's sweep at ss_cold sample 20 found no operating
+   point from code 23 on: after the alter of the code pins, Newton from code 22's solution ran
+   into NaN, and gmin and source stepping then started from NaN and failed at every later code.
+   The extracted reference draws mismatch on each of its 72 unit fingers, so the samples are not
+   the schematic's. Cause: a plain Newton start, which this circuit does not always survive (the
+   model bench went straight to gmin stepping for the same reason). Fix: every deck of the command
+   benches sets `.option noopiter` (`benches/tsura_bench.py`); in a copy of that sweep reduced to
+   codes 22 and 23 both operating points then converged, as they did with a `.nodeset` of the
+   reference's nodes instead. A trim sweep at tt costs about 40 % more (29 s against 21 s,
+   `signoff sim ... trim --corner tt`) and gives the same figures.
+5. **Every fault that rebuilds the layout failed to build.** Signoff builds the fault copies side
+   by side, and the kit's PCell library writes its preprocessed modules to a fixed name in the
+   temporary folder (`/tmp/via_stack_code_pre.py`) and removes it: one build removed the file that
+   another was reading ("FileNotFoundError"). Fix: `make layout` gives each build a temporary
+   folder of its own (TMPDIR).
