@@ -6,9 +6,9 @@ for none, and the test or run that covers it. R1 to R9 are the findings of the f
 D1 to D4 those of the review of the drawn core's design, S1 and S2 the cases of the second design
 review, F1 to F7 those of the review of the first cut, X1 and X2 what the runs at the crossings of
 the specification's ranges found, M1 to M5 what the model and the views found, T1 the case that
-opened the work on port terminations, D8 and D10 the findings of the review of the design beyond the
-specification (D5 to D7 and D9 open, for the power-down mode and the drawn bias and resonator), C1 and C2 what the CI runs of
-the bridged design found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
+opened the work on port terminations, D5 to D10 the findings of the review of the design beyond the
+specification, C1 and C2 what the CI runs of the bridged design found, C3 to C5 what the runs of the
+macro with every block drawn found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
 the faults and linearity, D11 and D12 among them. Severity: high, a row or the silicon fails; medium, a check could pass a
 failing design or a margin is lost; low, the files or their reading. A run named "sign-off run" is
 the CI run (``.ci/run``) on a clean clone of commit 477b6c2 (extracted core, bias and resonator's
@@ -18,7 +18,12 @@ them, and, open in ``signoff/pending``, the design row terminations_both and fiv
 that are listed misses, with a sixth, ``coil_lines_swapped_model``, a miss that the run found and
 that ``signoff/pending`` lists since. It took 13 min 16 s of wall time and 79.2 CPU-minutes on 8
 cores. The CI run on a clean clone of commit 531fa78, with that row listed, gave the same spec
-tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-minutes).
+tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-minutes). A run
+named "drawn-macro run" is the CI run on a clean clone of commit 621dc9f, with the core, the
+reference and the resonator's kit devices all extracted: SIGNOFF OPEN for ``signoff/tsura.toml``
+(every row of the specification and of power-down met; open in ``signoff/pending`` the design row
+terminations_both and six listed fault misses) and SIGNOFF PASS for each drawn block's
+configuration, in 20 min 25 s of wall time and 134.1 CPU-minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +140,7 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
      - Fixed: a PMOS header between vdd and the loop's rail vb (gate pd) opens the injection path
        at its source, with xm4's diode, while the pull-up keeps x high at tt and the slow corners,
        so the start-up fires on the release (``cells/tsura_bias.sp``, ``doc/notes/power-down.md``).
-     - Rows pd_current and pd_current_tt (bench powerdown) at every corner in the sign-off run; the
+     - Rows pd_current and pd_current_tt (bench powerdown) at every corner in the drawn-macro run; the
        planted slip ``pd_header_shorted`` (the header strapped over in the layout) must fail
        pd_current_tt; the start-up bench's release run (row reference_starts).
    * - D6
@@ -146,13 +151,13 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
        ss_cold and tt before the design was fixed: 4.79, 0.0055 and 0.135 µA, the ff_hot figure
        almost all the HBTs' leakage through the off cascodes. The budget is 1 µA at tt and 10 µA at
        every corner.
-     - Rows pd_current (10 µA, every corner) and pd_current_tt (1 µA) in the sign-off run.
+     - Rows pd_current (10 µA, every corner) and pd_current_tt (1 µA) in the drawn-macro run.
    * - D7
      - In power-down the HBTs carry near-zero current, where the kit's self-heating model can stall.
      - medium
      - Checked, no change: at ss_cold each HBT carries about 1.2 nA in power-down, and the operating
        point, the release and the assert all ran to their ends; no keep-alive current is needed.
-     - Bench powerdown at ss_cold in the sign-off run (a failed run voids the row).
+     - Bench powerdown at ss_cold in the drawn-macro run (a failed run voids the row).
    * - D8
      - The terminations and the power-down transitions, as first planned, did not fit CI's 30
        minutes: twelve kicks in series a corner, and a 2 ps step over 1 µs.
@@ -163,7 +168,8 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
        is judged by the kick bench's 2 ps run from the operating point that its end state leads
        to: bench powerdown took 1.5 to 3 CPU-minutes a corner (``signoff sim``).
      - ``.ci/run``'s printed wall time in the sign-off run: 13 min 16 s on 8 cores (22 min 13 s in
-       the CI run of commit 16d69c5, before D13's fix).
+       the CI run of commit 16d69c5, before D13's fix); with power-down and every block drawn,
+       20 min 25 s and 134.1 CPU-minutes in the drawn-macro run.
    * - D9
      - Once the bias and the resonator are drawn, faults that patch their schematics no longer reach
        the simulated netlist.
@@ -172,7 +178,7 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
        left out) are slips in ``layout/tsura_bias.py``, ``c3_wrong_line`` (one plate of C3a1 on
        line b1's pin) a slip in ``layout/tsura_res.py``, each rebuilt by ``make layout``; the kick
        bench finds the reference's device by its nets in the netlist it simulates.
-     - The faults' runs in the sign-off run; ``tests/test_kick_bench.py`` on an extracted netlist.
+     - The faults' runs in the drawn-macro run; ``tests/test_kick_bench.py`` on an extracted netlist.
    * - D10
      - μ ≥ 1 cannot hold at code + 2: the macro is reciprocal and its peak \|S21\| there exceeds
        0 dB.
@@ -356,6 +362,32 @@ tables and ended ``signoff/tsura.toml`` in SIGNOFF OPEN (13 min 52 s, 81.0 CPU-m
        only, as the specification states it. The design row model_f0 (V3) judges the model's f0.
      - The faults' runs in the sign-off run: c3_wrong_line misses model_agreement (0.22 dB),
        c3_wrong_line_f0 fails model_f0 (5.44 %).
+   * - C3
+     - With the resonator's devices drawn, row model_f0 failed (0.53 % at tt): the model knew the
+       drawn block's devices but not its wiring and the MIMs' bottom plates, up to 5.9 fF at a1 and
+       b2 (``signoff run`` of commit 771b986).
+     - medium
+     - The model bench measures each pin of the resonator block's extracted netlist with its devices
+       left out, so that only its parasitic capacitors remain, and adds that capacitance at each node
+       of the model; a slip that moves a device still parts the model from the transistors.
+     - Row model_f0 in the drawn-macro run; fault c3_wrong_line_f0 (the slip in the drawn block);
+       ``tests/test_model.py``.
+   * - C4
+     - One mismatch sample at ss_cold (seed 20) found no operating point from code 23 of its trim
+       sweep on, once the reference was drawn: Newton from the last code's solution ran into NaN,
+       and gmin and source stepping then started from NaN (``signoff run`` of commit 771b986).
+     - high
+     - Every deck of the command benches goes straight to gmin stepping (``.option noopiter``),
+       as the model bench did (``doc/notes/drawn-bias.md``).
+     - Rows kick_decays_mismatch and trim_yield in the drawn-macro run, all 40 samples.
+   * - C5
+     - Every planted fault that rebuilds the layout failed to build when signoff built the copies
+       side by side: the kit's PCell library writes its preprocessed module to one fixed name in the
+       temporary folder (``signoff run`` of commit 771b986).
+     - medium
+     - ``make layout`` gives each build a temporary folder of its own.
+     - The layout faults' runs in the drawn-macro run (bias_resistor_open, bridge_open,
+       pd_header_shorted, no_startup, c3_wrong_line).
    * - M1
      - Below the passband the ports show negative resistance: \|Sdd11\| and \|Sdd22\| exceed 1 from
        1.2 to 12 GHz (1.065 at 9.4 GHz), so a reflective source or load there can oscillate.

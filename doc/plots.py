@@ -180,6 +180,8 @@ def run_of(path: Path, bench: str, corner: str) -> Run:
             (extracted if m.group(2) else schematic).append(m.group(1))
     if not extracted and not schematic:
         raise PlotError(f"{cells}: no cell is named in its comments")
+    if "tsura_core" in extracted and not schematic and len(extracted) > 1:
+        return Run(path, bench, corner, "every block extracted (" + ", ".join(sorted(extracted)) + ")")
     if "tsura_core" in extracted:
         netlist = "the extracted core"
     else:

@@ -322,3 +322,13 @@ def test_ports_folder_of_another_bench(runs, capsys):
     root, _, args = runs
     args[args.index("--ports") + 1] = str(root / "tsura.sim.model/spec/model/tt")
     fails(capsys, args, "not a run of bench ports")
+
+
+def test_netlist_with_every_block_extracted(tmp_path):
+    path = tmp_path / "run"
+    path.mkdir()
+    (path / "cells.spice").write_text("* The cells of bench trim\n* tsura_bias, extracted by Magic\n"
+                                      "* tsura_core, extracted by Magic\n* tsura_res, extracted by Magic\n")
+    (path / "header.spice").write_text("* tt\n")
+    run = plots.run_of(path, "trim", "tt")
+    assert run.netlist == "every block extracted (tsura_bias, tsura_core, tsura_res)"

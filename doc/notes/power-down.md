@@ -20,8 +20,8 @@ Three devices in `cells/tsura_bias.sp`, all gated by pd itself, so that no inver
   to vss. The cascodes (gates on iin) and the units (gates on vg) then carry leakage only, and so do
   both pairs. The core is unchanged.
 
-The plan's alternative, switches on nb, pb, xm2's drain, the mirror line and a series switch in
-xstart's path, needs five devices and an inverted pd; the header does the same with one.
+The alternative, switches on nb, pb, xm2's drain, the mirror line and a series switch in xstart's
+path, needs five devices and an inverted pd; the header does the same with one.
 
 The header's drop costs the reference little: at tt it carries 30.0 µA with vb at 1.1945 V
 (5.5 mV under vdd), and Iref is 10.011 µA (`bias_op` at tt, schematic of `tsura_bias`, with a

@@ -147,3 +147,13 @@ five corners on the extracted core; the CI run named in `signoff/pending`). The 
 unchanged: with both ports reactive nothing external damps the passband's modes, and the trim
 leaves the pairs cancelling all but about 1 dB of the coils' loss. The row stays in
 `signoff/pending`.
+
+## With every block drawn
+
+In the CI run on a clean clone of commit 621dc9f, with the reference and the resonator's kit devices
+drawn and the coils re-centred (613.9 and 136.4 pH), both ports shorted grows at all five corners
+(+23.1 dB at ss_hot to +40.9 dB at ff_hot), where before it decayed slowly at ss_cold; both at
+1 nH grows as before (+49.4 to +52.4 dB); why the shorted case grew at ss_cold was not looked
+into. Each port alone still
+decays in every case (-14.8 to -29.1 dB), and the boundary for the other port is 19.3 to 19.5 Ω at
+the worst corner, ff_hot (bench boundary at the same commit). No fourth attempt was made.
