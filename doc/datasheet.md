@@ -281,7 +281,9 @@ current with no resistor's drop, so the supply's whole headroom is left to the t
 With pd high, a PMOS header cuts the reference's loop from vdd (its mirror, xm2's drain path and
 the start-up's injection path), a clamp holds nb at vss, and a second holds iout, and so the DAC's
 iin and vg, at vss: the DAC's units, the cascodes and both pairs carry leakage only. The start-up's
-pull-up stays on vdd, so on the release the start-up finds x high and restarts the loop. The core
+pull-up stays on vdd, so on the release the start-up finds x high and restarts the loop (at tt and
+the slow corners; at ff_hot xs5's leakage holds x at 0.26 V in power-down, and the loop starts from
+xm2's own leakage, as after a supply ramp). The core
 is not switched; no keep-alive current is needed (the power-down operating point and the release
 converge at ss_cold, where each HBT carries about 1 nA; `doc/notes/power-down.md`).
 
@@ -292,8 +294,9 @@ and 10 µA at every corner; the wake-up takes 0.27 to 0.73 µs at the trimmed co
 limit, and 0.95 to 1.36 µs at code 31; the kicks after the release and after the assert decay at
 every corner.
 
-The supply current at ff_hot is almost all the
-four HBTs' leakage through the DAC's cascodes. The wake-up is timed from pd through vdd/2 at the
+The supply current at ff_hot is almost all the four HBTs' leakage through the DAC's cascodes (1.18 µA a
+device in the power-down operating point at ff_hot, `doc/notes/power-down.md`). The
+wake-up is timed from pd through vdd/2 at the
 inverter's output to the last time that Iref (read as the voltage across the reference's R) or one
 of the four HBTs' currents (read in the feed coils) lies outside 1 % of its running value, in a
 coarse run with steps of at most 5 ns; the reference settles within about 0.1 µs, and the rest is
