@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsura_bench import (ROOT, SimError, TrimError, env, figure, log,  # noqa: E402
                          macro_deck, main, printed, read_columns, run_dir, run_ngspice, run_trim,
                          trim_sweep)
+from model.values import subckt_lines  # noqa: E402
 
 # two transient runs from the operating point: a fine one for the ring, a coarse one for the rest
 KICK_AT = 1e-9          # the kick's time; QUIET_FROM to KICK_AT is the quiet window
@@ -56,19 +57,10 @@ def bias_unit() -> str:
     path = Path(env("SIGNOFF_NETLIST"))
     if not path.exists():
         raise SimError(f"the netlist {path} does not exist")
-    inside = False
-    for line in path.read_text().split("\n"):
-        w = line.split()
-        if not w:
-            continue
-        head = w[0].lower()
-        if head == ".subckt" and len(w) > 1 and w[1].lower() == "tsura_bias":
-            inside = True
-        elif inside and head == ".ends":
-            break
-        elif inside and head.startswith("x") and len(w) >= 6 and w[5].lower() == "sg13_lv_nmos" \
-                and [x.lower() for x in w[1:4]] == ["nb", "nb", "vss"]:
-            return head
+    for line in subckt_lines(path.read_text(), "tsura_bias") or []:
+        w = line.lower().split()
+        if w[0].startswith("x") and len(w) >= 6 and w[5] == "sg13_lv_nmos" and w[1:4] == ["nb", "nb", "vss"]:
+            return w[0]
     raise SimError("the netlist holds no NMOS of tsura_bias with drain and gate on nb and source on vss")
 
 

@@ -24,7 +24,7 @@ from model.predict import (Spread, agreement_db, bands, db, least_damped, model_
 from model.nodal import BOLTZMANN                                   # noqa: E402
 from model.ports import (PortNetwork, Reflection, reflection, reflection_of, survey,  # noqa: E402
                          survey_cases, worst_case)
-from model.values import ModelError, subckt_params                  # noqa: E402
+from model.values import ModelError, subckt_lines, subckt_params                  # noqa: E402
 
 TEMPS = (0.0, 85.0)                 # the specification's temperature range: the table's ends
 TABLE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
@@ -298,30 +298,17 @@ def res_wiring(head: Path) -> Dict[str, float]:
     resonator block of the netlist that signoff hands the bench (the extracted layout) with its
     devices (X lines) left out, so that its parasitic capacitors (wires, the MIMs' bottom plates)
     remain, at 15 GHz. The model keeps its own devices: a slip that moves one is not taken in."""
-    logical = []                                        # continuation lines joined
-    for line in Path(env("SIGNOFF_NETLIST")).read_text().split("\n"):
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    body, inside, found = [], False, False
-    for line in logical:
-        w = line.split()
-        word = w[0].lower() if w else ""
-        if word == ".subckt" and len(w) > 1 and w[1].lower() == "tsura_res":
-            inside = found = True
-            body.append(".subckt tsura_res_wiring " + " ".join(w[2:]))
-        elif not inside or word in ("", "*") or word.startswith("*") or word[:1] == "x":
-            continue
-        elif word == ".ends":
-            body.append(".ends tsura_res_wiring")
-            break
-        elif word[:1] in ("c", "r"):
-            body.append(line)
-        else:
-            raise SimError(f"tsura_res in the netlist: an element this bench does not know: {line!r}")
-    if not found or not body[-1].startswith(".ends"):
+    lines = subckt_lines(Path(env("SIGNOFF_NETLIST")).read_text(), "tsura_res")
+    if not lines or lines[-1].split()[0].lower() != ".ends":
         raise SimError("the netlist holds no whole subcircuit tsura_res")
+    body = [".subckt tsura_res_wiring " + " ".join(lines[0].split()[2:])]
+    for line in lines[1:-1]:
+        kind = line[0].lower()
+        if kind in "cr":
+            body.append(line)
+        elif kind != "x":
+            raise SimError(f"tsura_res in the netlist: an element this bench does not know: {line!r}")
+    body.append(".ends tsura_res_wiring")
     (run_dir() / "tsura_res_wiring.sp").write_text("\n".join(body) + "\n")
     lines = ["* Tsura model: the resonator block's wiring at its pins",
              f".include {head}", f".include {run_dir() / 'tsura_res_wiring.sp'}", "Vdd vdd 0 {vdd}",

@@ -1,41 +1,15 @@
 #-----------------------------------------------------------------------------------------------
 # tsura_bias.py           drawn reference: K = 8 pair, mirror, R, start-up
 #-----------------------------------------------------------------------------------------------
-import os
-import sys
 from functools import partial
-from pathlib import Path
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-sys.path += [PDK + "/libs.tech/klayout/python",
-             PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import klayout.db as db                      # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import ROOT, db, png, rect, via_stack  # the kit's PCells registered
 
-ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "tsura_bias.gds"
 PNG = ROOT / "doc" / "tsura_bias.png"
 
 # Frame: the pair array's bottom-left unit at the origin. Every pin ends on Metal3 at the top edge,
 # which faces the core's bottom edge, where iin, vdd and vss enter.
-
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]      # Metal1 to Metal5
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]                # Via1 to Via4
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    """A rectangle in um on a layer index."""
-    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via_stack(cell, x, y, lo, hi):
-    """Metal<lo> to Metal<hi> at (x, y): 0.5 um pads, 0.19 um vias."""
-    ly = cell.layout()
-    for k in range(lo, hi + 1):
-        rect(cell, ly.layer(*METALS[k - 1]), x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    for k in range(lo, hi):
-        rect(cell, ly.layer(*VIAS[k - 1]), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
 
 # ---- common-centroid map of the 4 x 18 pair array (inner rows ri, columns ci) -----------------
 ROWS, COLS = 4, 18
@@ -291,18 +265,6 @@ def draw(layout, cell):
     label(L(10, 25), "vb", XH - 0.5, TRKM["vb"])
 
 
-def png(path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
-    view.set_config("text-visible", "false")
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 400, 600)
-
-
 if __name__ == "__main__":
     ly = db.Layout()
     ly.dbu = 0.001
@@ -316,4 +278,4 @@ if __name__ == "__main__":
     for k, (x, y, n) in sorted(centroids().items()):
         print("%-6s %5d  (%+.3f, %+.3f)" % (k, n, x, y))
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    png(PNG)
+    png(GDS, PNG, 400, 600)

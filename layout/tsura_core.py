@@ -1,45 +1,15 @@
 #-----------------------------------------------------------------------------------------------
 # tsura_core.py           drawn core: DAC array, tail cascodes, pair quad
 #-----------------------------------------------------------------------------------------------
-import os
-import sys
 from functools import partial
-from pathlib import Path
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-sys.path += [PDK + "/libs.tech/klayout/python",
-             PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import klayout.db as db                      # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import PDK, ROOT, db, png, rect, text, via_stack  # the kit's PCells registered
 
-ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "tsura_core.gds"
 PNG = ROOT / "doc" / "tsura_core.png"
 
 # Frame: the core's axis of symmetry is x = 0. The DAC lies below y = 0 and the pair quad above;
 # the two common tails and vss cross y = 0 on Metal3 at fixed x.
-
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]      # Metal1 to Metal5
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]                # Via1 to Via4
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    """A rectangle in um on a layer index."""
-    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def text(cell, layer, name, x, y):
-    cell.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-def via_stack(cell, x, y, lo, hi):
-    """Metal<lo> to Metal<hi> at (x, y): 0.5 um pads, 0.19 um vias."""
-    ly = cell.layout()
-    for k in range(lo, hi + 1):
-        rect(cell, ly.layer(*METALS[k - 1]), x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    for k in range(lo, hi):
-        rect(cell, ly.layer(*VIAS[k - 1]), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
 
 # ---- common-centroid map of the 9 x 17 unit array (inner rows ri, columns ci) ----------------
 ROWS, COLS = 9, 17
@@ -408,18 +378,6 @@ def draw_quad(layout, cell):
         box("M2", s * 3.5, YB + dy - 0.15, -s * A, YB + dy + 0.15)     # 0.3 um: 0.76 fF between the pairs
 
 
-def png(path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
-    view.set_config("text-visible", "false")
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 480, 900)
-
-
 if __name__ == "__main__":
     ly = db.Layout()
     ly.dbu = 0.001
@@ -433,4 +391,4 @@ if __name__ == "__main__":
     print("DAC group    units  centroid offset (x, y) in unit pitches")
     for k, (x, y, n) in centroids().items():
         print("%-12s %5d  (%+.3f, %+.3f)" % (k, n, x, y))
-    png(PNG)
+    png(GDS, PNG, 480, 900)

@@ -1,17 +1,8 @@
 #-----------------------------------------------------------------------------------------------
 # tsura_res.py            drawn resonator devices: Cp, Ck, C3, Rn, Rd
 #-----------------------------------------------------------------------------------------------
-import os
-import sys
-from pathlib import Path
+from kit import ROOT, db, png  # the kit's PCells registered
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-sys.path += [PDK + "/libs.tech/klayout/python",
-             PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import klayout.db as db                      # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "tsura_res.gds"
 PNG = ROOT / "doc" / "tsura_res.png"
 
@@ -164,18 +155,6 @@ def draw(layout, cell):
     label("M1L", "vss", 0, 0.5)
 
 
-def png(path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
-    view.set_config("text-visible", "false")
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 960, 220)
-
-
 if __name__ == "__main__":
     ly = db.Layout()
     ly.dbu = 0.001
@@ -185,4 +164,4 @@ if __name__ == "__main__":
     ly.write(str(GDS))
     b = cell.dbbox()
     print("tsura_res: %.2f x %.2f um, %s" % (b.width(), b.height(), GDS.relative_to(ROOT)))
-    png(PNG)
+    png(GDS, PNG, 960, 220)

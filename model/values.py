@@ -8,7 +8,7 @@ import math
 import operator
 import re
 from pathlib import Path
-from typing import Dict, Mapping
+from typing import Dict, List, Mapping, Optional
 
 
 class ModelError(Exception):
@@ -98,29 +98,40 @@ def _logical_lines(text: str):
 ASSIGN = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
 
 
+def subckt_lines(text: str, name: str) -> Optional[List[str]]:
+    """The logical lines of subcircuit `name` in SPICE text, from its .subckt line to its .ends line
+    (or the text's end); None when the text holds no such subcircuit."""
+    out = None
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if out is None:
+            if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                out = [line]
+        else:
+            out.append(line)
+            if head == ".ends":
+                break
+    return out
+
+
 def subckt_params(path: Path, name: str) -> Dict[str, float]:
     """Every parameter of subcircuit `name` in file `path`: its .subckt line's defaults, then its
     .param lines in order, each evaluated with those before it.  Names are lower case."""
     path = Path(path)
     if not path.exists():
         raise ModelError(f"{path} does not exist")
-    lines = _logical_lines(path.read_text())
-    inside, found, params = False, False, {}
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            inside = found = True
-            for key, value in ASSIGN.findall(line):
-                params[key.lower()] = evaluate(value, params)
-        elif inside and head == ".ends":
-            break
-        elif inside and head == ".param":
+    lines = subckt_lines(path.read_text(), name)
+    if lines is None:
+        raise ModelError(f"{path.name} holds no subcircuit {name}")
+    params = {}
+    for key, value in ASSIGN.findall(lines[0]):
+        params[key.lower()] = evaluate(value, params)
+    for line in lines[1:]:
+        if line.split()[0].lower() == ".param":
             assigns = ASSIGN.findall(line)
             if not assigns:
                 raise ModelError(f"{path.name}: unparsed line {line!r}")
             for key, value in assigns:
                 params[key.lower()] = evaluate(value, params)
-    if not found:
-        raise ModelError(f"{path.name} holds no subcircuit {name}")
     return params
