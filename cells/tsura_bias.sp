@@ -26,11 +26,11 @@ xm5    iout pb  vb   vdd  sg13_lv_pmos  w=20u   l=2u  ng=4      $ VSD 0.75 V or 
 + as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 
 * power-down
-xph    vb   pd  vdd  vdd  sg13_lv_pmos  w=40u   l=0.5u  ng=8    $ header: the loop's only path from vdd
+xph    vb   pd  vdd  vdd  sg13_lv_pmos  w=40u   l=0.5u  ng=8    $ header, vdd to the loop: 5.5 mV at 30 uA, tt (8u: 15 mV)
 + as=7.5p  ad=6.8p  ps=60u  pd=53u
-xpn    nb   pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ holds the loop off
+xpn    nb   pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ holds the loop off; 0.11 nA off at tt, L = 0.5 um
 + as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xpo    iout pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ iin and, through RB, vg to vss: DAC and pairs off
+xpo    iout pd  vss  vss  sg13_lv_nmos  w=1u    l=0.5u          $ iin, and vg through RB, to vss; 0.15 nA off at tt
 + as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * start-up: weak pull-up holds x high while nb is low

@@ -301,3 +301,17 @@ n. The transistors then trim to code 14, and at that code the model's |S21| at f
 transistors' (run: `signoff sim signoff/tsura.toml model --corner tt` on a working copy with the
 patch applied, extracted core). The model keeps C3 where the design puts it, so spec:model_agreement
 fails and the fault is caught.
+
+## The drawn resonator block's wiring
+
+Once the resonator's devices were drawn, row model_f0 failed: 0.53 % at tt (`signoff run` of commit
+771b986), against 0.10 % before. Cause: the transistors now see the extracted block, whose wiring
+and MIM bottom plates add 0.9 to 5.9 fF at its pins (5.8 fF at a1 and b2, 4.0 and 5.3 fF at N+ and
+N-), and the model knew only the devices' values. A first fix took each pin's capacitance of the
+extracted block less the schematic's; with the slip c3_wrong_line that difference turned negative
+(-19 fF at ma1n, one C3 plate moved) and the model refused it. Fix: `benches/model_bench.py`
+(`res_wiring`) measures each pin of the extracted block with its devices left out, so that only its
+parasitic capacitors remain, and the model adds that to ground at each node (`Values.with_wiring`).
+model_f0 then reads 0.31 % and model_agreement 0.035 dB at tt, and the slip still moves the model's
+f0 5.36 % off the transistors' (CI run on a clean clone of commit 621dc9f). Coupling between two pins
+(for example N+ to N-) enters as capacitance to ground at each.

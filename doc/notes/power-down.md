@@ -89,3 +89,14 @@ ss_cold to 14.14 µA at ff_hot after the release), so the fault stays a listed m
 A Metal1 strap left across the header joins vb to vdd. With the header bypassed in a scratch copy of
 the schematic, the power-down current at tt was 76.7 µA (D5's path: xm4's diode, xstart, nb's
 clamp) and 15.0 µA at ff_hot: both over their limits (bench powerdown, `build/pdx/ns`).
+
+## Failures on the way, with cause and fix
+
+1. **The release run printed its pd edge twice.** `meas tran tedge ...` echoes `tedge = ...` itself,
+   so the bench's own `print tedge` made two values and the bench stopped ("printed 2 values of
+   tedge"). Fix: the edge is printed under another name, `pd_edge_s`.
+2. **The start-up bench's release run stopped ngspice.** `alterparam vstart={vdd}` is not allowed
+   ("Undefined parameter [vdd]"). Fix: vstart is a fraction of vdd (0 or 1) in the source's pwl.
+3. **Planted fault code_bits_swapped no longer applied.** The pd pin changed the context line of
+   `Xbias` in `cells/tsura.sp` ("1 out of 1 hunk FAILED"). Fix: the patch was written again against
+   the new macro level; the slip is the same.
