@@ -10,7 +10,7 @@ opened the work on port terminations, D5 to D10 the findings of the review of th
 specification, C1 and C2 what the CI runs of the bridged design found, C3 to C5 what the runs of the
 macro with every block drawn found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
 the faults and linearity, D11 and D12 among them. D15 is the finding of the review of the passives
-as they would be drawn, and P1 to P6 what the work on it found. A run named "passives run" is the CI run on a clean
+as they would be drawn, and P1 to P8 what the work on it found. A run named "passives run" is the CI run on a clean
 clone of commit dee65ac, with the feed spirals, the floorplan's wire loads and every block extracted
 (19 min 2 s, 127.3 CPU-minutes on 8 cores; its one failure, the fault ``bridge_open``, is now a listed
 miss in ``signoff/pending``). Severity: high, a row or the silicon fails; medium, a check could pass a
@@ -499,3 +499,9 @@ configuration, in 20 min 25 s of wall time and 134.1 CPU-minutes on 8 cores.
      - None yet: a listed miss in ``signoff/pending``; the slip fails LVS. Whether the bridges are
        still needed with this feed is not yet run.
      - Fault ``bridge_open`` in the passives run.
+   * - P8
+     - The Touchstone view held the design before the feed spirals (f0 15.00 GHz, FBW 19.2 %,
+       \|Sdd11\| −7.0 dB at f0).
+     - low
+     - Generated again by ``make touchstone``: code 9, f0 14.953 GHz, \|Sdd11\| −10.6 dB at f0.
+     - Bench touchstone at tt; CI does not compare the view.
