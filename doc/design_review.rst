@@ -10,7 +10,7 @@ opened the work on port terminations, D5 to D10 the findings of the review of th
 specification, C1 and C2 what the CI runs of the bridged design found, C3 to C5 what the runs of the
 macro with every block drawn found, and D13, D14 and V1 to V4 the findings and cases of the review of the kick,
 the faults and linearity, D11 and D12 among them. D15 is the finding of the review of the passives
-as they would be drawn, and P1 to P8 what the work on it found. A run named "passives run" is the CI run on a clean
+as they would be drawn, P1 to P7 what the work on it found, and P8 the view that it left stale. A run named "passives run" is the CI run on a clean
 clone of commit dee65ac, with the feed spirals, the floorplan's wire loads and every block extracted
 (19 min 2 s, 127.3 CPU-minutes on 8 cores; its one failure, the fault ``bridge_open``, is now a listed
 miss in ``signoff/pending``). Severity: high, a row or the silicon fails; medium, a check could pass a
